@@ -1,0 +1,50 @@
+"""The parameter points of the primitive sweep in signoff/primitives.toml."""
+
+from .cell import Cell, Device
+from .magic import nm
+from .primitives.guard import CLEARANCE, GuardRingParams, draw_guard_ring
+from .primitives.row import Segment, draw_row
+from .primitives.mos import MosStackParams, PairParams, cc_pair, mos_stack
+
+STACK_POINTS = [
+    MosStackParams("nfet_01v8", 0.42, 0.15, fingers=1),
+    MosStackParams("nfet_01v8", 1.0, 0.15, fingers=4, dummies=1),
+    MosStackParams("pfet_01v8", 2.0, 0.15, fingers=2),
+    MosStackParams("pfet_01v8_hvt", 1.0, 0.15, fingers=1, series=2),
+    MosStackParams("nfet_01v8_lvt", 0.65, 0.5, fingers=3, dummies=2),
+]
+
+PAIR_POINTS = [
+    PairParams("nfet_01v8", 4.0, 0.3, fingers=4),
+    PairParams("nfet_01v8", 1.0, 0.15, fingers=8, dummies=2),
+    PairParams("pfet_01v8", 2.0, 0.5, fingers=4),
+]
+
+# ring kind, width and clearance past the primitive's minimum, around a small device of the ring's well
+RING_POINTS = [
+    ("p", 0.41, 0.0),
+    ("n", 0.41, 1.0),
+    ("p", 0.60, 2.5),
+]
+
+
+def ring_cell(kind, width, extra):
+    """A guard ring around one small device, the ring being the device's body contact."""
+    device = "nfet_01v8" if kind == "p" else "pfet_01v8"
+    net = "VSS" if kind == "p" else "VDD"
+    name = f"ring_{kind}_w{width:g}_c{extra:g}".replace(".", "p")
+    row = draw_row(name, device, 0.42, 0.15, [Segment(["G"], ["S", "D"])])
+    layout = row.layout
+    content = layout.bbox()
+    inner = content.grown(nm(CLEARANCE + extra))
+    params = GuardRingParams(kind, tuple(v / 1000 for v in (inner.x0, inner.y0, inner.x1, inner.y1)), width, net)
+    draw_guard_ring(layout, params, content=content)
+    for port in ("D", "G", "S"):
+        layout.label(port, "metal1", row.bus(port), port=True)
+    devices = [Device("M0", device, "D", "G", "S", net, 0.42, 0.15)]
+    return Cell(name, ["D", "G", "S", net], devices, layout, params)
+
+
+def primitive_cells():
+    return ([mos_stack(point) for point in STACK_POINTS] + [cc_pair(point) for point in PAIR_POINTS]
+            + [ring_cell(*point) for point in RING_POINTS])

@@ -1,0 +1,5 @@
+"""The sensor's cells."""
+
+
+def sensor_cells():
+    return []
