@@ -27,8 +27,11 @@ class Cell:
     layout: Layout
     params: object = None
     notes: list = field(default_factory=list)
+    schematic: str = None        # a netlist of its own template, where the cell has one
 
     def netlist(self):
+        if self.schematic is not None:
+            return self.schematic
         return render("subckt.spice.j2", cell=self)
 
     def write(self, folder):

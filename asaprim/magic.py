@@ -161,7 +161,8 @@ class Layout:
 
     # TCL
     def tcl_body(self):
-        lines = [f"load {self.name} -silent", "box values 0 0 0 0"]
+        # a .mag left by an earlier run would be loaded and painted over
+        lines = [f"file delete -force {self.name}.mag", f"load {self.name} -silent", "box values 0 0 0 0"]
         for layer, box in self.shapes:
             lines.append(f"box values {box.tcl()}")
             lines.append(f"paint {layer}")

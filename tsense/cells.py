@@ -1,5 +1,7 @@
 """The sensor's cells."""
 
+from .comparator import comparator
+
 
 def sensor_cells():
-    return []
+    return [comparator()]

@@ -24,6 +24,8 @@ class Segment:
     """Fingers on one piece of diffusion: gates[i] sits between sd[i] and sd[i + 1]."""
     gates: list
     sd: list
+    w: float = None          # default: the row's
+    l: float = None
 
     def __post_init__(self):
         if len(self.sd) != len(self.gates) + 1:
@@ -78,10 +80,15 @@ def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None):
         raise LayoutError(f"{device} width {w} um is under the kit's minimum {tech.MIN_W[device]} um")
     if l < tech.MIN_L[device] - 1e-9:
         raise LayoutError(f"{device} length {l} um is under the kit's minimum {tech.MIN_L[device]} um")
+    for segment in segments:
+        seg_w = segment.w if segment.w is not None else w
+        seg_l = segment.l if segment.l is not None else l
+        if seg_w < tech.MIN_W[device] - 1e-9 or seg_l < tech.MIN_L[device] - 1e-9:
+            raise LayoutError(f"{device} segment {seg_w} / {seg_l} um is under the kit's minimum size")
     kind = tech.polarity(device)
     gate_type = tech.DEVICE_TYPES[device]
     diff, contact = tech.DIFF[kind], tech.DIFF_CONTACT[kind]
-    width, length = nm(w), nm(l)
+    widest = max(nm(segment.w if segment.w is not None else w) for segment in segments)
     layout = Layout(name)
 
     sd_nets = [net for segment in segments for net in segment.sd if net is not None]
@@ -92,13 +99,15 @@ def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None):
     missing = (set(sd_nets) - set(top_nets)) | (set(gate_nets) - set(bottom_nets))
     if missing:
         raise LayoutError(f"{name}: no bus for {', '.join(sorted(missing))}")
-    top_y = {net: width + TOP_BUS_GAP + index * BUS_PITCH for index, net in enumerate(top_nets)}
+    top_y = {net: widest + TOP_BUS_GAP + index * BUS_PITCH for index, net in enumerate(top_nets)}
     bottom_y = {net: BOTTOM_BUS_TOP - BUS_HEIGHT - index * BUS_PITCH for index, net in enumerate(bottom_nets)}
 
     row = Row(layout, device)
     contact_size = nm(tech.rule("licon"))
     x = 0
     for segment in segments:
+        width = nm(segment.w if segment.w is not None else w)
+        length = nm(segment.l if segment.l is not None else l)
         start = x
         gate_x = []
         for index, net in enumerate(segment.sd):

@@ -1,0 +1,40 @@
+* StrongARM comparator, SR output latch, ready = NAND of the precharged latch nodes
+.subckt {{ name }} {{ ports | join(' ') }}
+* tail
+{% for i in range(p.tail_fingers) %}
+XM0_{{ i }} TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.tail_w | um }} nf=1
+{% endfor %}
+* input pair
+{% for i in range(p.pair.fingers) %}
+XM1_{{ i }} DP INP TAIL VSS sky130_fd_pr__{{ p.pair.device }} L={{ p.pair.l | um }} W={{ p.pair.w | um }} nf=1
+XM2_{{ i }} DN INN TAIL VSS sky130_fd_pr__{{ p.pair.device }} L={{ p.pair.l | um }} W={{ p.pair.w | um }} nf=1
+{% endfor %}
+* cross-coupled latch
+{% for i in range(p.latch_fingers) %}
+XM3_{{ i }} AN AP DP VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.latch_n_w | um }} nf=1
+XM4_{{ i }} AP AN DN VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.latch_n_w | um }} nf=1
+XM5_{{ i }} AN AP VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.latch_p_w | um }} nf=1
+XM6_{{ i }} AP AN VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.latch_p_w | um }} nf=1
+{% endfor %}
+* reset
+XM7 AN CLK VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.reset_w | um }} nf=1
+XM8 AP CLK VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.reset_w | um }} nf=1
+XM9 DP CLK VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.reset_w | um }} nf=1
+XM10 DN CLK VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.reset_w | um }} nf=1
+* SR latch: OUTP = NAND(AN, OUTN), OUTN = NAND(AP, OUTP)
+XM11 OUTP AN VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
+XM12 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
+XM13 OUTP AN SP VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM14 SP OUTN VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM15 OUTN AP VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
+XM16 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
+XM17 OUTN AP SN VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM18 SN OUTP VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+* ready: NAND(AP, AN), pull-down split in two mirrored halves to load AP and AN alike
+XM19 RDY AP VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
+XM20 RDY AN VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
+XM21 RDY AN SR1 VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM22 SR1 AP VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM23 RDY AP SR2 VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM24 SR2 AN VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+.ends {{ name }}
