@@ -11,7 +11,7 @@ from asaprim.render import render
 
 PORTS = ["INP", "INN", "CLK", "OUTP", "OUTN", "RDY", "VDD", "VSS"]
 ROW_GAP = 500
-TRUNK_PITCH = 400
+TRUNK_PITCH = 460
 TRUNK_WIDTH = 260
 
 
@@ -36,128 +36,230 @@ class ComparatorParams:
                 raise ValueError(f"{what} must be a positive even whole number, not {value!r}")
 
 
+SWAP = {"DP": "DN", "AP": "AN", "OUTP": "OUTN", "INP": "INN"}
+SWAP.update({value: key for key, value in SWAP.items()})
+
+
+def swapped(net):
+    return SWAP.get(net, net)
+
+
+def _mirror_segments(segments):
+    return [Segment([swapped(n) for n in s.gates], [None if n is None else swapped(n) for n in s.sd], s.w, s.l)
+            for s in segments]
+
+
 def _rows(p):
-    """The four rows, bottom to top: input pair and tail, nfet latch, pfets, output logic nfets."""
+    """Rows bottom to top; each but the input row is a left half, drawn again mirrored with P and N nets swapped."""
     nets = {"DA": "DP", "DB": "DN", "GA": "INP", "GB": "INN", "S": "TAIL", "B": "VSS"}
     pair_gates, pair_sd = pair_segment(p.pair, nets)
-    tail = Segment(["VSS"] + ["CLK"] * p.tail_fingers + ["VSS"],
-                   ["VSS"] + ["VSS" if i % 2 == 0 else "TAIL" for i in range(p.tail_fingers + 1)] + ["VSS"],
-                   w=p.tail_w, l=p.l)
-    input_row = draw_row("input", "nfet_01v8", p.pair.w, p.pair.l, [tail, Segment(pair_gates, pair_sd)],
-                         top_nets=["VSS", "TAIL", "DP", "DN"], bottom_nets=["CLK", "INP", "INN"])
+    half_tail = p.tail_fingers // 2
+    tail_sd = ["VSS" if i % 2 == 0 else "TAIL" for i in range(half_tail + 1)]
+    tail_gates = ["VSS"] + ["CLK"] * half_tail
+    tail_left = Segment(tail_gates, ["VSS"] + tail_sd, w=p.tail_w, l=p.l)
+    tail_right = Segment(tail_gates[::-1], tail_sd[::-1] + ["VSS"], w=p.tail_w, l=p.l)
+    input_row = ("input", "nfet_01v8", p.pair.w, p.pair.l,
+                 [tail_left, Segment(pair_gates, pair_sd), tail_right],
+                 ["VSS", "DP", "TAIL", "DN", "VSS"], ["CLK", "INP", "INN"])
 
     half = p.latch_fingers
+    latch_sd = ["DP"] + ["AN" if i % 2 == 0 else "DP" for i in range(half)]
+    latch_n = ("latchn", "nfet_01v8", p.latch_n_w, p.l,
+               [Segment(["DP"] + ["AP"] * half + [latch_sd[-1]], ["DP"] + latch_sd + [latch_sd[-1]])],
+               ["DP", "AN"], ["AP"])
 
-    def latch(gate, drain, source):
-        sd = [source] + [drain if i % 2 == 0 else source for i in range(half)]
-        return Segment([source] + [gate] * half + [source], [source] + sd + [source])
+    latch_p_sd = ["VDD"] + ["AN" if i % 2 == 0 else "VDD" for i in range(half)]
+    pfets = ("pfets", "pfet_01v8", p.latch_p_w, p.l, [
+        Segment(["AP", "AN"], ["RDY", "VDD", "OUTP"], w=p.logic_p_w),
+        Segment(["OUTN"], ["VDD", "OUTP"], w=p.logic_p_w),
+        Segment(["VDD"] + ["AP"] * half + [latch_p_sd[-1]], ["VDD"] + latch_p_sd + [latch_p_sd[-1]]),
+        Segment(["CLK", "CLK"], ["AN", "VDD", "DP"], w=p.reset_w),
+    ], ["VDD", "RDY", "OUTP", "AN", "DP"], ["CLK", "AP", "AN", "OUTN"])
 
-    latch_row = draw_row("latchn", "nfet_01v8", p.latch_n_w, p.l,
-                         [latch("AP", "AN", "DP"), latch("AN", "AP", "DN")],
-                         top_nets=["DP", "AN", "AP", "DN"], bottom_nets=["AP", "AN"])
-
-    def pfet_latch(gate, drain):
-        sd = ["VDD"] + [drain if i % 2 == 0 else "VDD" for i in range(half)]
-        return [gate] * half, sd
-
-    left_gates, left_sd = pfet_latch("AP", "AN")
-    right_gates, right_sd = pfet_latch("AN", "AP")
-    pfets = [
-        Segment(["CLK", "CLK"], ["DP", "VDD", "AN"], w=p.reset_w),
-        Segment(["VDD"] + left_gates + right_gates + ["VDD"], ["VDD"] + left_sd + right_sd[1:] + ["VDD"],
-                w=p.latch_p_w),
-        Segment(["CLK", "CLK"], ["AP", "VDD", "DN"], w=p.reset_w),
-        Segment(["AN", "OUTN"], ["OUTP", "VDD", "OUTP"], w=p.logic_p_w),
-        Segment(["AP", "OUTP"], ["OUTN", "VDD", "OUTN"], w=p.logic_p_w),
-        Segment(["AP", "AN"], ["RDY", "VDD", "RDY"], w=p.logic_p_w),
-    ]
-    pfet_row = draw_row("pfets", "pfet_01v8", p.latch_p_w, p.l, pfets,
-                        top_nets=["VDD", "DP", "AN", "AP", "DN", "OUTP", "OUTN", "RDY"],
-                        bottom_nets=["CLK", "AP", "AN", "OUTN", "OUTP"])
-
-    logic = [
+    logic = ("logicn", "nfet_01v8", p.logic_n_w, p.l, [
+        Segment(["AN", "AP"], ["RDY", None, "VSS"]),
         Segment(["OUTN", "AN"], ["VSS", None, "OUTP"]),
-        Segment(["OUTP", "AP"], ["VSS", None, "OUTN"]),
-        Segment(["AP", "AN", "AP", "AN"], ["VSS", None, "RDY", None, "VSS"]),
-    ]
-    logic_row = draw_row("logicn", "nfet_01v8", p.logic_n_w, p.l, logic,
-                         top_nets=["VSS", "OUTP", "OUTN", "RDY"], bottom_nets=["OUTN", "AN", "OUTP", "AP"])
-    return input_row, latch_row, pfet_row, logic_row
+    ], ["VSS", "RDY", "OUTP"], ["AP", "AN", "OUTN"])
+    return input_row, latch_n, pfets, logic
+
+
+def _draw(spec, mirrored=False):
+    name, device, w, l, segments, top, bottom = spec
+    if mirrored:
+        segments, top, bottom = _mirror_segments(segments), [swapped(n) for n in top], [swapped(n) for n in bottom]
+    return draw_row(name + ("_r" if mirrored else ""), device, w, l, segments, top_nets=top, bottom_nets=bottom)
+
+
+def _centred(value):
+    return value - value % 5
 
 
 def comparator(params=ComparatorParams()):
     params.check()
     layout = Layout(params.name)
-    rows = _rows(params)
+    specs = _rows(params)
     pfet_index = 2
     ring_space = nm(CLEARANCE) + nm(0.41) + nm(0.18) + nm(0.34) + ROW_GAP
 
+    # HALF ROWS
+    halves = []
+    for index, spec in enumerate(specs):
+        if index == 0:
+            halves.append((_draw(spec), None))
+        else:
+            halves.append((_draw(spec), _draw(spec, mirrored=True)))
+
+    # TRUNK SLOTS IN THE CENTRAL CHANNEL
+    left_nets, centre_nets = [], []
+    rows_of = {}
+    for index, (left, right) in enumerate(halves):
+        for net, _ in left.buses():
+            rows_of.setdefault(net, set()).add(index)
+        if right is not None:
+            for net, _ in right.buses():
+                rows_of.setdefault(net, set()).add(index)
+    for net, rows in rows_of.items():
+        if net in ("VSS", "VDD") or len(rows) < 2:
+            continue
+        if swapped(net) == net:
+            centre_nets.append(net)
+        elif net not in left_nets and any(net in left.top or net in left.bottom for left, right in halves[1:]):
+            left_nets.append(net)
+    slots = len(left_nets) * 2 + len(centre_nets)
+    channel_half = (slots * TRUNK_PITCH) // 2 + ROW_GAP // 2
+    channel_half = _centred(channel_half)
+    first = -(slots * TRUNK_PITCH) // 2 + TRUNK_PITCH // 2
+    position = {}
+    for index, net in enumerate(left_nets):
+        x = _centred(first + index * TRUNK_PITCH)
+        position[("L", net)] = x
+        position[("R", swapped(net))] = -x
+    for index, net in enumerate(centre_nets):
+        position[("C", net)] = _centred(first + (len(left_nets) + index) * TRUNK_PITCH)
+
     # ROW PLACEMENT
     placed, y = [], 0
-    for index, row in enumerate(rows):
-        box = row.layout.bbox()
-        if index == pfet_index or index == pfet_index + 1:
+    for index, (left, right) in enumerate(halves):
+        box = left.layout.bbox()
+        if right is None:
+            box = Box(box.x0, box.y0, box.x1, box.y1)
+        if index in (pfet_index, pfet_index + 1):
             y += ring_space
         dy = y - box.y0
-        layout.place(row.layout, 0, dy)
-        placed.append((row, dy))
+        if right is None:
+            dx = _centred(-left.width // 2)
+            layout.place(left.layout, dx, dy)
+            placed.append([(left, dx, dy, False)])
+        else:
+            dx = -channel_half - left.width
+            layout.place(left.layout, dx, dy)
+            layout.place(right.layout, channel_half + right.width, dy, mirror_x=True)
+            placed.append([(left, dx, dy, False), (right, channel_half + right.width, dy, True)])
         y = box.y1 + dy + ROW_GAP
-    width = max(row.width for row in rows)
 
-    # TRUNKS
-    buses = {}
-    for row, dy in placed:
-        for net, bus in row.buses():
-            buses.setdefault(net, []).append((row, bus.moved(0, dy)))
-    trunk_nets = [net for net, found in buses.items() if len(found) > 1]
-    channel = width + ROW_GAP
-    trunk_x = {net: channel + TRUNK_WIDTH // 2 + index * TRUNK_PITCH for index, net in enumerate(trunk_nets)}
-    channel_end = channel + len(trunk_nets) * TRUNK_PITCH
+    def bus_box(row, bus, dx, dy, mirrored):
+        return (bus.mirrored_x() if mirrored else bus).moved(dx, dy)
+
+    # BUS EXTENSIONS, VIAS AND TRUNKS
+    ends = {}
+    for pieces in placed:
+        for row, dx, dy, mirrored in pieces:
+            side = "R" if mirrored else "L"
+            for net, bus in row.buses():
+                box = bus_box(row, bus, dx, dy, mirrored)
+                centre = _centred((box.y0 + box.y1) // 2)
+                if len(pieces) == 1:
+                    targets = [position[key] for key in (("L", net), ("R", net), ("C", net)) if key in position]
+                elif swapped(net) == net:
+                    layout.paint("metal1", Box(-channel_half - 10, box.y0, channel_half + 10, box.y1))
+                    targets = [position[("C", net)]] if ("C", net) in position else []
+                else:
+                    targets = [position[(side, net)]] if (side, net) in position else []
+                    if targets:
+                        x = targets[0]
+                        if side == "L":
+                            layout.paint("metal1", Box(box.x1 - 10, box.y0, x + TRUNK_WIDTH // 2 + 30, box.y1))
+                        else:
+                            layout.paint("metal1", Box(x - TRUNK_WIDTH // 2 - 30, box.y0, box.x0 + 10, box.y1))
+                for x in targets:
+                    layout.via("metal1", "metal2", x, centre)
+                    key = next(key for key in (("L", net), ("R", net), ("C", net)) if position.get(key) == x)
+                    ends.setdefault(key, []).append(centre)
+    top = layout.bbox().y1
+    strap_y = top + 600
     trunks = {}
-    for net in trunk_nets:
-        x = trunk_x[net]
-        ys = []
-        for row, bus in buses[net]:
-            layout.paint("metal1", Box(bus.x1, bus.y0, channel_end, bus.y1))
-            centre = (bus.y0 + bus.y1) // 2
-            centre -= centre % 5
-            layout.via("metal1", "metal2", x, centre)
-            ys.append(centre)
-        trunks[net] = layout.paint("metal2", Box(x - TRUNK_WIDTH // 2, min(ys) - 160,
-                                                 x + TRUNK_WIDTH // 2, max(ys) + 160))
+    for key, ys in ends.items():
+        side, net = key
+        x = position[key]
+        high = max(ys) + 160
+        if side != "C" and ("L", net) in position and ("R", net) in position:
+            high = strap_y + 300
+        trunks[key] = layout.paint("metal2", Box(x - TRUNK_WIDTH // 2, min(ys) - 160, x + TRUNK_WIDTH // 2, high))
+
+    # METAL3 STRAPS JOINING EACH NET'S LEFT AND RIGHT TRUNKS
+    strap = 0
+    for net in left_nets:
+        if ("R", net) not in position:
+            continue
+        y_strap = strap_y + strap * 700
+        x_left, x_right = sorted((position[("L", net)], position[("R", net)]))
+        for x in (x_left, x_right):
+            layout.via("metal2", "metal3", x, y_strap)
+            trunk = trunks[("L", net) if x == position[("L", net)] else ("R", net)]
+            trunks[("L", net) if x == position[("L", net)] else ("R", net)] = trunk
+            layout.paint("metal2", Box(x - TRUNK_WIDTH // 2, trunk.y0, x + TRUNK_WIDTH // 2, y_strap + 185))
+        layout.paint("metal3", Box(x_left - 165, y_strap - 165, x_right + 165, y_strap + 165))
+        strap += 1
 
     # NWELL TAP RING AROUND THE PFETS
-    pfet_row, pfet_dy = placed[pfet_index]
-    pbox = pfet_row.layout.bbox().moved(0, pfet_dy)
-    pbox = Box(pbox.x0, pbox.y0, channel_end, pbox.y1)
+    pfet_pieces = placed[pfet_index]
+    pbox = None
+    for row, dx, dy, mirrored in pfet_pieces:
+        box = row.layout.bbox()
+        box = (box.mirrored_x() if mirrored else box).moved(dx, dy)
+        pbox = box if pbox is None else pbox.union(box)
     inner = pbox.grown(nm(CLEARANCE))
     nring = GuardRingParams("n", tuple(v / 1000 for v in (inner.x0, inner.y0, inner.x1, inner.y1)), net="VDD")
     draw_guard_ring(layout, nring, content=pbox, label=False)
-    for net in ("VDD",):
-        bus = pfet_row.bus(net).moved(0, pfet_dy)
-        layout.paint("metal1", Box(inner.x0 - 100, bus.y0, bus.x1, bus.y1))
+    vdd_bus = None
+    for row, dx, dy, mirrored in pfet_pieces:
+        box = bus_box(row, row.top["VDD"], dx, dy, mirrored)
+        vdd_bus = box
+        if mirrored:
+            layout.paint("metal1", Box(box.x0, box.y0, inner.x1 + 100, box.y1))
+        else:
+            layout.paint("metal1", Box(inner.x0 - 100, box.y0, box.x1, box.y1))
 
     # SUBSTRATE TAP RING AROUND EVERYTHING
     content = layout.bbox()
-    outer_inner = content.grown(nm(CLEARANCE))
-    pring = GuardRingParams("p", tuple(v / 1000 for v in (outer_inner.x0, outer_inner.y0,
-                                                          outer_inner.x1, outer_inner.y1)), net="VSS")
+    outer = content.grown(nm(CLEARANCE))
+    pring = GuardRingParams("p", tuple(v / 1000 for v in (outer.x0, outer.y0, outer.x1, outer.y1)), net="VSS")
     draw_guard_ring(layout, pring, content=content, label=False)
-    for row, dy in placed:
-        if "VSS" in row.top:
-            bus = row.top["VSS"].moved(0, dy)
-            layout.paint("metal1", Box(outer_inner.x0 - 100, bus.y0, bus.x0, bus.y1))
+    vss_bus = None
+    for pieces in placed:
+        for row, dx, dy, mirrored in pieces:
+            for net, bus in row.buses():
+                if net != "VSS":
+                    continue
+                box = bus_box(row, bus, dx, dy, mirrored)
+                vss_bus = box
+                if mirrored or len(pieces) == 1:
+                    layout.paint("metal1", Box(box.x0, box.y0, outer.x1 + 100, box.y1))
+                if not mirrored:
+                    layout.paint("metal1", Box(outer.x0 - 100, box.y0, box.x1, box.y1))
 
     # PORT LABELS
-    input_row, input_dy = placed[0]
+    input_row, input_dx, input_dy, _ = placed[0][0]
     for port in PORTS:
-        if port in trunks:
-            layout.label(port, "metal2", trunks[port], port=True)
-        elif port == "VDD":
-            layout.label(port, "metal1", pfet_row.bus("VDD").moved(0, pfet_dy), port=True)
+        if port == "VDD":
+            layout.label(port, "metal1", vdd_bus, port=True)
+        elif port == "VSS":
+            layout.label(port, "metal1", vss_bus, port=True)
+        elif port in ("INP", "INN"):
+            layout.label(port, "metal1", input_row.bus(port).moved(input_dx, input_dy), port=True)
         else:
-            row, dy = next((row, dy) for row, dy in placed if port in row.top or port in row.bottom)
-            layout.label(port, "metal1", row.bus(port).moved(0, dy), port=True)
+            key = next(key for key in (("C", port), ("L", port), ("R", port)) if key in trunks)
+            layout.label(port, "metal2", trunks[key], port=True)
     return Cell(params.name, PORTS, [], layout, params, schematic=comparator_netlist(params))
 
 

@@ -41,6 +41,7 @@ class Row:
     top: dict = field(default_factory=dict)       # net -> bus box above the diffusion
     bottom: dict = field(default_factory=dict)    # net -> bus box below the diffusion
     diffusion: list = field(default_factory=list)
+    spare: list = field(default_factory=list)      # (net, box) of second buses
     width: int = 0
 
     def bus(self, net):
@@ -49,7 +50,7 @@ class Row:
         return self.bottom[net]
 
     def buses(self):
-        return [(net, box) for net, box in self.top.items()] + [(net, box) for net, box in self.bottom.items()]
+        return list(self.top.items()) + self.spare + list(self.bottom.items())
 
 
 def _gate_groups(gates):
@@ -99,7 +100,14 @@ def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None):
     missing = (set(sd_nets) - set(top_nets)) | (set(gate_nets) - set(bottom_nets))
     if missing:
         raise LayoutError(f"{name}: no bus for {', '.join(sorted(missing))}")
-    top_y = {net: widest + TOP_BUS_GAP + index * BUS_PITCH for index, net in enumerate(top_nets)}
+    # a net may be listed twice: the first bus takes the contacts, the second only balances a neighbour
+    top_y, spare_y = {}, []
+    for index, net in enumerate(top_nets):
+        y = widest + TOP_BUS_GAP + index * BUS_PITCH
+        if net in top_y:
+            spare_y.append((net, y))
+        else:
+            top_y[net] = y
     bottom_y = {net: BOTTOM_BUS_TOP - BUS_HEIGHT - index * BUS_PITCH for index, net in enumerate(bottom_nets)}
 
     row = Row(layout, device)
@@ -158,6 +166,8 @@ def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None):
 
     for net, y0 in top_y.items():
         row.top[net] = layout.paint("metal1", Box(0, y0, x, y0 + BUS_HEIGHT))
+    for net, y0 in spare_y:
+        row.spare.append((net, layout.paint("metal1", Box(0, y0, x, y0 + BUS_HEIGHT))))
     for net, y0 in bottom_y.items():
         row.bottom[net] = layout.paint("metal1", Box(0, y0, x, y0 + BUS_HEIGHT))
     return row

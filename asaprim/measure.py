@@ -1,0 +1,116 @@
+"""Own measurements on waveforms written by ngspice's wrdata."""
+
+import math
+from pathlib import Path
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_wrdata(path, vectors):
+    """Columns of a wrdata file as lists: time, then each vector (wrdata repeats time before every vector)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    time, values = [], [[] for _ in range(vectors)]
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * vectors:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {2 * vectors}")
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        time.append(numbers[0])
+        for index in range(vectors):
+            values[index].append(numbers[2 * index + 1])
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, values
+
+
+def _rising_crossing(time, values, level, start):
+    """Time at which values first rise through level at or after index start, interpolated."""
+    for index in range(max(start, 1), len(values)):
+        before, after = values[index - 1], values[index]
+        if before < level <= after:
+            fraction = (level - before) / (after - before)
+            return time[index - 1] + fraction * (time[index] - time[index - 1]), index
+    return None, None
+
+
+def regeneration_tau(time, first, second, start_time, low=0.05, high=0.4, tolerance=0.3):
+    """Latch time constant (t2 - t1) / ln(V2 / V1) on |first - second| after start_time.
+
+    The difference must pass low and high once each, and the two halves of the window (split at the
+    geometric mean) must give time constants within tolerance of each other, so the window is exponential.
+    """
+    if not 0 < low < high:
+        raise MeasureError(f"the window {low} V to {high} V is not a rising pair of positive levels")
+    if len(time) != len(first) or len(time) != len(second):
+        raise MeasureError("the time and the two outputs differ in length")
+    start = next((index for index, value in enumerate(time) if value >= start_time), None)
+    if start is None:
+        raise MeasureError(f"the waveform ends before {start_time} s")
+    difference = [abs(a - b) for a, b in zip(first, second)]
+    middle = math.sqrt(low * high)
+    t1, index1 = _rising_crossing(time, difference, low, start)
+    if t1 is None:
+        raise MeasureError(f"the output difference never reaches {low * 1e3:g} mV")
+    tm, index_m = _rising_crossing(time, difference, middle, index1)
+    t2, index2 = _rising_crossing(time, difference, high, index1)
+    if t2 is None or tm is None:
+        raise MeasureError(f"the output difference never reaches {high * 1e3:g} mV after {low * 1e3:g} mV")
+    if any(later < earlier for earlier, later in zip(difference[index1:index2], difference[index1 + 1:index2])):
+        raise MeasureError("the output difference falls inside the window, so it is not regenerating")
+    tau = (t2 - t1) / math.log(high / low)
+    first_half = (tm - t1) / math.log(middle / low)
+    second_half = (t2 - tm) / math.log(high / middle)
+    if tau <= 0 or abs(first_half - second_half) > tolerance * tau:
+        raise MeasureError(f"the window is not exponential: {first_half * 1e12:.1f} ps in its first half and "
+                           f"{second_half * 1e12:.1f} ps in its second")
+    return tau
+
+
+def decisions(time, clock, output, vdd, inputs=None):
+    """The output at the end of every clock-high phase, with the input there: [(input, output high)]."""
+    half = vdd / 2
+    found = []
+    for index in range(1, len(time)):
+        if clock[index - 1] >= half > clock[index]:
+            sample = index - 1
+            found.append((inputs[sample] if inputs else None, output[sample] > half))
+    if not found:
+        raise MeasureError("the clock never falls, so no decision was taken")
+    return found
+
+
+def flip_point(samples):
+    """Input at which the decision turns from low to high, from (input, decision) pairs in any order.
+
+    The pairs are sorted by input; the decisions must then be all low up to one point and all high after it.
+    The figure is the midpoint of the last low and first high inputs.
+    """
+    if len(samples) < 2:
+        raise MeasureError("fewer than two decisions")
+    ordered = sorted(samples, key=lambda pair: pair[0])
+    inputs = [pair[0] for pair in ordered]
+    if len(set(inputs)) != len(inputs):
+        raise MeasureError("two decisions at one input")
+    highs = [pair[1] for pair in ordered]
+    if all(highs) or not any(highs):
+        raise MeasureError(f"every decision is {'high' if highs[0] else 'low'}: the flip lies outside "
+                           f"{inputs[0]:g} V to {inputs[-1]:g} V")
+    edges = [index for index in range(1, len(highs)) if highs[index] != highs[index - 1]]
+    if len(edges) != 1 or highs[0]:
+        raise MeasureError(f"the decisions change {len(edges)} times, or fall as the input rises: "
+                           "the output sense is wrong or the comparator is not settled")
+    edge = edges[0]
+    return (inputs[edge - 1] + inputs[edge]) / 2
