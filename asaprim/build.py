@@ -52,6 +52,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     cells = all_cells()
     scripts = write_cells(cells, args.build)
+    from tsense.benches import write_benches
+    benches = write_benches(Path(args.build) / "benches")
+    print(f"benches: {' '.join(benches)}")
     if not args.netlists_only:
         run_scripts(scripts, args.build, args.jobs)
     print(f"{len(cells)} cells written, {len(scripts)} layouts redrawn")

@@ -6,7 +6,13 @@ from .primitives.guard import CLEARANCE, GuardRingParams, draw_guard_ring
 from .primitives.row import Segment, draw_row
 from .primitives.mos import MosStackParams, PairParams, cc_pair, mos_stack
 
-STACK_POINTS = [
+# the bridge switches: about 2 um of nfet and 5 um of pfet at minimum length, each under 1 kOhm
+SWITCH_POINTS = [
+    MosStackParams("nfet_01v8", 1.0, 0.15, fingers=2),
+    MosStackParams("pfet_01v8", 2.5, 0.15, fingers=2),
+]
+
+STACK_POINTS = SWITCH_POINTS + [
     MosStackParams("nfet_01v8", 0.42, 0.15, fingers=1),
     MosStackParams("nfet_01v8", 1.0, 0.15, fingers=4, dummies=1),
     MosStackParams("pfet_01v8", 2.0, 0.15, fingers=2),

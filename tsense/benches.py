@@ -1,0 +1,29 @@
+"""Bench decks rendered from the templates in benches/, with the settings that signoff runs them at."""
+
+from pathlib import Path
+
+from asaprim.render import render
+from asaprim.sweep import SWITCH_POINTS
+
+COMPARATOR = {
+    "regen.sp": ("regen.sp.j2", dict(vin="1m", t_rise="1n", t_high="4n", period="10n", c_load="5f",
+                                    step="1p", stop="3n")),
+    "offset.sp": ("offset.sp.j2", dict(span="20m", t_first="2n", t_high="2n", period="4n", t_ramp="402n",
+                                      c_load="5f", step="100p")),
+}
+
+
+def bench_decks():
+    decks = dict(COMPARATOR)
+    for point in SWITCH_POINTS:
+        polarity = "p" if point.device.startswith("pfet") else "n"
+        decks[f"ron_{polarity}.sp"] = ("ron.sp.j2", dict(cell=point.name, polarity=polarity, vds=0.01))
+    return decks
+
+
+def write_benches(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, (template, values) in bench_decks().items():
+        (folder / name).write_text(render(template, **values))
+    return sorted(bench_decks())
