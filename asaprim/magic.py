@@ -199,11 +199,15 @@ class Layout:
         if gds:
             lines.append(f"load {self.name}")
             lines.append(f"gds write {gds}")
+        lines.append(f'puts "{DONE}"')
         lines.append("quit -noprompt")
         return "\n".join(lines) + "\n"
 
 
-def run_magic(script_path, cwd, log_path=None):
+DONE = "asaprim: script done"
+
+
+def run_magic(script_path, cwd, log_path=None, require_done=True):
     """Run one Magic batch script in cwd; a non-zero exit or a Tcl error fails."""
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(tech.magic_rcfile()), str(Path(script_path).resolve())]
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=600)
@@ -213,6 +217,8 @@ def run_magic(script_path, cwd, log_path=None):
     if result.returncode != 0:
         raise RuntimeError(f"magic failed on {script_path}:\n{output[-2000:]}")
     for line in output.splitlines():
-        if line.startswith("Error") or "invalid command name" in line or "Unknown layer" in line:
+        if line.startswith("Error") or "invalid command name" in line or "Unrecognized layer" in line:
             raise RuntimeError(f"magic reported an error on {script_path}: {line}")
+    if DONE not in output and require_done:
+        raise RuntimeError(f"magic stopped before the end of {script_path}:\n{output[-2000:]}")
     return output

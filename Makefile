@@ -1,0 +1,29 @@
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+CONFIGS := signoff/tsense.toml signoff/primitives.toml
+
+.PHONY: all venv signoff test clean
+
+all: venv
+	$(PYTHON) -m asaprim.build --build build --jobs $(JOBS)
+
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $(PYTHON)
+
+venv: $(PYTHON)
+
+# each configuration in turn: signoff spreads its own runs over the cores
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
+	done; exit $$status
+
+test: venv
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

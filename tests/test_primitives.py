@@ -1,0 +1,117 @@
+import pytest
+
+from asaprim.magic import Box, Layout, nm
+from asaprim.primitives.guard import GuardRingParams, draw_guard_ring
+from asaprim.primitives.mos import MosStackParams, PairParams, cc_pair, mos_stack
+from asaprim.primitives.row import LayoutError, Segment, draw_row
+from asaprim.sweep import primitive_cells
+
+
+def built(make, params, folder):
+    cell = make(params)
+    cell.write(folder)
+    return cell
+
+
+@pytest.mark.parametrize("make, params, message", [
+    (mos_stack, MosStackParams("nfet_01v8", 0.40, 0.15), "under the kit's minimum"),
+    (mos_stack, MosStackParams("pfet_01v8", 1.0, 0.14), "under the kit's minimum"),
+    (mos_stack, MosStackParams("nfet_01v8", 1.0, 0.15, fingers=2.5), "whole number"),
+    (mos_stack, MosStackParams("nfet_01v8", 1.0, 0.15, fingers=0), "at least 1"),
+    (mos_stack, MosStackParams("nokit_nfet", 1.0, 0.15), "unknown device"),
+    (mos_stack, MosStackParams("nfet_01v8", 1.003, 0.15), "off the"),
+    (cc_pair, PairParams("nfet_01v8", 1.0, 0.15, fingers=6), "multiple of 4"),
+    (cc_pair, PairParams("nfet_01v8", 1.0, 0.15, pattern="ABAB"), "not supported"),
+    (cc_pair, PairParams("nfet_01v8", 0.3, 0.15), "under the kit's minimum"),
+])
+def test_bad_parameters_stop_and_write_nothing(tmp_path, make, params, message):
+    with pytest.raises(LayoutError, match=message):
+        built(make, params, tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_ring_too_small_for_its_content():
+    layout = Layout("ring")
+    content = Box.um(0, 0, 2, 2)
+    with pytest.raises(LayoutError, match="too small for what it encloses"):
+        draw_guard_ring(layout, GuardRingParams("p", (-0.2, -0.2, 2.2, 2.2)), content=content)
+    draw_guard_ring(layout, GuardRingParams("p", (-0.3, -0.3, 2.3, 2.3)), content=content)
+
+
+def test_ring_kind_and_width():
+    with pytest.raises(LayoutError, match="neither"):
+        GuardRingParams("x", (0, 0, 2, 2)).check()
+    with pytest.raises(LayoutError, match="under 0.41"):
+        GuardRingParams("p", (0, 0, 2, 2), width=0.40).check()
+
+
+def test_ring_is_closed():
+    layout = Layout("ring")
+    draw_guard_ring(layout, GuardRingParams("p", (0, 0, 3, 2)))
+    taps = layout.layer_boxes("psd")
+    outer = Box.um(-0.41, -0.41, 3.41, 2.41)
+    inner = Box.um(0, 0, 3, 2)
+    assert len(taps) == 4
+    # every point on the ring's centre line lies in some side
+    for x, y in [(-0.2, 1.0), (3.2, 1.0), (1.5, -0.2), (1.5, 2.2), (-0.2, -0.2), (3.2, 2.2)]:
+        point = Box.um(x, y, x + 0.005, y + 0.005)
+        assert any(tap.contains(point) for tap in taps), (x, y)
+    assert all(outer.contains(tap) and not tap.overlaps(inner) for tap in taps)
+
+
+def test_n_ring_draws_its_nwell():
+    layout = Layout("ring")
+    draw_guard_ring(layout, GuardRingParams("n", (0, 0, 2, 2), net="VDD"))
+    assert layout.layer_boxes("nwell") == [Box.um(-0.59, -0.59, 2.59, 2.59)]
+
+
+def test_stack_netlist_and_layout_agree_on_fingers():
+    params = MosStackParams("nfet_01v8", 1.0, 0.15, fingers=3, dummies=2)
+    cell = mos_stack(params)
+    gates = cell.layout.layer_boxes("nmos")
+    assert len(cell.devices) == 3
+    assert len(gates) == 3 + 2 * 2
+    assert all(box.height == nm(1.0) and box.width == nm(0.15) for box in gates)
+
+
+def test_series_stack_chains_its_devices():
+    cell = mos_stack(MosStackParams("pfet_01v8_hvt", 1.0, 0.15, fingers=2, series=3))
+    assert len(cell.devices) == 6
+    for copy in range(2):
+        chain = cell.devices[3 * copy:3 * copy + 3]
+        assert chain[0].s == "S" and chain[-1].d == "D"
+        assert chain[0].d == chain[1].s and chain[1].d == chain[2].s
+    assert {device.model for device in cell.devices} == {"pfet_01v8_hvt"}
+    assert "sky130_fd_pr__pfet_01v8_hvt" in cell.netlist()
+
+
+def test_pair_is_abba_with_a_common_centroid():
+    params = PairParams("nfet_01v8", 2.0, 0.3, fingers=8)
+    cell = cc_pair(params)
+    units = params.units()
+    assert "".join(units) == "ABBAABBA"
+    centre = (len(units) - 1) / 2
+    for side in "AB":
+        positions = [index for index, unit in enumerate(units) if unit == side]
+        assert sum(positions) / len(positions) == centre
+    assert sum(device.d == "DA" for device in cell.devices) == 8
+
+
+def test_dummies_are_shorted():
+    row = draw_row("row", "nfet_01v8", 1.0, 0.15, [Segment(["S", "G", "S"], ["S", "S", "D", "S"])])
+    assert "S" not in row.bottom and "G" in row.bottom
+
+
+def test_every_port_is_labelled_on_metal():
+    for cell in primitive_cells():
+        labels = {label.text: label.layer for label in cell.layout.labels if label.port}
+        assert sorted(labels) == sorted(cell.ports), cell.name
+        assert all(layer.startswith("metal") for layer in labels.values()), cell.name
+
+
+def test_sweep_has_three_points_of_each_primitive():
+    names = [cell.name for cell in primitive_cells()]
+    assert sum(name.startswith("stack_") for name in names) >= 3
+    assert sum(name.startswith("pair_") for name in names) >= 3
+    assert sum(name.startswith("ring_") for name in names) >= 3
+    assert len(set(names)) == len(names)
