@@ -28,3 +28,23 @@ def latch_tau(capacitance, conductance):
     if conductance <= 0:
         raise ValueError("a latch regenerates only with a net negative conductance G > 0")
     return capacitance / conductance
+
+
+def bridge_differential(r_nd, r_po, vdd):
+    """Vp - Vn of the bridge: each arm has one resistor of each type, in opposite order."""
+    return vdd * (r_po - r_nd) / (r_nd + r_po)
+
+
+def two_point_residual(temps, readings, trim=(0.0, 100.0)):
+    """Temperature error after a linear two-point trim of readings against temps, at each temperature."""
+    def at(temp):
+        for (t0, r0), (t1, r1) in zip(zip(temps, readings), zip(temps[1:], readings[1:])):
+            if t0 <= temp <= t1:
+                return r0 + (r1 - r0) * (temp - t0) / (t1 - t0)
+        raise ValueError(f"trim point {temp} C lies outside {temps[0]} C to {temps[-1]} C")
+
+    low, high = at(trim[0]), at(trim[1])
+    if low == high:
+        raise ValueError("the two trim points read the same, so the trim has no gain")
+    return [trim[0] + (reading - low) * (trim[1] - trim[0]) / (high - low) - temp
+            for temp, reading in zip(temps, readings)]

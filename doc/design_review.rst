@@ -1,0 +1,123 @@
+Design review table
+===================
+
+The plan was reviewed before design work (findings R0 to R12), and a second reading of the plan and
+specification gave four more cases (S1 to S4). Each row gives the failing case, its severity, the fix
+or the reason for none, and the test or run that covers it, or the part it waits for. Bench wall
+times are from ``.ci/run`` on a clean clone with 2 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R0
+     - ngspice drops the tc1 and tc2 of ``res_xhigh_po`` (a voltage-dependent resistor body), so the
+       simulated bridge shows only the nd part of the transfer.
+     - high
+     - Range designed for the documented coefficients; sign-off on the kit as ngspice reads it; a
+       study sets each xhigh_po length per temperature.
+     - ``tests/test_kit_r0.py`` prints both resistors from the kit at tt: nd 90.03 kOhm at -20 C and
+       109.55 kOhm at 120 C, xhigh_po 107.46 kOhm and 107.42 kOhm. Only nd moves. The study waits for
+       the bridge.
+   * - R1
+     - Split-half DAC bits of one unit would need half-unit MIMs under the capm.1 width.
+     - high
+     - Bits 7 to 3 of 32 to 2 units, bits 2 to 0 of 8, 4 and 2 units behind a 2-unit bridge capacitor.
+     - Waits for the capacitor-array primitive and the DAC (unit-size test, DRC sweep, carry bench).
+   * - R2
+     - Ready taken from the SR latch outputs never falls, so the loop stalls.
+     - high
+     - Ready is the NAND of the precharged latch nodes AP and AN, before the SR latch.
+     - Built in the comparator (``tsense/templates/comparator.spice.j2``, LVS clean). The convert bench
+       that counts nine comparator clocks waits for the SAR.
+   * - R3
+     - The two resistor types spread independently; at a 3-sigma skew a ±340 mV range clips.
+     - high
+     - Full scale ±420 mV.
+     - Waits for the xhigh_po study with both 3-sigma skews.
+   * - R4
+     - A quarter-width input device reaches no row.
+     - high
+     - The temperature bench uses the sample's own comparator offset and clips as the SAR does; row
+       ``range_clip``; the noise bench finds the 50% point before it fits.
+     - Waits for the noise bench and the temperature study (fault ``narrow_input_device``).
+   * - R5
+     - With one DIR pair per reading, the temperature rows fail at the allowed noise.
+     - high
+     - Each reading and trim point is the mean of 16 DIR pairs; design target 0.25 LSB at SS.
+     - Waits for the behavioural loop. The first hand estimate of the comparator noise is 0.27 LSB at
+       SS (``doc/comparator.rst``); the noise bench is the next block of work.
+   * - R6
+     - Sign-off cannot end in 60 minutes on 2 cores with whole-sensor sweeps.
+     - high
+     - Temperature and DNL benches on the extracted ``core``; 100 core-minutes in all.
+     - ``.ci/run`` on a clean clone with 2 cores: 140 s in all. Spec check of ``tsense`` 77 s (regen,
+       5 runs; offset, 40 runs of 5 s each); ``primitives`` spec 7 s.
+   * - R7
+     - Bridge settling at SS is only about 4 tau in 320 ns.
+     - medium
+     - CLK low at least 400 ns, 20 ns top-plate short, row ``bridge_settling``.
+     - Waits for the convert bench.
+   * - R8
+     - VDDG droop after a DAC step is invisible to static DNL benches.
+     - medium
+     - VDDG error under 3 mV at the next decision; DAC delay set from the recovery at SS.
+     - Waits for the carry bench on the extracted ``adc``.
+   * - R9
+     - A short MSB cannot fail ``dnl_max``.
+     - medium
+     - The fault is aimed at ``dnl_min`` and ``carry_dnl_min``.
+     - Waits for the DAC and the DNL loop.
+   * - R10
+     - Equal resistor types make the trim divide by zero.
+     - medium
+     - A sample with a trim span under half the expected span reports a large finite error.
+     - ``asaprim.analysis.two_point_residual`` refuses equal trim readings (``tests/test_analysis.py``);
+       the large finite error waits for the temperature study.
+   * - R11
+     - Energy and time per conversion or per DIR pair.
+     - medium
+     - Rows hold per conversion; the convert bench and datasheet also give the pair.
+     - Waits for the convert bench.
+   * - R12
+     - A ±1 LSB cross-check tolerance hides about 1 K.
+     - medium
+     - Whole-sensor transient at tt, ss and ff, mean code error within ±0.25 LSB over several seeds.
+     - Waits for the whole sensor.
+   * - S1
+     - The batch correction fitted to kit runs has the opposite curvature to silicon with the documented
+       xhigh_po coefficients, so applied to a real part it roughly doubles the error at 50 C.
+     - high
+     - Fit a second correction to the documented-coefficient study and publish that one; keep the
+       kit-fitted one for the sign-off bench; hold the study to ±2 K with the published correction.
+     - Holds for the plan: with the linear bridge transfer and trim at 0 C and 100 C, the kit residual
+       is +1.68 K at 50 C and -1.54 K at 120 C, the documented one -1.31 K and +1.31 K
+       (``pytest -s tests/test_analysis.py``), so the kit correction leaves about -3.0 K at 50 C on
+       silicon. Waits for the temperature study and the xhigh_po study.
+   * - S2
+     - At wake-up the SAR logic can pulse DONE while VDDG rises, which writes a random code into the
+       memory and raises the port's DONE before the sample is taken.
+     - high
+     - SAR DONE is blocked in VDD-domain logic while CLK is low, before the memory write, the port and
+       the power-gating latch; the port's DONE is held on VDD through sleep until CLK falls.
+     - Holds for the plan, which gives CLK priority only in the power-gating latch. Waits for the SAR,
+       memory and power gate; the convert bench must also check that DONE stays low from CLK falling
+       to the ninth decision.
+   * - S3
+     - The energy bench can miss the VDDG recharge after a real sleep, since only leakage discharges
+       VDDG between two conversions of one transient.
+     - high
+     - Each measured conversion starts from the long-sleep state with VDDG and its nodes collapsed;
+       energy is integrated from CLK falling until VDDG is off, and the larger DIR figure is reported.
+     - Holds for the plan. Waits for the convert bench.
+   * - S4
+     - Stepping the input by 0.25 LSB quantises each code width, so DNL of ±0.7 LSB reads ±0.5 LSB.
+     - medium
+     - Each code edge found by bisection to 0.02 LSB or better, DNL from the edges, and the remaining
+       edge uncertainty added to the worst figure before the limit.
+     - Holds for the plan. Waits for the carry bench.

@@ -1,0 +1,44 @@
+# asaprim
+
+asaprim is a Python library of SKY130 layout primitives. Each primitive is one parameter object that
+renders its SPICE netlist (Jinja2 templates) and its layout (Magic Tcl, which Magic in batch turns into
+a GDS), so the two views cannot drift apart. Benches run in batch ngspice on the kit's
+`libs.tech/combined/sky130.lib.spice`.
+
+The first user of the library is a duty-cycled resistive-bridge temperature sensor with a 9-bit
+asynchronous SAR ADC at 1.8 V, built only from these primitives. Its first block, the StrongARM
+comparator, is drawn and signed off; the bridge, DAC, SAR logic, power gate and memory follow.
+
+| Path | Contents |
+|---|---|
+| `asaprim/` | technology rules, Magic Tcl writer, primitives, netlist templates, ngspice runner, own measurements, hand analysis |
+| `tsense/` | the sensor's cells, their templates and bench settings |
+| `benches/` | bench templates and the scripts that signoff runs after them |
+| `signoff/` | `tsense.toml`, `primitives.toml`, the locked limits and the pending list |
+| `tests/` | pytest; `tests/cases` for own inputs, `tests/fixtures` for files from elsewhere, `tests/faults` for fault patches |
+| `doc/` | block notes, the design review table |
+
+## Set-up and use
+
+The machine must have Magic, Netgen, ngspice, KLayout, the SKY130 kit under `$PDK_ROOT` and the
+`signoff` command. Python packages are installed into `.venv` from PyPI by the Makefile. No Debian
+package is needed beyond what the machine has.
+
+Build every netlist, bench and layout, and sign off both configurations:
+
+    make signoff
+
+Run the tests:
+
+    make test
+
+`make` alone builds without signing off. Magic runs one process a core for the layouts; set `JOBS=N`
+to change that. `.ci/run` does both commands and prints the open items.
+
+## Sign-off
+
+Sign-off is the `signoff` command (`signoff help`), which this project needs and does not provide.
+It reads `signoff/tsense.toml` and `signoff/primitives.toml` and judges DRC (Magic and KLayout), LVS,
+extraction and every specification row over the corners. Its last line is the verdict, and only
+`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which holds every row, cell and fault of the specification not met or not built yet.
