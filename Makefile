@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 CONFIGS := signoff/tsense.toml signoff/primitives.toml
 
-.PHONY: all venv signoff test clean
+.PHONY: all venv signoff check-layout test clean
 
 all: venv
 	$(PYTHON) -m asaprim.build --build build --jobs $(JOBS)
@@ -21,6 +21,10 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do \
 		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
 	done; exit $$status
+
+# the guard-ring check of the comparator layout (KLayout Python, from the venv)
+check-layout: all
+	$(PYTHON) -m asaprim.layout_check build/gds/comparator.gds comparator
 
 test: venv
 	$(PYTHON) -m pytest -q
