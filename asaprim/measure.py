@@ -114,3 +114,84 @@ def flip_point(samples):
                            "the output sense is wrong or the comparator is not settled")
     edge = edges[0]
     return (inputs[edge - 1] + inputs[edge]) / 2
+
+
+def counted_flip(samples, scatter=4):
+    """Input at which the decision turns from low to high, counted: with n low decisions among the inputs
+    sorted, the midpoint of the n-th and the next input.
+
+    On a clean step this is flip_point; near a threshold that moves by a fraction of the input step from one
+    decision to the next, it splits the scattered decisions evenly. More than scatter decisions on the
+    wrong side of the figure is a comparator that is not settled, and fails.
+    """
+    if len(samples) < 2:
+        raise MeasureError("fewer than two decisions")
+    ordered = sorted(samples, key=lambda pair: pair[0])
+    inputs = [pair[0] for pair in ordered]
+    if len(set(inputs)) != len(inputs):
+        raise MeasureError("two decisions at one input")
+    highs = [pair[1] for pair in ordered]
+    lows = highs.count(False)
+    if lows in (0, len(highs)):
+        raise MeasureError(f"every decision is {'high' if highs[0] else 'low'}: the flip lies outside "
+                           f"{inputs[0]:g} V to {inputs[-1]:g} V")
+    wrong = sum(highs[:lows])
+    if wrong > scatter:
+        raise MeasureError(f"{wrong} high decisions lie below the counted flip and as many lows above it: "
+                           "the output sense is wrong or the comparator is not settled")
+    return (inputs[lows - 1] + inputs[lows]) / 2
+
+
+def history_flips(samples):
+    """Flip points of a ramp that rises and then falls, from (input, decision) pairs in time order.
+
+    Returns (rising, falling): the counted flip on the way up and on the way down. A threshold that
+    depends on the previous decision shows as rising - falling; zero means no memory.
+    """
+    if len(samples) < 4:
+        raise MeasureError("fewer than four decisions")
+    inputs = [value for value, _ in samples]
+    peak = max(range(len(inputs)), key=inputs.__getitem__)
+    up, down = samples[:peak + 1], samples[peak + 1:]
+    rising = all(b > a for (a, _), (b, _) in zip(up, up[1:]))
+    falling = all(b < a for (a, _), (b, _) in zip(down, down[1:]))
+    if len(up) < 2 or len(down) < 2 or not rising or not falling:
+        raise MeasureError("the input does not rise to one peak and then fall")
+    return counted_flip(up), counted_flip(down)
+
+
+def _crossing(time, values, level, start, stop):
+    """First time in [start, stop) at which values cross level either way, interpolated."""
+    for index in range(max(start, 1), stop):
+        before, after = values[index - 1], values[index]
+        if (before - level) * (after - level) < 0 or (after == level and before != level):
+            fraction = (level - before) / (after - before)
+            return time[index - 1] + fraction * (time[index] - time[index - 1])
+    return None
+
+
+def decision_delays(time, clock, ready, positive, negative, vdd):
+    """Worst delays of the decisions after the first, each from CLK rising: [(ready, output)].
+
+    ready is the time RDY rises through vdd/2; output is when the last of OUTP and OUTN to move crosses
+    vdd/2, or the ready time where the outputs hold the previous decision. A cycle in which RDY never
+    rises before CLK falls fails.
+    """
+    half = vdd / 2
+    rises = [index for index in range(1, len(time)) if clock[index - 1] < half <= clock[index]]
+    falls = [index for index in range(1, len(time)) if clock[index - 1] >= half > clock[index]]
+    delays = []
+    for rise in rises[1:]:
+        fall = next((index for index in falls if index > rise), None)
+        if fall is None:
+            break
+        start = time[rise]
+        t_ready = _crossing(time, ready, half, rise, fall)
+        if t_ready is None or ready[fall - 1] < half:
+            raise MeasureError(f"RDY does not rise in the evaluation from {start * 1e9:.2f} ns")
+        moved = [t for t in (_crossing(time, output, half, rise, fall) for output in (positive, negative))
+                 if t is not None]
+        delays.append((t_ready - start, max(moved + [t_ready]) - start))
+    if not delays:
+        raise MeasureError("no complete evaluation after the first")
+    return delays

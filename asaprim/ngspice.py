@@ -13,8 +13,9 @@ set skywaterpdk
 option noinit
 """
 
-# Newton iteration limits for the operating point and for each transient step
-OPTIONS = ".option itl1=500 itl2=200 itl4=50\n"
+# Newton iteration limits for the operating point and for each transient step. The seed goes in the deck
+# as well, because ngspice 45 does not repeat trrandom draws with rndseed from .spiceinit alone.
+OPTIONS = ".option itl1=500 itl2=200 itl4=50 seed={seed}\n"
 
 
 class SimulationError(RuntimeError):
@@ -35,7 +36,7 @@ def run(deck, folder, seed=1, name="run"):
     deck_path = folder / f"{name}.sp"
     text = deck if deck.rstrip().lower().endswith(".end") else deck.rstrip() + "\n.end\n"
     lines = text.split("\n", 1)
-    deck_path.write_text(lines[0] + "\n" + OPTIONS + lines[1])
+    deck_path.write_text(lines[0] + "\n" + OPTIONS.format(seed=int(seed)) + lines[1])
     log_path = folder / f"{name}.log"
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr

@@ -45,13 +45,16 @@ times are from ``.ci/run`` on a clean clone with 2 cores.
      - high
      - The temperature bench uses the sample's own comparator offset and clips as the SAR does; row
        ``range_clip``; the noise bench finds the 50% point before it fits.
-     - Waits for the noise bench and the temperature study (fault ``narrow_input_device``).
+     - The noise bench finds the 50% point with a noiseless ramp and centres its levels there
+       (``benches/noise_bench.py``). The rest waits for the temperature study (fault
+       ``narrow_input_device``).
    * - R5
      - With one DIR pair per reading, the temperature rows fail at the allowed noise.
      - high
      - Each reading and trim point is the mean of 16 DIR pairs; design target 0.25 LSB at SS.
-     - Waits for the behavioural loop. The first hand estimate of the comparator noise is 0.27 LSB at
-       SS (``doc/comparator.rst``); the noise bench is the next block of work.
+     - Row ``comparator_noise``: 0.235 LSB at SS after extraction, under the 0.25 LSB target
+       (``signoff run signoff/tsense.toml``, ``doc/comparator.rst``). The 16-pair mean waits for the
+       behavioural loop.
    * - R6
      - Sign-off cannot end in 60 minutes on 2 cores with whole-sensor sweeps.
      - high

@@ -9,7 +9,11 @@ COMPARATOR = {
     "regen.sp": ("regen.sp.j2", dict(vin="1m", t_rise="1n", t_high="4n", period="10n", c_load="5f",
                                     step="1p", stop="3n")),
     "offset.sp": ("offset.sp.j2", dict(span="20m", t_first="2n", t_high="2n", period="4n", t_ramp="402n",
-                                      c_load="5f", step="100p")),
+                                      c_load="5f", step="20p")),
+    "hysteresis.sp": ("hysteresis.sp.j2", dict(span="6m", t_first="2n", t_high="8n", period="10n", t_ramp="602n",
+                                              t_stop="1202n", c_load="5f", step="20p")),
+    "delay.sp": ("delay.sp.j2", dict(t_first="2n", t_input="1n", t_high="8n", period="10n", period2="20n", t_stop="62n",
+                                    c_load="5f", step="10p")),
 }
 
 

@@ -1,4 +1,4 @@
-"""StrongARM comparator with an SR output latch and a ready NAND."""
+"""StrongARM comparator with inverter-buffered NOR output latch and a ready NAND."""
 
 from dataclasses import dataclass
 
@@ -13,6 +13,8 @@ PORTS = ["INP", "INN", "CLK", "OUTP", "OUTN", "RDY", "VDD", "VSS"]
 ROW_GAP = 500
 TRUNK_PITCH = 460
 TRUNK_WIDTH = 260
+CHANNEL_ORDER = ("DP", "DN", "AN", "AP", "BP", "OUTP", "OUTN")     # left trunks, outer to inner
+OUTPUT_NETS = ("OUTP", "OUTN")
 
 
 @dataclass(frozen=True)
@@ -24,8 +26,10 @@ class ComparatorParams:
     latch_p_w: float = 2.0            # cross-coupled pfet, each side
     latch_fingers: int = 2
     reset_w: float = 1.0
+    equalizer_w: float = 1.0           # AP-AN and DP-DN reset shorts, one in each half
     logic_n_w: float = 1.0
     logic_p_w: float = 1.0
+    nor_p_w: float = 2.0               # series pull-up of the output latch, which sets the rising output's delay
     l: float = 0.15
     name: str = "comparator"
 
@@ -36,7 +40,7 @@ class ComparatorParams:
                 raise ValueError(f"{what} must be a positive even whole number, not {value!r}")
 
 
-SWAP = {"DP": "DN", "AP": "AN", "OUTP": "OUTN", "INP": "INN"}
+SWAP = {"DP": "DN", "AP": "AN", "BP": "BN", "OUTP": "OUTN", "INP": "INN"}
 SWAP.update({value: key for key, value in SWAP.items()})
 
 
@@ -60,7 +64,7 @@ def _rows(p):
     tail_right = Segment(tail_gates[::-1], tail_sd[::-1] + ["VSS"], w=p.tail_w, l=p.l)
     input_row = ("input", "nfet_01v8", p.pair.w, p.pair.l,
                  [tail_left, Segment(pair_gates, pair_sd), tail_right],
-                 ["VSS", "DP", "TAIL", "DN", "VSS"], ["CLK", "INP", "INN"])
+                 ["VSS", "DP", "TAIL", "DN", "VSS"], ["INP", "CLK", "INN"])
 
     half = p.latch_fingers
     latch_sd = ["DP"] + ["AN" if i % 2 == 0 else "DP" for i in range(half)]
@@ -70,16 +74,17 @@ def _rows(p):
 
     latch_p_sd = ["VDD"] + ["AN" if i % 2 == 0 else "VDD" for i in range(half)]
     pfets = ("pfets", "pfet_01v8", p.latch_p_w, p.l, [
-        Segment(["AP", "AN"], ["RDY", "VDD", "OUTP"], w=p.logic_p_w),
-        Segment(["OUTN"], ["VDD", "OUTP"], w=p.logic_p_w),
+        Segment(["OUTN", "BP"], ["OUTP", None, "VDD"], w=p.nor_p_w),
+        Segment(["AP", "AP"], ["BP", "VDD", "RDY"], w=p.logic_p_w),
         Segment(["VDD"] + ["AP"] * half + [latch_p_sd[-1]], ["VDD"] + latch_p_sd + [latch_p_sd[-1]]),
         Segment(["CLK", "CLK"], ["AN", "VDD", "DP"], w=p.reset_w),
-    ], ["VDD", "RDY", "OUTP", "AN", "DP"], ["CLK", "AP", "AN", "OUTN"])
+        Segment(["CLK", "CLK"], ["AP", "AN", "DN"], w=p.equalizer_w),
+    ], ["VDD", "OUTP", "BP", "RDY", "AN", "AP", "DP", "DN"], ["CLK", "AP", "BP", "OUTN"])
 
     logic = ("logicn", "nfet_01v8", p.logic_n_w, p.l, [
-        Segment(["AN", "AP"], ["RDY", None, "VSS"]),
-        Segment(["OUTN", "AN"], ["VSS", None, "OUTP"]),
-    ], ["VSS", "RDY", "OUTP"], ["AP", "AN", "OUTN"])
+        Segment(["OUTN", "BP", "AP"], ["VSS", "OUTP", "VSS", "BP"]),
+        Segment(["AP", "AN"], ["VSS", None, "RDY"]),
+    ], ["VSS", "OUTP", "BP", "RDY"], ["OUTN", "BP", "AP", "AN"])
     return input_row, latch_n, pfets, logic
 
 
@@ -125,6 +130,18 @@ def comparator(params=ComparatorParams()):
             centre_nets.append(net)
         elif net not in left_nets and any(net in left.top or net in left.bottom for left, right in halves[1:]):
             left_nets.append(net)
+
+    # The outputs dip when AP and AN fall, and only the high one can, so an output trunk next to a latch
+    # node gives a kick that follows the last decision. The buffer trunk, held low, sits between them.
+    left_nets.sort(key=lambda net: CHANNEL_ORDER.index(net) if net in CHANNEL_ORDER else len(CHANNEL_ORDER))
+
+    # CLK swings at the start of every evaluation, so its trunk sits on the axis of the mirror, with an
+    # empty slot across from RDY
+    centre_nets = [net for net in centre_nets if net != "CLK"]
+    if "CLK" in rows_of and len(rows_of["CLK"]) > 1:
+        half = (len(centre_nets) + 1) // 2
+        centre_nets = centre_nets[:half] + ["CLK"] + centre_nets[half:]
+        centre_nets += [None] * (2 * half + 1 - len(centre_nets))
     slots = len(left_nets) * 2 + len(centre_nets)
     channel_half = (slots * TRUNK_PITCH) // 2 + ROW_GAP // 2
     channel_half = _centred(channel_half)
@@ -135,6 +152,8 @@ def comparator(params=ComparatorParams()):
         position[("L", net)] = x
         position[("R", swapped(net))] = -x
     for index, net in enumerate(centre_nets):
+        if net is None:
+            continue
         position[("C", net)] = _centred(first + (len(left_nets) + index) * TRUNK_PITCH)
 
     # ROW PLACEMENT
@@ -187,20 +206,23 @@ def comparator(params=ComparatorParams()):
                     ends.setdefault(key, []).append(centre)
     top = layout.bbox().y1
     strap_y = top + 600
+
+    # The output straps go lowest, and span only the inner slots. The latch-node trunks all run up to the
+    # last strap, so each one has its mirror image as a neighbour all the way up.
+    strapped = [net for net in left_nets if ("R", net) in position]
+    strapped.sort(key=lambda net: (net not in OUTPUT_NETS, left_nets.index(net)))
+    latch_top = strap_y + (len(strapped) - 1) * 700 + 185
     trunks = {}
     for key, ys in ends.items():
         side, net = key
         x = position[key]
         high = max(ys) + 160
-        if side != "C" and ("L", net) in position and ("R", net) in position:
-            high = strap_y + 300
+        if side != "C" and net in strapped and net not in OUTPUT_NETS:
+            high = latch_top
         trunks[key] = layout.paint("metal2", Box(x - TRUNK_WIDTH // 2, min(ys) - 160, x + TRUNK_WIDTH // 2, high))
 
     # METAL3 STRAPS JOINING EACH NET'S LEFT AND RIGHT TRUNKS
-    strap = 0
-    for net in left_nets:
-        if ("R", net) not in position:
-            continue
+    for strap, net in enumerate(strapped):
         y_strap = strap_y + strap * 700
         x_left, x_right = sorted((position[("L", net)], position[("R", net)]))
         for x in (x_left, x_right):
@@ -209,7 +231,6 @@ def comparator(params=ComparatorParams()):
             trunks[("L", net) if x == position[("L", net)] else ("R", net)] = trunk
             layout.paint("metal2", Box(x - TRUNK_WIDTH // 2, trunk.y0, x + TRUNK_WIDTH // 2, y_strap + 185))
         layout.paint("metal3", Box(x_left - 165, y_strap - 165, x_right + 165, y_strap + 165))
-        strap += 1
 
     # NWELL TAP RING AROUND THE PFETS
     pfet_pieces = placed[pfet_index]

@@ -1,4 +1,4 @@
-* StrongARM comparator, SR output latch, ready = NAND of the precharged latch nodes
+* StrongARM comparator, buffered NOR output latch, ready = NAND of the precharged latch nodes
 .subckt {{ name }} {{ ports | join(' ') }}
 * tail
 {% for i in range(p.tail_fingers) %}
@@ -21,15 +21,25 @@ XM7 AN CLK VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.reset_w | um 
 XM8 AP CLK VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.reset_w | um }} nf=1
 XM9 DP CLK VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.reset_w | um }} nf=1
 XM10 DN CLK VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.reset_w | um }} nf=1
-* SR latch: OUTP = NAND(AN, OUTN), OUTN = NAND(AP, OUTP)
-XM11 OUTP AN VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
-XM12 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
-XM13 OUTP AN SP VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
-XM14 SP OUTN VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
-XM15 OUTN AP VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
-XM16 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
-XM17 OUTN AP SN VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
-XM18 SN OUTP VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+* equalizers: the reset leaves no difference on AP-AN or DP-DN that follows the last decision
+XM29_0 AP CLK AN VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.equalizer_w | um }} nf=1
+XM29_1 AN CLK AP VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.equalizer_w | um }} nf=1
+XM30_0 AN CLK DN VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.equalizer_w | um }} nf=1
+XM30_1 AP CLK DP VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.equalizer_w | um }} nf=1
+* output buffers: each latch node sees one inverter, whatever the SR latch holds (review of hysteresis)
+XM11 BP AP VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
+XM12 BP AP VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM13 BN AN VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
+XM14 BN AN VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+* SR latch: OUTP = NOR(BP, OUTN), OUTN = NOR(BN, OUTP)
+XM15 SP BP VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.nor_p_w | um }} nf=1
+XM16 OUTP OUTN SP VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.nor_p_w | um }} nf=1
+XM17 OUTP BP VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM18 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM25 SN BN VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.nor_p_w | um }} nf=1
+XM26 OUTN OUTP SN VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.nor_p_w | um }} nf=1
+XM27 OUTN BN VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM28 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
 * ready: NAND(AP, AN), pull-down split in two mirrored halves to load AP and AN alike
 XM19 RDY AP VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
 XM20 RDY AN VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
