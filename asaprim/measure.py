@@ -80,13 +80,21 @@ def regeneration_tau(time, first, second, start_time, low=0.05, high=0.4, tolera
 
 
 def decisions(time, clock, output, vdd, inputs=None):
-    """The output at the end of every clock-high phase, with the input there: [(input, output high)]."""
+    """The output at the end of every clock-high phase, with the input where CLK rose: [(input, output high)].
+
+    The latch decides in the first few hundred ps after CLK rises, so a ramp is read there and not where
+    CLK falls, which would shift a rising and a falling ramp apart by what it moves in the evaluation.
+    """
     half = vdd / 2
     found = []
+    rise = None
     for index in range(1, len(time)):
+        if clock[index - 1] < half <= clock[index]:
+            rise = index
         if clock[index - 1] >= half > clock[index]:
             sample = index - 1
-            found.append((inputs[sample] if inputs else None, output[sample] > half))
+            start = rise if rise is not None else 0
+            found.append((inputs[start] if inputs else None, output[sample] > half))
     if not found:
         raise MeasureError("the clock never falls, so no decision was taken")
     return found

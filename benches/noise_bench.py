@@ -11,7 +11,7 @@ from asaprim.noise import probit_fit, transistors, sample_rms
 CELL = "comparator"
 PORTS = {"INP": "inp", "INN": "inn", "CLK": "clk", "OUTP": "outp", "OUTN": "outn", "RDY": "rdy", "VDD": "vdd",
          "VSS": "0"}
-PERIOD, HIGH, FIRST = 4e-9, 2e-9, 2e-9      # CLK high evaluates; 2 ns low resets fully (doc/duty_cycle.rst)
+PERIOD, HIGH, FIRST = 8e-9, 6e-9, 2e-9      # 6 ns to decide, so a slow latch near its threshold still decides
 RAMP_CYCLES, RAMP_SPAN = 100, 10e-3
 NOISE_STEP = 20e-12            # noise sample interval and largest time step: white to well past 1 / (2 x 145 ps)
 NOISE_FREQUENCY = 1e9          # white level read above the flicker corner

@@ -33,8 +33,10 @@ times are from ``.ci/run`` on a clean clone with 2 cores.
      - Ready taken from the SR latch outputs never falls, so the loop stalls.
      - high
      - Ready is the NAND of the precharged latch nodes AP and AN, before the SR latch.
-     - Built in the comparator (``tsense/templates/comparator.spice.j2``, LVS clean). The convert bench
-       that counts nine comparator clocks waits for the SAR.
+     - Built in the comparator (``tsense/templates/comparator.spice.j2``, LVS clean). RDY comes up to
+       0.54 ns before the outputs settle at SS (row ``comparator_output_after_ready``), so the SAR
+       must take each decision that much later. The convert bench that counts nine comparator clocks
+       waits for the SAR.
    * - R3
      - The two resistor types spread independently; at a 3-sigma skew a ±340 mV range clips.
      - high
@@ -52,7 +54,7 @@ times are from ``.ci/run`` on a clean clone with 2 cores.
      - With one DIR pair per reading, the temperature rows fail at the allowed noise.
      - high
      - Each reading and trim point is the mean of 16 DIR pairs; design target 0.25 LSB at SS.
-     - Row ``comparator_noise``: 0.235 LSB at SS after extraction, under the 0.25 LSB target
+     - Row ``comparator_noise``: 0.191 LSB at SS after extraction, under the 0.25 LSB target
        (``signoff run signoff/tsense.toml``, ``doc/comparator.rst``). The 16-pair mean waits for the
        behavioural loop.
    * - R6

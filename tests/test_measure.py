@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from asaprim.measure import MeasureError, decisions, flip_point, read_wrdata, regeneration_tau
+from asaprim.measure import MeasureError, decisions, flip_point, history_flips, read_wrdata, regeneration_tau
 
 
 def exponential(tau, start=1e-9, v0=1e-3, stop=2e-9, step=1e-12):
@@ -71,12 +71,28 @@ def test_flip_point_refuses_a_chattering_output():
         flip_point([(0.0, False), (1e-3, True), (2e-3, False), (3e-3, True)])
 
 
-def test_decisions_sample_the_end_of_each_high_phase():
+def test_decisions_pair_the_output_at_clk_falling_with_the_input_at_clk_rising():
     time = [0, 1, 2, 3, 4, 5, 6]
     clock = [0, 1.8, 1.8, 0, 1.8, 1.8, 0]
     output = [0, 0, 1.8, 1.8, 0, 0.1, 0.1]
     inputs = [0, 1, 2, 3, 4, 5, 6]
-    assert decisions(time, clock, output, 1.8, inputs) == [(2, True), (5, False)]
+    assert decisions(time, clock, output, 1.8, inputs) == [(1, True), (4, False)]
+
+
+def test_a_ramp_read_at_clk_rising_shows_no_false_memory():
+    # the threshold is 0.35 and the ramp moves 0.2 during each evaluation; read at CLK falling, the
+    # rising and falling halves would differ by twice that
+    period, high = 10, 8
+    time = [step * 0.5 for step in range(4 * 20 * period)]
+    clock = [1.8 if (t % period) < high and t % period > 0 else 0.0 for t in time]
+    ramp = [0.025 * t if t <= 200 else 0.025 * (400 - t) for t in time]
+    output, state = [], False
+    for t, c, v in zip(time, clock, ramp):
+        if c and (t % period) == 0.5:
+            state = v > 0.35
+        output.append(1.8 if state else 0.0)
+    rising, falling = history_flips(decisions(time, clock, output, 1.8, ramp)[1:])
+    assert rising == pytest.approx(falling, abs=0.3)
 
 
 def test_decisions_need_a_falling_clock():

@@ -26,7 +26,7 @@ class ComparatorParams:
     latch_p_w: float = 2.0            # cross-coupled pfet, each side
     latch_fingers: int = 2
     reset_w: float = 1.0
-    equalizer_w: float = 1.0           # AP-AN and DP-DN reset shorts, one in each half
+    equalizer_w: float = 1.0           # reset shorts AP-AN and AP-DP in one half, AN-AP and AN-DN in the other
     logic_n_w: float = 1.0
     logic_p_w: float = 1.0
     nor_p_w: float = 2.0               # series pull-up of the output latch, which sets the rising output's delay

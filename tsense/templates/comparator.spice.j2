@@ -21,7 +21,7 @@ XM7 AN CLK VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.reset_w | um 
 XM8 AP CLK VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.reset_w | um }} nf=1
 XM9 DP CLK VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.reset_w | um }} nf=1
 XM10 DN CLK VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.reset_w | um }} nf=1
-* equalizers: the reset leaves no difference on AP-AN or DP-DN that follows the last decision
+* equalizers: AP, AN, DP and DN tied together through the reset, so no difference is left from the last decision
 XM29_0 AP CLK AN VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.equalizer_w | um }} nf=1
 XM29_1 AN CLK AP VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.equalizer_w | um }} nf=1
 XM30_0 AN CLK DN VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.equalizer_w | um }} nf=1

@@ -7,7 +7,8 @@ a GDS), so the two views cannot drift apart. Benches run in batch ngspice on the
 
 The first user of the library is a duty-cycled resistive-bridge temperature sensor with a 9-bit
 asynchronous SAR ADC at 1.8 V, built only from these primitives. Its first block, the StrongARM
-comparator, is drawn and signed off; the bridge, DAC, SAR logic, power gate and memory follow.
+comparator, is drawn and meets its rows in `signoff run`. The bridge, DAC, SAR logic, power gate and
+memory follow, so the sensor's configuration still ends `SIGNOFF OPEN`.
 
 | Path | Contents |
 |---|---|
@@ -16,7 +17,7 @@ comparator, is drawn and signed off; the bridge, DAC, SAR logic, power gate and 
 | `benches/` | bench templates and the scripts that signoff runs after them |
 | `signoff/` | `tsense.toml`, `primitives.toml`, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases` for own inputs, `tests/fixtures` for files from elsewhere, `tests/faults` for fault patches |
-| `doc/` | block notes, the design review table |
+| `doc/` | block notes, studies, the design review table |
 
 ## Set-up and use
 
@@ -33,7 +34,12 @@ Run the tests:
     make test
 
 `make` alone builds without signing off. Magic runs one process a core for the layouts; set `JOBS=N`
-to change that. `.ci/run` does both commands and prints the open items.
+to change that. `make check-layout` runs the guard-ring check (`asaprim.layout_check`, KLayout's
+Python module from PyPI) on the comparator's GDS. `.ci/run` does all of these and prints the open
+items.
+
+The comparator's duty-cycle study runs outside CI (`python -m tsense.duty_cycle --help`, and
+`doc/duty_cycle.rst` for the commands). Its plot needs matplotlib, from `pip install -e '.[plot]'`.
 
 ## Sign-off
 
