@@ -214,8 +214,8 @@ vdd=1.62 --at temp=120``, on the same layout.
      - 0.008
      - 0.009
    * - comparator_noise (LSB, at most 0.5)
-     - X1NOISE
-     - X2NOISE
+     - 0.116
+     - 0.239
    * - CLK to settled outputs, 2 LSB input (ps)
      - 2201
      - 1141
