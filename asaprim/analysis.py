@@ -48,3 +48,42 @@ def two_point_residual(temps, readings, trim=(0.0, 100.0)):
         raise ValueError("the two trim points read the same, so the trim has no gain")
     return [trim[0] + (reading - low) * (trim[1] - trim[0]) / (high - low) - temp
             for temp, reading in zip(temps, readings)]
+
+
+def bridge_transfer(alpha_nd, alpha_po, r0, delta_t, vdd):
+    """Vp - Vn of the bridge balanced at R0, delta_t kelvin away from the balance.
+
+    alpha_nd and alpha_po are absolute coefficients in Ohm/K. P sits below a po resistor and above an nd
+    one, N the other way round, so Vp - Vn = (alpha_nd - alpha_po) VDD dT / ((alpha_nd + alpha_po) dT + 2 R0)
+    with rail A at VDD (DIR = 0). DIR = 1 reverses the sign.
+    """
+    if r0 <= 0:
+        raise ValueError("the balance resistance must be positive")
+    denominator = (alpha_nd + alpha_po) * delta_t + 2 * r0
+    if denominator <= 0:
+        raise ValueError("the coefficients take a resistance below zero at this temperature")
+    return (alpha_nd - alpha_po) * vdd * delta_t / denominator
+
+
+def bridge_energy(r0, node_cap, vdd, on_time):
+    """Energy one powered phase draws from VDD: the static current for on_time, and each output node
+    charged from ground to VDD/2 through the supply (the nodes are discharged in sleep)."""
+    if r0 <= 0 or node_cap < 0 or on_time < 0:
+        raise ValueError("resistance, capacitance and on-time must not be negative")
+    return vdd ** 2 * on_time / r0 + 2 * node_cap * vdd * vdd / 2
+
+
+def bridge_energy_5tau(c_bridge, c_dac, vdd):
+    """Dynamic bridge energy of a 5 tau on-time, 3 (C_bridge + C_DAC) VDD^2, with every node discharged
+    between samples."""
+    if c_bridge < 0 or c_dac < 0:
+        raise ValueError("capacitances must not be negative")
+    return 3 * (c_bridge + c_dac) * vdd ** 2
+
+
+def bridge_tau(r0, node_cap, switch_resistance=0.0):
+    """Time constant of one bridge output node: the two resistors of its arm in parallel, plus half the
+    on-resistance of the two rail switches in series with them, times the node capacitance."""
+    if r0 <= 0 or node_cap < 0 or switch_resistance < 0:
+        raise ValueError("resistance and capacitance must not be negative")
+    return (r0 / 2 + switch_resistance / 2) * node_cap

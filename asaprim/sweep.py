@@ -5,6 +5,7 @@ from .magic import nm
 from .primitives.guard import CLEARANCE, GuardRingParams, draw_guard_ring
 from .primitives.row import Segment, draw_row
 from .primitives.mos import MosStackParams, PairParams, cc_pair, mos_stack
+from .primitives.switch import TristateParams, tristate_switch
 
 # the bridge switches: about 2 um of nfet and 5 um of pfet at minimum length, each under 1 kOhm
 SWITCH_POINTS = [
@@ -24,6 +25,13 @@ PAIR_POINTS = [
     PairParams("nfet_01v8", 4.0, 0.3, fingers=4),
     PairParams("nfet_01v8", 1.0, 0.15, fingers=8, dummies=2),
     PairParams("pfet_01v8", 2.0, 0.5, fingers=4),
+]
+
+# the two bridge rail drivers (rail A inverts DIR, rail B follows it, both off while ENB is high) and a small one
+TRISTATE_POINTS = [
+    TristateParams(p_w=2.5, p_fingers=2, n_w=1.0, n_fingers=2, enable="low", invert=True),
+    TristateParams(p_w=2.5, p_fingers=2, n_w=1.0, n_fingers=2, enable="low"),
+    TristateParams(p_w=1.0, p_fingers=1, n_w=0.42, n_fingers=1, enable="high"),
 ]
 
 # ring kind, width and clearance past the primitive's minimum, around a small device of the ring's well
@@ -53,4 +61,4 @@ def ring_cell(kind, width, extra):
 
 def primitive_cells():
     return ([mos_stack(point) for point in STACK_POINTS] + [cc_pair(point) for point in PAIR_POINTS]
-            + [ring_cell(*point) for point in RING_POINTS])
+            + [ring_cell(*point) for point in RING_POINTS] + [tristate_switch(point) for point in TRISTATE_POINTS])

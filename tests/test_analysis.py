@@ -57,3 +57,43 @@ def test_kit_and_documented_curvatures_are_opposite():
     assert kit[120] < -1.0 and documented[120] > 1.0
     # the kit-fitted correction on a part with the documented coefficients doubles the error
     assert documented[50] - kit[50] < -2.0
+
+
+# BRIDGE HAND ANALYSIS
+def test_bridge_transfer_sign_and_size():
+    # documented coefficients at 100 kOhm: nd +142 Ohm/K, xhigh_po -247 Ohm/K, about +3.5 mV/K at 1.8 V
+    slope = analysis.bridge_transfer(142.0, -247.0, 100e3, 1.0, 1.8)
+    assert slope == pytest.approx(3.5e-3, rel=0.01)
+    assert analysis.bridge_transfer(142.0, -247.0, 100e3, -70.0, 1.8) < 0 < analysis.bridge_transfer(
+        142.0, -247.0, 100e3, 70.0, 1.8)
+
+
+def test_bridge_transfer_matches_the_divider():
+    r0, alpha_nd, alpha_po, delta_t, vdd = 100e3, 140.0, 0.0, 70.0, 1.8
+    r_nd, r_po = r0 + alpha_nd * delta_t, r0 + alpha_po * delta_t
+    divider = vdd * r_nd / (r_nd + r_po) - vdd * r_po / (r_nd + r_po)
+    assert analysis.bridge_transfer(alpha_nd, alpha_po, r0, delta_t, vdd) == pytest.approx(divider)
+
+
+def test_bridge_transfer_refuses_a_negative_resistance():
+    with pytest.raises(ValueError, match="below zero"):
+        analysis.bridge_transfer(-2000.0, -2000.0, 100e3, 60.0, 1.8)
+    with pytest.raises(ValueError, match="positive"):
+        analysis.bridge_transfer(140.0, 0.0, 0.0, 1.0, 1.8)
+
+
+def test_bridge_energy_parts():
+    static = 1.8 ** 2 * 400e-9 / 100e3
+    assert static == pytest.approx(12.96e-12)
+    assert analysis.bridge_energy(100e3, 0.0, 1.8, 400e-9) == pytest.approx(static)
+    assert analysis.bridge_energy(100e3, 1e-12, 1.8, 400e-9) == pytest.approx(static + 1e-12 * 1.8 ** 2)
+    assert analysis.bridge_energy_5tau(0.1e-12, 0.9e-12, 1.8) == pytest.approx(3 * 1e-12 * 3.24)
+    with pytest.raises(ValueError):
+        analysis.bridge_energy(100e3, -1e-15, 1.8, 400e-9)
+
+
+def test_bridge_tau():
+    assert analysis.bridge_tau(100e3, 1e-12) == pytest.approx(50e-9)
+    assert analysis.bridge_tau(100e3, 1e-12, 1000.0) == pytest.approx(50.5e-9)
+    with pytest.raises(ValueError):
+        analysis.bridge_tau(0.0, 1e-12)

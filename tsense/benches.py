@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from asaprim.render import render
-from asaprim.sweep import SWITCH_POINTS
+from asaprim.sweep import SWITCH_POINTS, TRISTATE_POINTS
 
 COMPARATOR = {
     "regen.sp": ("regen.sp.j2", dict(vin="1m", t_rise="1n", t_high="4n", period="10n", c_load="5f",
@@ -22,6 +22,9 @@ def bench_decks():
     for point in SWITCH_POINTS:
         polarity = "p" if point.device.startswith("pfet") else "n"
         decks[f"ron_{polarity}.sp"] = ("ron.sp.j2", dict(cell=point.name, polarity=polarity, vds=0.01))
+    bridge_driver = TRISTATE_POINTS[0]
+    decks["tristate.sp"] = ("tristate.sp.j2", dict(cell=bridge_driver.name, enable=bridge_driver.enable,
+                                                   invert=bridge_driver.invert, vds=0.01))
     return decks
 
 

@@ -1,0 +1,27 @@
+tristate: on-resistance of each switch of {{ cell }} with {{ (vds * 1000) | round(1) }} mV across it, and its leakage when off
+.param von={{ '{vdd}' if enable == 'high' else '0' }} voff={{ '0' if enable == 'high' else '{vdd}' }}
+Vdd vdd 0 {vdd}
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Von on 0 {von}
+Voff off 0 {voff}
+* nfet on: OUT driven low, held just above VSS
+Vn outn 0 {{ vds }}
+Xn {{ 'high' if invert else 'low' }} on outn vdd 0 {{ cell }}
+* pfet on: OUT driven high, held just below VDD
+Vp outp 0 {vdd - {{ vds }}}
+Xp {{ 'low' if invert else 'high' }} on outp vdd 0 {{ cell }}
+* both off, OUT at VDD where a floating bridge settles, and at VSS
+Vh outh 0 {vdd}
+Xh low off outh vdd 0 {{ cell }}
+Vl outl 0 0
+Xl high off outl vdd 0 {{ cell }}
+.control
+op
+let ron_n_ohm = abs({{ vds }} / i(vn))
+let ron_p_ohm = abs({{ vds }} / i(vp))
+let leak_pa = 1e12 * abs(i(vh))
+let leak_low_pa = 1e12 * abs(i(vl))
+print ron_n_ohm ron_p_ohm leak_pa leak_low_pa
+.endc
+.end

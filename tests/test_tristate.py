@@ -1,0 +1,56 @@
+import pytest
+
+from asaprim.primitives.row import LayoutError
+from asaprim.primitives.switch import TristateParams, tristate_switch
+
+
+@pytest.mark.parametrize("params, message", [
+    (TristateParams(p_w=0.40), "under the kit's minimum"),
+    (TristateParams(n_w=1.003), "off the"),
+    (TristateParams(p_fingers=1.5), "whole number"),
+    (TristateParams(n_fingers=0), "at least 1"),
+    (TristateParams(enable="rising"), "neither"),
+    (TristateParams(invert="yes"), "True or False"),
+    (TristateParams(logic_w=0.3), "under the kit's minimum"),
+    (TristateParams(l=0.14), "under the kit's minimum"),
+])
+def test_bad_parameters_stop_and_write_nothing(tmp_path, params, message):
+    with pytest.raises(LayoutError, match=message):
+        tristate_switch(params).write(tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def on(devices, gate_nets):
+    return [d for d in devices if d.g in gate_nets]
+
+
+@pytest.mark.parametrize("enable, invert", [("high", False), ("low", False), ("high", True), ("low", True)])
+def test_switches_and_their_gate_logic(enable, invert):
+    params = TristateParams(p_w=2.5, p_fingers=2, n_w=1.0, n_fingers=3, enable=enable, invert=invert)
+    cell = tristate_switch(params)
+    port = "EN" if enable == "high" else "ENB"
+    assert cell.ports == ["IN", port, "OUT", "VDD", "VSS"]
+    pull_up = [d for d in cell.devices if d.d == "OUT" and d.model == "pfet_01v8"]
+    pull_down = [d for d in cell.devices if d.d == "OUT" and d.model == "nfet_01v8"]
+    assert len(pull_up) == 2 and all(d.g == "PG" and d.s == "VDD" and d.w == 2.5 for d in pull_up)
+    assert len(pull_down) == 3 and all(d.g == "NG" and d.s == "VSS" and d.w == 1.0 for d in pull_down)
+
+    # every logic pfet is hvt, every switch pfet is not
+    logic = [d for d in cell.devices if d.d != "OUT"]
+    assert all(d.model in ("nfet_01v8", "pfet_01v8_hvt") for d in logic)
+
+    # PG is a NAND of the data and EN, NG a NOR of the data and ENB, the data being IN or its inverse
+    data = "INB" if invert else "IN"
+    assert sorted(d.g for d in logic if d.d == "PG") == sorted([data, data, "EN"])
+    assert sorted(d.g for d in logic if d.d == "NG") == sorted([data, "ENB", "ENB"])
+    inverter_out = "ENB" if enable == "high" else "EN"
+    assert {d.g for d in logic if d.d == inverter_out} == {port}
+    assert any(d.d == "INB" and d.g == "IN" for d in logic) == invert
+
+
+def test_ports_labelled_on_metal():
+    cell = tristate_switch(TristateParams(enable="low", invert=True))
+    labels = {label.text: label for label in cell.layout.labels if label.port}
+    assert sorted(labels) == sorted(cell.ports)
+    assert all(label.layer.startswith("metal") for label in labels.values())
+    assert cell.name == "tristate_p2p5x2_n1x2_enl_inv"
