@@ -100,19 +100,24 @@ def decisions(time, clock, output, vdd, inputs=None):
     return found
 
 
-def flip_point(samples):
-    """Input at which the decision turns from low to high, from (input, decision) pairs in any order.
-
-    The pairs are sorted by input; the decisions must then be all low up to one point and all high after it.
-    The figure is the midpoint of the last low and first high inputs.
-    """
+def _ordered(samples):
+    """Inputs in rising order and the decisions taken at them; at least two, no input twice."""
     if len(samples) < 2:
         raise MeasureError("fewer than two decisions")
     ordered = sorted(samples, key=lambda pair: pair[0])
     inputs = [pair[0] for pair in ordered]
     if len(set(inputs)) != len(inputs):
         raise MeasureError("two decisions at one input")
-    highs = [pair[1] for pair in ordered]
+    return inputs, [pair[1] for pair in ordered]
+
+
+def flip_point(samples):
+    """Input at which the decision turns from low to high, from (input, decision) pairs in any order.
+
+    The pairs are sorted by input; the decisions must then be all low up to one point and all high after it.
+    The figure is the midpoint of the last low and first high inputs.
+    """
+    inputs, highs = _ordered(samples)
     if all(highs) or not any(highs):
         raise MeasureError(f"every decision is {'high' if highs[0] else 'low'}: the flip lies outside "
                            f"{inputs[0]:g} V to {inputs[-1]:g} V")
@@ -132,13 +137,7 @@ def counted_flip(samples, scatter=4):
     decision to the next, it splits the scattered decisions evenly. More than scatter decisions on the
     wrong side of the figure is a comparator that is not settled, and fails.
     """
-    if len(samples) < 2:
-        raise MeasureError("fewer than two decisions")
-    ordered = sorted(samples, key=lambda pair: pair[0])
-    inputs = [pair[0] for pair in ordered]
-    if len(set(inputs)) != len(inputs):
-        raise MeasureError("two decisions at one input")
-    highs = [pair[1] for pair in ordered]
+    inputs, highs = _ordered(samples)
     lows = highs.count(False)
     if lows in (0, len(highs)):
         raise MeasureError(f"every decision is {'high' if highs[0] else 'low'}: the flip lies outside "
