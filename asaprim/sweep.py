@@ -5,6 +5,7 @@ from .magic import nm
 from .primitives.guard import CLEARANCE, GuardRingParams, draw_guard_ring
 from .primitives.row import Segment, draw_row
 from .primitives.mos import MosStackParams, PairParams, cc_pair, mos_stack
+from .primitives.resistor import ResistorArrayParams, resistor_array
 from .primitives.switch import TristateParams, tristate_switch
 
 # the bridge switches: about 2 um of nfet and 5 um of pfet at minimum length, each under 1 kOhm
@@ -34,6 +35,20 @@ TRISTATE_POINTS = [
     TristateParams(p_w=1.0, p_fingers=1, n_w=0.42, n_fingers=1, enable="high"),
 ]
 
+# The bridge arrays come first. R1 and R3 are 10 x 41.5 um of nd, 99.5 kOhm at 50 C. R2 and R4 are 4 x 8.395 um of
+# xhigh_po at 0.69 um, 105.9 kOhm in the kit, which the documented body coefficients (-2.47e-3/K, 2.7e-6/K^2
+# from 25 C) take to 99.5 kOhm at 50 C. The 0.69 um width has four times the area of 0.35 um for the same
+# resistance, which halves the mismatch sigma.
+BRIDGE_ND = ResistorArrayParams("res_generic_nd", 0.5, 41.5, segments=10, resistors=2, dummies=1)
+BRIDGE_XHIGH_PO = ResistorArrayParams("res_xhigh_po", 0.69, 8.395, segments=4, resistors=2, dummies=1)
+
+RESISTOR_POINTS = [
+    BRIDGE_ND,
+    BRIDGE_XHIGH_PO,
+    ResistorArrayParams("res_generic_nd", 0.42, 2.1, segments=2, resistors=3, dummies=2),
+    ResistorArrayParams("res_xhigh_po", 1.41, 2.0, segments=2, resistors=3, dummies=0),
+]
+
 # ring kind, width and clearance past the primitive's minimum, around a small device of the ring's well
 RING_POINTS = [
     ("p", 0.41, 0.0),
@@ -61,4 +76,5 @@ def ring_cell(kind, width, extra):
 
 def primitive_cells():
     return ([mos_stack(point) for point in STACK_POINTS] + [cc_pair(point) for point in PAIR_POINTS]
-            + [ring_cell(*point) for point in RING_POINTS] + [tristate_switch(point) for point in TRISTATE_POINTS])
+            + [ring_cell(*point) for point in RING_POINTS] + [tristate_switch(point) for point in TRISTATE_POINTS]
+            + [resistor_array(point) for point in RESISTOR_POINTS])

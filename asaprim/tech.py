@@ -23,9 +23,22 @@ VIAS = {("locali", "metal1"): "mcon", ("metal1", "metal2"): "via1",
         ("metal2", "metal3"): "via2", ("metal3", "metal4"): "via3"}
 NWELL = "nwell"
 
+# RESISTOR TYPES
+# res_xhigh_po is uhrpoly; xhrpoly is the 320 Ohm/sq res_high_po.
+RESISTOR_TYPES = {"res_generic_nd": "ndiffres", "res_xhigh_po": "uhrpoly"}
+RESISTOR_ENDS = {"res_generic_nd": ("ndiff", "ndc"), "res_xhigh_po": ("xpc", "xpc")}
+XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+# Magic extracts an xhigh_po body as its drawn length plus 0.16 um (its marker reaches into both contacts)
+XHIGH_PO_LENGTH_ADDED = 0.16
+
 # minimum device sizes in the kit's model bins, in um
 MIN_W = {"nfet_01v8": 0.42, "nfet_01v8_lvt": 0.42, "pfet_01v8": 0.42, "pfet_01v8_hvt": 0.42}
 MIN_L = {"nfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8": 0.15, "pfet_01v8_hvt": 0.15}
+
+# smallest resistor segments that the kit's device generator draws, in um
+RESISTOR_MIN_W = {"res_generic_nd": 0.42, "res_xhigh_po": 0.35}
+RESISTOR_MIN_L = {"res_generic_nd": 2.10, "res_xhigh_po": 0.50}
 
 
 def polarity(device):
@@ -78,6 +91,11 @@ RULES = {
     "m3_enc_via2": (0.025, "met3.4"),
     "m3_width": (0.300, "met3.1"),
     "m3_space": (0.300, "met3.2"),
+    "xres_width": (0.350, "P+ poly.1a"),
+    "xres_space": (0.210, "poly.2"),
+    "xres_to_diff": (0.480, "poly.9"),
+    "xpc_width": (0.350, "licon.1b + 2 * li.5"),
+    "xpc_length": (2.160, "licon.1c + li.5"),
 }
 
 

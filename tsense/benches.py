@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from asaprim.render import render
-from asaprim.sweep import SWITCH_POINTS, TRISTATE_POINTS
+from asaprim.sweep import BRIDGE_ND, BRIDGE_XHIGH_PO, SWITCH_POINTS, TRISTATE_POINTS
 
 COMPARATOR = {
     "regen.sp": ("regen.sp.j2", dict(vin="1m", t_rise="1n", t_high="4n", period="10n", c_load="5f",
@@ -25,6 +25,8 @@ def bench_decks():
     bridge_driver = TRISTATE_POINTS[0]
     decks["tristate.sp"] = ("tristate.sp.j2", dict(cell=bridge_driver.name, enable=bridge_driver.enable,
                                                    invert=bridge_driver.invert, vds=0.01))
+    for kind, point in (("nd", BRIDGE_ND), ("po", BRIDGE_XHIGH_PO)):
+        decks[f"rratio_{kind}.sp"] = ("rratio.sp.j2", dict(cell=point.name, ports=point.ports()))
     return decks
 
 

@@ -1,7 +1,8 @@
 """The sensor's cells."""
 
+from .bridge import bridge
 from .comparator import comparator
 
 
 def sensor_cells():
-    return [comparator()]
+    return [comparator(), bridge()]

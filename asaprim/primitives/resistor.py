@@ -1,0 +1,245 @@
+"""Interdigitated resistor array in its tap ring."""
+
+from dataclasses import dataclass
+
+from .. import tech
+from ..cell import Cell
+from ..magic import Box, Layout, nm
+from ..render import render
+from .guard import CLEARANCE, MIN_WIDTH, GuardRingParams, draw_guard_ring
+from .mos import _check_count, _name_part
+from .row import LayoutError
+
+TRACK_HEIGHT = 290
+TRACK_PITCH = 460
+TRACK_GAP = 200          # end of the segments to the first jumper track
+BODY_NET = "B"
+
+
+@dataclass
+class Resistor:
+    name: str
+    model: str
+    a: str
+    b: str
+    body: str
+    w: float
+    l: float
+
+
+def _check_size(value, what):
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise LayoutError(f"{what} must be a number in um, not {value!r}")
+    if abs(value / tech.GRID - round(value / tech.GRID)) > 1e-6:
+        raise LayoutError(f"{what} {value} um is off the {tech.GRID} um grid")
+
+
+@dataclass(frozen=True)
+class ResistorArrayParams:
+    device: str
+    w: float
+    l: float                 # of one segment, as the netlist gives it
+    segments: int = 2        # per resistor
+    resistors: int = 2
+    dummies: int = 1         # at each end of the row
+
+    def check(self):
+        if self.device not in tech.RESISTOR_TYPES:
+            raise LayoutError(f"unknown device {self.device!r}; known: {', '.join(tech.RESISTOR_TYPES)}")
+        _check_size(self.w, f"{self.device} width")
+        _check_size(self.l, f"{self.device} segment length")
+        if self.w < tech.RESISTOR_MIN_W[self.device] - 1e-9:
+            raise LayoutError(f"{self.device} width {self.w} um is under the kit's minimum "
+                              f"{tech.RESISTOR_MIN_W[self.device]} um")
+        if self.device == "res_xhigh_po" and not any(abs(self.w - w) < 1e-9 for w in tech.XHIGH_PO_WIDTHS):
+            raise LayoutError(f"res_xhigh_po width {self.w} um is not one of the kit's widths "
+                              f"{', '.join(f'{w:g}' for w in tech.XHIGH_PO_WIDTHS)} um")
+        if self.l < tech.RESISTOR_MIN_L[self.device] - 1e-9:
+            raise LayoutError(f"{self.device} segment length {self.l} um is under the kit's minimum "
+                              f"{tech.RESISTOR_MIN_L[self.device]} um")
+        _check_count(self.segments, "segments per resistor", 2)
+        _check_count(self.resistors, "resistors", 2)
+        _check_count(self.dummies, "dummies", 0)
+        if self.segments % 2:
+            raise LayoutError(f"segments per resistor must be even for a common centroid, not {self.segments}")
+
+    @property
+    def name(self):
+        return (f"resarray_{self.device.removeprefix('res_')}_w{_name_part(self.w)}_l{_name_part(self.l)}"
+                f"_s{self.segments}_r{self.resistors}_d{self.dummies}")
+
+    @property
+    def model(self):
+        if self.device == "res_xhigh_po":
+            return f"res_xhigh_po_{self.w:.2f}".replace(".", "p")
+        return self.device
+
+    def order(self):
+        """The resistor of each segment, left to right, dummies left out."""
+        # ABBA ABBA: an even count of mirrored blocks puts every centroid at the centre, so a linear gradient cancels
+        owners = list(range(self.resistors))
+        columns = []
+        for block in range(self.segments):
+            columns += owners if block % 2 == 0 else owners[::-1]
+        return columns
+
+    def ports(self):
+        ends = [f"R{index + 1}{end}" for index in range(self.resistors) for end in "AB"]
+        return ends + [BODY_NET]
+
+
+# DEVICE GEOMETRY
+# Three contacts deep at each nd end. Magic's rc extraction gives a contact 185 Ohm, and the 20 ends of the
+# 10-segment bridge resistor then add 5% of temperature-flat resistance with one contact, 3.5% with three.
+ND_END_CONTACTS = 3
+
+
+@dataclass(frozen=True)
+class _Style:
+    body: str
+    end: str
+    contact: str
+    end_length: int        # end material past the body, in nm
+    contact_inset: int     # contact to the end's edges
+    space: int             # between neighbouring segments
+    tap_space: int         # from the resistive layers to the tap ring
+
+
+def _style(params):
+    body = tech.RESISTOR_TYPES[params.device]
+    end, contact = tech.RESISTOR_ENDS[params.device]
+    if params.device == "res_xhigh_po":
+        # the whole end is the contact: xpc carries its own local interconnect
+        return _Style(body, end, contact, nm(tech.rule("xpc_length")), 0,
+                      nm(tech.rule("xres_space")), nm(tech.rule("xres_to_diff")))
+    contacts = ND_END_CONTACTS * nm(tech.rule("licon")) + (ND_END_CONTACTS - 1) * nm(tech.rule("licon_space"))
+    enclosure = nm(tech.rule("diff_enc_licon_dir"))
+    return _Style(body, end, contact, contacts + 2 * enclosure, enclosure,
+                  nm(tech.rule("diff_space")), nm(tech.rule("diff_space")))
+
+
+def _drawn_length(params):
+    if params.device == "res_xhigh_po":
+        return nm(params.l - tech.XHIGH_PO_LENGTH_ADDED)
+    return nm(params.l)
+
+
+# NETLIST
+def array_devices(params):
+    """Each resistor's segments in series from its A to its B port; node k joins segments k - 1 and k."""
+    # no dummies: they are drawn shorted to B, and LVS drops shorted devices
+    devices = []
+    for index in range(params.resistors):
+        prefix = f"R{index + 1}"
+        nodes = [prefix + "A"] + [f"{prefix}_{k}" for k in range(1, params.segments)] + [prefix + "B"]
+        for k in range(params.segments):
+            devices.append(Resistor(f"{prefix}_S{k}", params.model, nodes[k], nodes[k + 1], BODY_NET,
+                                    params.w, params.l))
+    return devices
+
+
+# LAYOUT
+def _wires(params):
+    """Metal1 wires at each end: (net, columns) for jumpers and port pads, top and bottom."""
+    order = params.order()
+    columns = {}
+    for column, index in enumerate(order):
+        columns.setdefault(index, []).append(column + params.dummies)
+    top, bottom = [], []
+    for index in range(params.resistors):
+        prefix = f"R{index + 1}"
+        place = columns[index]
+        bottom.append((prefix + "A", [place[0]]))
+        for k in range(1, params.segments):
+            # segment k - 1 runs up when k is odd, so odd nodes join at the top
+            (top if k % 2 else bottom).append((f"{prefix}_{k}", [place[k - 1], place[k]]))
+        bottom.append((prefix + "B", [place[-1]]))
+    return top, bottom
+
+
+def _assign_tracks(wires, centre, half):
+    """Put each wire on the lowest track where it keeps the metal1 space to the wires already there."""
+    space = nm(tech.rule("m1_space"))
+    ends, placed = [], []
+    for net, columns in sorted(wires, key=lambda wire: min(wire[1])):
+        left = centre(min(columns)) - half
+        right = centre(max(columns)) + half
+        for track, end in enumerate(ends):
+            if end + space <= left:
+                ends[track] = right
+                break
+        else:
+            track = len(ends)
+            ends.append(right)
+        placed.append((net, columns, track, left, right))
+    return placed
+
+
+def resistor_array(params):
+    params.check()
+    style = _style(params)
+    devices = array_devices(params)
+    layout = Layout(params.name)
+
+    width, length = nm(params.w), _drawn_length(params)
+    pitch = width + style.space
+    count = len(params.order()) + 2 * params.dummies
+    centre = lambda column: column * pitch + (width // 2) // 5 * 5
+    landing = nm(tech.rule("mcon")) // 2 + nm(tech.rule("m1_enc_mcon"))
+    half = max(((pitch - nm(tech.rule("m1_space"))) // 2) // 5 * 5, landing)
+
+    # segments
+    terminals = {}
+    for column in range(count):
+        x0 = column * pitch
+        layout.paint(style.body, Box(x0, 0, x0 + width, length))
+        for side, y0 in (("top", length), ("bottom", -style.end_length)):
+            end = layout.paint(style.end, Box(x0, y0, x0 + width, y0 + style.end_length))
+            if style.contact != style.end:
+                contact = layout.paint(style.contact, end.grown(-style.contact_inset))
+                reach = nm(tech.rule("li_enc_dir"))
+                terminals[(column, side)] = Box(contact.x0, contact.y0 - reach, contact.x1, contact.y1 + reach)
+            else:
+                terminals[(column, side)] = end
+    drawn = layout.bbox()
+
+    # jumpers and port pads
+    top, bottom = _wires(params)
+    pads = {}
+    for side, wires in (("top", top), ("bottom", bottom)):
+        for net, columns, track, left, right in _assign_tracks(wires, centre, half):
+            if side == "top":
+                y0 = length + style.end_length + TRACK_GAP + track * TRACK_PITCH
+            else:
+                y0 = -style.end_length - TRACK_GAP - TRACK_HEIGHT - track * TRACK_PITCH
+            wire = layout.paint("metal1", Box(left, y0, right, y0 + TRACK_HEIGHT))
+            middle = y0 + TRACK_HEIGHT // 2
+            for column in columns:
+                terminal = terminals[(column, side)]
+                stub = (Box(terminal.x0, terminal.y0, terminal.x1, middle) if side == "top"
+                        else Box(terminal.x0, middle, terminal.x1, terminal.y1))
+                layout.paint("locali", stub)
+                layout.via("locali", "metal1", centre(column), middle)
+            if len(columns) == 1:
+                pads[net] = wire
+
+    # tap ring, clear of the resistive layers by their own spacing
+    inner = layout.bbox().grown(nm(CLEARANCE)).union(drawn.grown(style.tap_space))
+    ring = GuardRingParams("p", tuple(value / 1000 for value in (inner.x0, inner.y0, inner.x1, inner.y1)),
+                           net=BODY_NET)
+    draw_guard_ring(layout, ring, content=layout.bbox())
+
+    # dummies tied to the ring at both ends
+    into_ring = nm(MIN_WIDTH) // 2 // 5 * 5
+    dummies = list(range(params.dummies)) + list(range(count - params.dummies, count))
+    for column in dummies:
+        top_end, bottom_end = terminals[(column, "top")], terminals[(column, "bottom")]
+        layout.paint("locali", Box(top_end.x0, top_end.y0, top_end.x1, inner.y1 + into_ring))
+        layout.paint("locali", Box(bottom_end.x0, inner.y0 - into_ring, bottom_end.x1, bottom_end.y1))
+
+    ports = params.ports()
+    for port in ports:
+        if port != BODY_NET:
+            layout.label(port, "metal1", pads[port], port=True)
+    netlist = render("resistor_array.spice.j2", name=params.name, ports=ports, devices=devices)
+    return Cell(params.name, ports, devices, layout, params, schematic=netlist)
