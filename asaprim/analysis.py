@@ -66,16 +66,20 @@ def bridge_transfer(alpha_nd, alpha_po, r0, delta_t, vdd):
 
 
 def bridge_energy(r0, node_cap, vdd, on_time):
-    """Energy one powered phase draws from VDD: the static current for on_time, and each output node
-    charged from ground to VDD/2 through the supply (the nodes are discharged in sleep)."""
+    """Energy one powered phase draws from VDD, the output nodes starting discharged.
+
+    r0 is the bridge's input resistance and node_cap the capacitance on each output node. Besides the static
+    current for on_time, each node charges to VDD/2 while its lower resistor draws less than its share, which
+    costs node_cap VDD^2 / 4 a node. For an on-time of 5 tau this gives 3 node_cap VDD^2.
+    """
     if r0 <= 0 or node_cap < 0 or on_time < 0:
         raise ValueError("resistance, capacitance and on-time must not be negative")
-    return vdd ** 2 * on_time / r0 + 2 * node_cap * vdd * vdd / 2
+    return vdd ** 2 * on_time / r0 + node_cap * vdd * vdd / 2
 
 
 def bridge_energy_5tau(c_bridge, c_dac, vdd):
-    """Dynamic bridge energy of a 5 tau on-time, 3 (C_bridge + C_DAC) VDD^2, with every node discharged
-    between samples."""
+    """Bridge energy of a 5 tau on-time, 3 (C_bridge + C_DAC) VDD^2, with C_bridge and C_DAC on each output
+    node and every node discharged between samples."""
     if c_bridge < 0 or c_dac < 0:
         raise ValueError("capacitances must not be negative")
     return 3 * (c_bridge + c_dac) * vdd ** 2

@@ -86,10 +86,17 @@ def test_bridge_energy_parts():
     static = 1.8 ** 2 * 400e-9 / 100e3
     assert static == pytest.approx(12.96e-12)
     assert analysis.bridge_energy(100e3, 0.0, 1.8, 400e-9) == pytest.approx(static)
-    assert analysis.bridge_energy(100e3, 1e-12, 1.8, 400e-9) == pytest.approx(static + 1e-12 * 1.8 ** 2)
+    assert analysis.bridge_energy(100e3, 1e-12, 1.8, 400e-9) == pytest.approx(static + 1e-12 * 1.8 ** 2 / 2)
     assert analysis.bridge_energy_5tau(0.1e-12, 0.9e-12, 1.8) == pytest.approx(3 * 1e-12 * 3.24)
     with pytest.raises(ValueError):
         analysis.bridge_energy(100e3, -1e-15, 1.8, 400e-9)
+
+
+def test_bridge_energy_over_5_tau_is_the_reference_formula():
+    r0, c_bridge, c_dac = 100e3, 0.11e-12, 0.95e-12
+    tau = analysis.bridge_tau(r0, c_bridge + c_dac)
+    assert analysis.bridge_energy(r0, c_bridge + c_dac, 1.8, 5 * tau) == pytest.approx(
+        analysis.bridge_energy_5tau(c_bridge, c_dac, 1.8))
 
 
 def test_bridge_tau():

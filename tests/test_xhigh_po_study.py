@@ -36,3 +36,17 @@ def test_a_netlist_without_both_types_fails():
     only_nd = "\n".join(line for line in NETLIST.splitlines() if "xhigh_po" not in line)
     with pytest.raises(MeasureError, match="both are needed"):
         scaled(only_nd)
+
+
+def test_curvature_of_a_pure_parabola_in_both_signs():
+    from tsense.xhigh_po_study import correction_curvature
+    temps = [-20, 0, 50, 100, 120]
+    for c in (2e-4, -3e-4):
+        residual = [c * t * (t - 100) for t in temps]
+        assert correction_curvature(temps, residual) == pytest.approx(c)
+
+
+def test_curvature_needs_a_temperature_off_the_trim_points():
+    from tsense.xhigh_po_study import correction_curvature
+    with pytest.raises(MeasureError, match="no curvature"):
+        correction_curvature([0, 100], [0.0, 0.0])

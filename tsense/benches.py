@@ -12,6 +12,7 @@ COMPARATOR = {
                                       c_load="5f", step="20p")),
     "hysteresis.sp": ("hysteresis.sp.j2", dict(span="6m", t_first="2n", t_high="8n", period="10n", t_ramp="602n",
                                               t_stop="1202n", c_load="5f", step="20p")),
+    "bridge.sp": ("bridge.sp.j2", dict(temps=[-20, 27, 50, 120])),
     "delay.sp": ("delay.sp.j2", dict(t_first="2n", t_input="1n", t_high="8n", period="10n", period2="20n", t_stop="62n",
                                     c_load="5f", step="10p")),
 }

@@ -104,6 +104,15 @@ def study(netlist, cell, out, vdd=1.8, corner="tt"):
     return results
 
 
+def correction_curvature(temps, residual, trim=(0.0, 100.0)):
+    """Least-squares c of the correction c (T - T0)(T - T1), which is zero at both trim points."""
+    shape = [(temp - trim[0]) * (temp - trim[1]) for temp in temps]
+    weight = sum(value * value for value in shape)
+    if weight == 0:
+        raise MeasureError("every temperature is a trim point, so no curvature can be fitted")
+    return sum(value * error for value, error in zip(shape, residual)) / weight
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", default=str(ROOT / "build" / "spice" / "bridge.spice"))
@@ -122,11 +131,15 @@ def main(argv=None):
     print(f"largest_mv = {worst * 1e3:.1f}")
     print(f"margin_mv = {(limit - worst) * 1e3:.1f}")
 
-    # TRIM RESIDUAL WITH THE DOCUMENTED COEFFICIENTS
-    documented = [results["documented"][(temp, 0)] for temp in TEMPS]
-    residual = analysis.two_point_residual(TEMPS, documented)
-    for temp, error in zip(TEMPS, residual):
-        print(f"residual at {temp:4d} C = {error:+.2f} K")
+    # TRIM RESIDUAL AND A SECOND-ORDER CORRECTION, FOR THE KIT AND THE DOCUMENTED COEFFICIENTS
+    for name in ("kit", "documented"):
+        readings = [results[name][(temp, 0)] for temp in TEMPS]
+        residual = analysis.two_point_residual(TEMPS, readings)
+        curvature = correction_curvature(TEMPS, residual)
+        print(f"{name}: curvature_k_per_k2 = {curvature:.4e}")
+        for temp, error in zip(TEMPS, residual):
+            corrected = error - curvature * (temp - 0.0) * (temp - 100.0)
+            print(f"{name}: residual at {temp:4d} C = {error:+.2f} K, corrected {corrected:+.2f} K")
 
 
 if __name__ == "__main__":
