@@ -22,8 +22,9 @@ times are from ``.ci/run`` on a clean clone with 2 cores.
      - Range designed for the documented coefficients; sign-off on the kit as ngspice reads it; a
        study sets each xhigh_po length per temperature.
      - ``tests/test_kit_r0.py`` prints both resistors from the kit at tt: nd 90.03 kOhm at -20 C and
-       109.55 kOhm at 120 C, xhigh_po 107.46 kOhm and 107.42 kOhm. Only nd moves. The study waits for
-       the bridge.
+       109.55 kOhm at 120 C, xhigh_po 107.46 kOhm and 107.42 kOhm. Only nd moves. The xhigh_po
+       study (``python -m tsense.xhigh_po_study``, ``doc/bridge.rst``) gives +-239 mV over -20 C to
+       120 C with the documented coefficients, against -144 mV to +32 mV with the kit.
    * - R1
      - Split-half DAC bits of one unit would need half-unit MIMs under the capm.1 width.
      - high
@@ -41,7 +42,9 @@ times are from ``.ci/run`` on a clean clone with 2 cores.
      - The two resistor types spread independently; at a 3-sigma skew a ±340 mV range clips.
      - high
      - Full scale ±420 mV.
-     - Waits for the xhigh_po study with both 3-sigma skews.
+     - The xhigh_po study with both 3-sigma skews reaches 409.7 mV, 10.3 mV inside the full scale,
+       before the xhigh_po mismatch (about 6 mV sigma of offset) and the comparator offset are added
+       (``doc/bridge.rst``). Row ``range_clip`` waits for the temperature study.
    * - R4
      - A quarter-width input device reaches no row.
      - high
@@ -103,7 +106,10 @@ times are from ``.ci/run`` on a clean clone with 2 cores.
      - Holds for the plan: with the linear bridge transfer and trim at 0 C and 100 C, the kit residual
        is +1.68 K at 50 C and -1.54 K at 120 C, the documented one -1.31 K and +1.31 K
        (``pytest -s tests/test_analysis.py``), so the kit correction leaves about -3.0 K at 50 C on
-       silicon. Waits for the temperature study and the xhigh_po study.
+       silicon. On the drawn bridge (``doc/bridge.rst``) the sign depends on the xhigh_po TC2: with
+       the model card's 2.7e-6/K^2 the documented curvature has the kit's sign and the kit correction
+       leaves at most 0.6 K, with TC1 alone it is opposite and leaves -2.3 K at 50 C. The published
+       correction comes from the documented study. Holding it to ±2 K waits for the temperature study.
    * - S2
      - At wake-up the SAR logic can pulse DONE while VDDG rises, which writes a random code into the
        memory and raises the port's DONE before the sample is taken.
