@@ -64,8 +64,10 @@ times are from ``.ci/run`` on a clean clone with 2 cores.
      - Sign-off cannot end in 60 minutes on 2 cores with whole-sensor sweeps.
      - high
      - Temperature and DNL benches on the extracted ``core``; 100 core-minutes in all.
-     - ``.ci/run`` on a clean clone with 2 cores: 140 s in all. Spec check of ``tsense`` 77 s (regen,
-       5 runs; offset, 40 runs of 5 s each); ``primitives`` spec 7 s.
+     - ``.ci/run`` on a clean clone with 2 cores and an empty HOME: 773 s in all at commit e9954ed.
+       Spec check of ``tsense`` 685 s, most of it the noise bench (five runs of about 3.5 minutes)
+       and the 40 offset samples; ``primitives`` spec 9 s. The temperature and DNL benches are not
+       built yet.
    * - R7
      - Bridge settling at SS is only about 4 tau in 320 ns.
      - medium

@@ -6,9 +6,10 @@ a GDS), so the two views cannot drift apart. Benches run in batch ngspice on the
 `libs.tech/combined/sky130.lib.spice`.
 
 The first user of the library is a duty-cycled resistive-bridge temperature sensor with a 9-bit
-asynchronous SAR ADC at 1.8 V, built only from these primitives. Its first block, the StrongARM
-comparator, is drawn and meets its rows in `signoff run`. The bridge, DAC, SAR logic, power gate and
-memory follow, so the sensor's configuration still ends `SIGNOFF OPEN`.
+asynchronous SAR ADC at 1.8 V, built only from these primitives. Its first blocks, the StrongARM
+comparator and the resistive bridge with its rail drivers, are drawn and meet their rows in
+`signoff run`. The DAC, SAR logic, power gate and memory follow, so the sensor's configuration still
+ends `SIGNOFF OPEN`.
 
 | Path | Contents |
 |---|---|
@@ -38,8 +39,10 @@ to change that. `make check-layout` runs the guard-ring check (`asaprim.layout_c
 Python module from PyPI) on the comparator's GDS. `.ci/run` does all of these and prints the open
 items.
 
-The comparator's duty-cycle study runs outside CI (`python -m tsense.duty_cycle --help`, and
-`doc/duty_cycle.rst` for the commands). Its plot needs matplotlib, from `pip install -e '.[plot]'`.
+Two studies run outside CI: the comparator's duty cycle (`python -m tsense.duty_cycle --help`, and
+`doc/duty_cycle.rst` for the commands; its plot needs matplotlib, from `pip install -e '.[plot]'`)
+and the bridge with the documented xhigh_po coefficients (`python -m tsense.xhigh_po_study --out DIR`,
+`doc/bridge.rst`).
 
 ## Sign-off
 
