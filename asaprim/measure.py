@@ -167,14 +167,17 @@ def history_flips(samples):
     return counted_flip(up), counted_flip(down)
 
 
-def _crossing(time, values, level, start, stop):
-    """First time in [start, stop) at which values cross level either way, interpolated."""
-    for index in range(max(start, 1), stop):
+def crossings(time, values, level, rising=True):
+    """Interpolated times at which values cross level in one direction."""
+    if len(time) != len(values):
+        raise MeasureError("the time and the waveform differ in length")
+    found = []
+    for index in range(1, len(time)):
         before, after = values[index - 1], values[index]
-        if (before - level) * (after - level) < 0 or (after == level and before != level):
+        if (before < level <= after) if rising else (before >= level > after):
             fraction = (level - before) / (after - before)
-            return time[index - 1] + fraction * (time[index] - time[index - 1])
-    return None
+            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return found
 
 
 def decision_delays(time, clock, ready, positive, negative, vdd):
@@ -185,20 +188,20 @@ def decision_delays(time, clock, ready, positive, negative, vdd):
     rises before CLK falls fails.
     """
     half = vdd / 2
-    rises = [index for index in range(1, len(time)) if clock[index - 1] < half <= clock[index]]
-    falls = [index for index in range(1, len(time)) if clock[index - 1] >= half > clock[index]]
+    falls = crossings(time, clock, half, rising=False)
+    ready_rises = crossings(time, ready, half)
+    changes = [moment for output in (positive, negative)
+               for moment in crossings(time, output, half) + crossings(time, output, half, rising=False)]
     delays = []
-    for rise in rises[1:]:
-        fall = next((index for index in falls if index > rise), None)
+    for rise in crossings(time, clock, half)[1:]:
+        fall = next((moment for moment in falls if moment > rise), None)
         if fall is None:
             break
-        start = time[rise]
-        t_ready = _crossing(time, ready, half, rise, fall)
-        if t_ready is None or ready[fall - 1] < half:
-            raise MeasureError(f"RDY does not rise in the evaluation from {start * 1e9:.2f} ns")
-        moved = [t for t in (_crossing(time, output, half, rise, fall) for output in (positive, negative))
-                 if t is not None]
-        delays.append((t_ready - start, max(moved + [t_ready]) - start))
+        t_ready = next((moment for moment in ready_rises if rise < moment < fall), None)
+        if t_ready is None:
+            raise MeasureError(f"RDY does not rise in the evaluation from {rise * 1e9:.2f} ns")
+        moved = [moment for moment in changes if rise < moment < fall]
+        delays.append((t_ready - rise, max(moved + [t_ready]) - rise))
     if not delays:
         raise MeasureError("no complete evaluation after the first")
     return delays

@@ -62,7 +62,7 @@ kit simulations the po resistors stay at their 25 C value and the bridge is off 
 resistance this has four times the area, so the mismatch sigma halves. In 30 mismatch samples at tt the
 two xhigh_po resistors spread by about 1% sigma each, and their ratio error reached 3.2%
 (``signoff sim signoff/primitives.toml rratio_po --corner tt --samples 30``). That is about 6 mV sigma
-of bridge offset. At 0.35 um the same run gave 6.8%.
+of bridge offset. The same command on the earlier 0.35 um point gave 6.8%.
 
 Hand analysis
 -------------
@@ -149,7 +149,9 @@ the bridge_tied_to_vdd fault entry added after it, which was run alone afterward
 The range and switch rows cover -20 C, 50 C and 120 C at each corner's process and supply. The
 figures at sf, fs, ff and ss for the leakage row are printed and not judged.
 
-In sleep at tt the bridge cell draws 81.5 pA on its schematic. The drivers' logic takes 24.5 pA and
+In sleep at tt the bridge cell draws 81.5 pA on its schematic, in one-off ngspice runs of
+``build/spice/bridge.spice`` outside the repository, first whole and then with the resistors, the
+switch pfets and the switch nfets left out in turn. The drivers' logic takes 24.5 pA and
 the switches 8 pA, and the nd arrays' junctions to the substrate take the other 49 pA, because the
 floating bridge settles near VDD. The plan's standby budget gives the bridge 20 pA and the always-on
 control 80 pA, so the bridge alone is over its share, while the cell as a whole stays inside the two

@@ -87,15 +87,20 @@ flips at +3.5 mV and -3.5 mV on the schematic at tt, and at +0.65 mV and -1.75 m
 layout. With one inverter on each latch node, whose load during reset is the same whatever the output
 holds, the schematic flips moved to within 0.03 mV of each other. That run also showed that a 100 ps
 time step makes decisions near the threshold scatter, so every comparator bench now limits the step
-to 20 ps or less.
+to 20 ps or less. These flips come from one-off ngspice runs of a ramp deck (+-3 mV, 0.1 mV a
+decision, 4 ns period) outside the repository, on ``build/spice/comparator.spice`` and, for the
+extracted pair, on a netlist from ``signoff sim signoff/tsense.toml offset`` of that layout in the
+previous session. None of them is a bench of the repository.
 
 The memory row (``comparator_memory``, at most 0.25 LSB, our own) takes the flip of a 0.1 mV per
 decision ramp up and then down, with 8 ns to decide and 2 ns to reset, and pairs each decision with the
 input where CLK rose. At the crossing of ss with -20 C the first buffered layout left a difference of
 about 2 mV between AP and AN at the end of a 2 ns reset, which pointed the same way as the last
-decision. The equalizers tie AP, AN, DP and DN together during the reset. They took the memory read at
-that crossing from 0.25 LSB to 0.05 LSB in a run that still read the ramp where CLK fell, which adds
-about 0.1 LSB to both (doc/duty_cycle.rst).
+decision. The equalizers tie AP, AN, DP and DN together during the reset. In one-off runs of the same
+ramp deck with 8 ns to decide, on netlists from ``signoff sim signoff/tsense.toml regen --corner ss --at
+temp=-20`` before and after the change, they took the memory at that crossing from 0.25 LSB to
+0.05 LSB. Those runs still read the ramp where CLK fell, which adds about 0.1 LSB to both
+(doc/duty_cycle.rst). The bench figures below read it where CLK rises.
 
 Output timing
 -------------
@@ -127,8 +132,11 @@ The channel order follows what the extracted offset showed.
 - The tail's CLK gate bus lies between the INP and INN buses, so CLK couples into both inputs alike.
 
 With every extracted capacitor replaced by the mean of itself and its mirror image, the threshold at tt
-moved from -1.76 mV to 0.03 mV, so the systematic offset comes from the wiring alone. The trunk and
-strap changes above took it to about -0.85 mV at tt. The two-point trim of the sensor removes a fixed
+moved from -1.76 mV to 0.03 mV, so the systematic offset comes from the wiring alone (a one-off run of
+the ramp deck on the tt netlist from ``signoff sim signoff/tsense.toml hysteresis``, before the trunk
+and strap changes, with a script outside the repository rewriting the capacitors). The trunk and
+strap changes above took it to -0.84 mV at tt (``signoff sim signoff/tsense.toml offset --samples 0
+--corner tt``). The two-point trim of the sensor removes a fixed
 offset, and the random offset is several times larger.
 
 Figures

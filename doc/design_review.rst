@@ -1,10 +1,10 @@
 Design review table
 ===================
 
-The plan was reviewed before design work (findings R0 to R12), and a second reading of the plan and
-specification gave four more cases (S1 to S4). Each row gives the failing case, its severity, the fix
-or the reason for none, and the test or run that covers it, or the part it waits for. Bench wall
-times are from ``.ci/run`` on a clean clone with 2 cores.
+The findings R0 to R12 come from the plan's review (``design-review.md`` beside the plan), and S1 to
+S4 from a second reading of the plan and specification. Each row gives the failing case, its severity,
+the fix or the reason for none, and the test or run that checks it so far, or the part it waits for.
+Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
 
 .. list-table::
    :header-rows: 1
@@ -14,7 +14,7 @@ times are from ``.ci/run`` on a clean clone with 2 cores.
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - R0
      - ngspice drops the tc1 and tc2 of ``res_xhigh_po`` (a voltage-dependent resistor body), so the
        simulated bridge shows only the nd part of the transfer.

@@ -7,6 +7,7 @@ import pytest
 from asaprim import analysis, ngspice
 from tsense.bridge import BridgeParams, bridge
 from tsense.xhigh_po_study import PO_TC1, PO_TC2, PO_TNOM, po_factor, scaled
+from tsense.xhigh_po_study import differential as study_differential
 
 VDD = 1.8
 
@@ -31,11 +32,7 @@ def resistances(folder, temps):
 
 
 def differential(folder, text, temp, direction=0):
-    (folder / "bridge.spice").write_text(text)
-    deck = (f"bridge transfer\n{ngspice.header('tt')}\n.include \"{folder / 'bridge.spice'}\"\n.temp {temp}\n"
-            f"Vdd vdd 0 {VDD}\nVdir dir 0 {VDD if direction else 0}\nVoff off 0 0\n"
-            f"Xb dir off vp vn vdd 0 bridge\n.control\nop\nlet vdiff = v(vp) - v(vn)\nprint vdiff\n.endc\n")
-    return ngspice.values(ngspice.run(deck, folder))["vdiff"]
+    return study_differential(folder, text, "bridge", temp, direction, VDD, "tt")
 
 
 def test_transfer_with_the_documented_coefficients(tmp_path, netlist):
@@ -47,7 +44,6 @@ def test_transfer_with_the_documented_coefficients(tmp_path, netlist):
     assert po_25 * po_factor(50) == pytest.approx(r0, rel=0.005)
     for temp in (-20, 50, 120):
         folder = tmp_path / f"t{temp}"
-        folder.mkdir()
         simulated = differential(folder, scaled(netlist, po_body_factor=po_factor(temp)), temp)
         hand = analysis.bridge_transfer(alpha_nd, alpha_po, r0, temp - 50, VDD)
         print(f"{temp:+4d} C: simulated {simulated * 1e3:+8.2f} mV, hand {hand * 1e3:+8.2f} mV")

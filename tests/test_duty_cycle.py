@@ -2,9 +2,9 @@ import math
 
 import pytest
 
-from asaprim.measure import MeasureError
+from asaprim.measure import MeasureError, crossings
 from tsense import duty_cycle
-from tsense.duty_cycle import (alternating, corner_conditions, crossings, decision_errors, decision_times,
+from tsense.duty_cycle import (alternating, corner_conditions, decision_errors, decision_times,
                                driver_energy, integration_gain, output_times, reset_times, residues, staircase,
                                supply_energy, threshold, window)
 

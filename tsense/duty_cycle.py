@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from asaprim import analysis, ngspice
-from asaprim.measure import MeasureError, decisions, history_flips, read_wrdata
+from asaprim.measure import MeasureError, crossings, decisions, history_flips, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tsense.limits.toml"
@@ -66,19 +66,6 @@ wrdata wave.txt {vectors}
 
 
 # WAVEFORM MEASUREMENTS
-def crossings(time, values, level, rising=True):
-    """Interpolated times at which values cross level in one direction."""
-    if len(time) != len(values):
-        raise MeasureError("the time and the waveform differ in length")
-    found = []
-    for index in range(1, len(time)):
-        before, after = values[index - 1], values[index]
-        if (before < level <= after) if rising else (before >= level > after):
-            fraction = (level - before) / (after - before)
-            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
-    return found
-
-
 def _at(time, values, moment):
     """Linear interpolation of values at moment, which must lie inside the waveform."""
     if not time[0] <= moment <= time[-1]:
