@@ -1,4 +1,4 @@
-"""StrongARM comparator with inverter-buffered NOR output latch and a ready NAND."""
+"""StrongARM comparator with inverter-buffered NOR output latch and a ready signal that waits for it."""
 
 from dataclasses import dataclass
 
@@ -13,7 +13,7 @@ PORTS = ["INP", "INN", "CLK", "OUTP", "OUTN", "RDY", "VDD", "VSS"]
 ROW_GAP = 500
 TRUNK_PITCH = 460
 TRUNK_WIDTH = 260
-CHANNEL_ORDER = ("DP", "DN", "AN", "AP", "BP", "OUTP", "OUTN")     # left trunks, outer to inner
+CHANNEL_ORDER = ("DP", "DN", "AN", "AP", "BP", "OUTP", "OUTN", "QN", "QP")     # left trunks, outer to inner
 OUTPUT_NETS = ("OUTP", "OUTN")
 
 
@@ -40,7 +40,7 @@ class ComparatorParams:
                 raise ValueError(f"{what} must be a positive even whole number, not {value!r}")
 
 
-SWAP = {"DP": "DN", "AP": "AN", "BP": "BN", "OUTP": "OUTN", "INP": "INN"}
+SWAP = {"DP": "DN", "AP": "AN", "BP": "BN", "OUTP": "OUTN", "QP": "QN", "INP": "INN"}
 SWAP.update({value: key for key, value in SWAP.items()})
 
 
@@ -75,16 +75,18 @@ def _rows(p):
     latch_p_sd = ["VDD"] + ["AN" if i % 2 == 0 else "VDD" for i in range(half)]
     pfets = ("pfets", "pfet_01v8", p.latch_p_w, p.l, [
         Segment(["OUTN", "BP"], ["OUTP", None, "VDD"], w=p.nor_p_w),
-        Segment(["AP", "AP"], ["BP", "VDD", "RDY"], w=p.logic_p_w),
+        Segment(["AP", "QP"], ["BP", "VDD", "RDY"], w=p.logic_p_w),
+        Segment(["BP", "OUTN"], ["QP", "VDD", "QP"], w=p.logic_p_w),
         Segment(["VDD"] + ["AP"] * half + [latch_p_sd[-1]], ["VDD"] + latch_p_sd + [latch_p_sd[-1]]),
         Segment(["CLK", "CLK"], ["AN", "VDD", "DP"], w=p.reset_w),
         Segment(["CLK", "CLK"], ["AP", "AN", "DN"], w=p.equalizer_w),
-    ], ["VDD", "OUTP", "BP", "RDY", "AN", "AP", "DP", "DN"], ["CLK", "AP", "BP", "OUTN"])
+    ], ["VDD", "OUTP", "BP", "QP", "RDY", "AN", "AP", "DP", "DN"], ["CLK", "AP", "QP", "BP", "OUTN"])
 
     logic = ("logicn", "nfet_01v8", p.logic_n_w, p.l, [
         Segment(["OUTN", "BP", "AP"], ["VSS", "OUTP", "VSS", "BP"]),
-        Segment(["AP", "AN"], ["VSS", None, "RDY"]),
-    ], ["VSS", "OUTP", "BP", "RDY"], ["OUTN", "BP", "AP", "AN"])
+        Segment(["BP", "OUTN"], ["VSS", None, "QP"]),
+        Segment(["QP", "QN"], ["VSS", None, "RDY"]),
+    ], ["VSS", "OUTP", "BP", "QP", "RDY"], ["OUTN", "BP", "AP", "QP", "QN"])
     return input_row, latch_n, pfets, logic
 
 

@@ -1,4 +1,4 @@
-* StrongARM comparator, buffered NOR output latch, ready = NAND of the precharged latch nodes
+* StrongARM comparator, buffered NOR output latch, ready once the output latch holds the decision
 .subckt {{ name }} {{ ports | join(' ') }}
 * tail
 {% for i in range(p.tail_fingers) %}
@@ -40,11 +40,20 @@ XM25 SN BN VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.nor_p_w | um 
 XM26 OUTN OUTP SN VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.nor_p_w | um }} nf=1
 XM27 OUTN BN VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
 XM28 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
-* ready: NAND(AP, AN), pull-down split in two mirrored halves to load AP and AN alike
-XM19 RDY AP VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
-XM20 RDY AN VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
-XM21 RDY AN SR1 VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
-XM22 SR1 AP VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
-XM23 RDY AP SR2 VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
-XM24 SR2 AN VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+* completion: QP = NAND(BP, OUTN) and QN = NAND(BN, OUTP) fall only once the output latch holds the state
+* that the resolved latch node sets, and RDY = NAND(QP, QN), its pull-down split in two mirrored halves
+XM31 QP BP VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
+XM32 QP OUTN VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
+XM33 QP OUTN SQP VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM34 SQP BP VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM35 QN BN VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
+XM36 QN OUTP VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
+XM37 QN OUTP SQN VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM38 SQN BN VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM19 RDY QP VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
+XM20 RDY QN VDD VDD sky130_fd_pr__pfet_01v8 L={{ p.l | um }} W={{ p.logic_p_w | um }} nf=1
+XM21 RDY QN SR1 VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM22 SR1 QP VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM23 RDY QP SR2 VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
+XM24 SR2 QN VSS VSS sky130_fd_pr__nfet_01v8 L={{ p.l | um }} W={{ p.logic_n_w | um }} nf=1
 .ends {{ name }}
