@@ -1,17 +1,32 @@
-delay: comparator decisions at two LSB, alternating in sign
-.param vhalf={4*0.42*vdd/1.8/512}
+delay: comparator decisions after an opposite decision, from two LSB down to 0.001 LSB about the threshold
+{% import "threshold.j2" as threshold %}
+.param lsb={0.84*vdd/1.8/512} prior=0 trial=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clk 0 pulse(0 {vdd} {{ t_first }} 50p 50p {{ t_high }} {{ period }})
-Vinp inp 0 pulse({vdd/2 + vhalf/2} {vdd/2 - vhalf/2} {{ t_input }} 50p 50p {{ period }} {{ period2 }})
-Vinn inn 0 pulse({vdd/2 - vhalf/2} {vdd/2 + vhalf/2} {{ t_input }} 50p 50p {{ period }} {{ period2 }})
+Vinp inp 0 pwl(0 {vdd/2 + prior*lsb/2} {{ t_input }} {vdd/2 + prior*lsb/2} {{ t_step }} {vdd/2 + trial*lsb/2})
+Vinn inn 0 pwl(0 {vdd/2 - prior*lsb/2} {{ t_input }} {vdd/2 - prior*lsb/2} {{ t_step }} {vdd/2 - trial*lsb/2})
 Xdut inp inn clk outp outn rdy vdd vss comparator
 Cload_p outp 0 {{ c_load }}
 Cload_n outn 0 {{ c_load }}
 Cload_r rdy 0 {{ c_load }}
-.tran {{ step }} {{ t_stop }} 0 {{ step }}
+.save v(clk) v(rdy) v(outp) v(outn)
 .control
-run
-wrdata delay.txt v(clk) v(rdy) v(outp) v(outn)
+set wr_singlescale
+* each prior decision, then a threshold search and trials of the opposite decision
+foreach prior 2 -2
+  alterparam prior = $prior
+{{ threshold.search("trial", steps, t_decided, t_read, step) | indent(2, first=true) }}
+  echo threshold after a prior of $prior LSB: $threshold LSB
+  foreach delta {{ deltas | join(' ') }}
+    let value = $threshold - $prior / 2 * $delta
+    set value = "$&value"
+    alterparam trial = $value
+    reset
+    tran {{ step }} {{ t_stop }} 0 {{ step }}
+    wrdata delay_{$prior}_{$delta}.txt v(clk) v(rdy) v(outp) v(outn)
+    destroy all
+  end
+end
 .endc
 .end

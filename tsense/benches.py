@@ -5,6 +5,8 @@ from pathlib import Path
 from asaprim.render import render
 from asaprim.sweep import BRIDGE_ND, BRIDGE_XHIGH_PO, SWITCH_POINTS, TRISTATE_POINTS
 
+DELAY_INPUTS = [2, 1, 0.3, 0.1, 0.01, 0.001]    # LSB from the threshold
+
 COMPARATOR = {
     "regen.sp": ("regen.sp.j2", dict(vin="1m", t_rise="1n", t_high="4n", period="10n", c_load="5f",
                                     step="1p", stop="3n")),
@@ -13,8 +15,9 @@ COMPARATOR = {
     "hysteresis.sp": ("hysteresis.sp.j2", dict(span="6m", t_first="2n", t_high="8n", period="10n", t_ramp="602n",
                                               t_stop="1202n", c_load="5f", step="20p")),
     "bridge.sp": ("bridge.sp.j2", dict(temps=[-20, 27, 50, 120])),
-    "delay.sp": ("delay.sp.j2", dict(t_first="2n", t_input="1n", t_high="8n", period="10n", period2="20n", t_stop="62n",
-                                    c_load="5f", step="10p")),
+    "delay.sp": ("delay.sp.j2", dict(t_first="0.5n", t_high="3n", period="5n", t_input="3.7n", t_step="3.75n",
+                                    t_read="8.45n", t_decided="8.5n", t_stop="8.7n", steps=24,
+                                    deltas=DELAY_INPUTS, c_load="5f", step="10p")),
 }
 
 
