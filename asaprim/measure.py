@@ -1,5 +1,6 @@
 """Own measurements on waveforms written by ngspice's wrdata."""
 
+import bisect
 import math
 from pathlib import Path
 
@@ -180,28 +181,80 @@ def crossings(time, values, level, rising=True):
     return found
 
 
-def decision_delays(time, clock, ready, positive, negative, vdd):
-    """Worst delays of the decisions after the first, each from CLK rising: [(ready, output)].
+def _before(time, values, moment):
+    """The last sample of values taken before moment."""
+    return values[bisect.bisect_left(time, moment) - 1]
 
-    ready is the time RDY rises through vdd/2; output is when the last of OUTP and OUTN to move crosses
-    vdd/2, or the ready time where the outputs hold the previous decision. A cycle in which RDY never
-    rises before CLK falls fails.
+
+def expected_decisions(time, clock, difference, vdd):
+    """Whether the differential input is positive just before CLK rises through vdd/2, at every rise."""
+    if len(difference) != len(time) or len(clock) != len(time):
+        raise MeasureError("the time, the clock and the input differ in length")
+    if not all(math.isfinite(value) for wave in (time, clock, difference) for value in wave):
+        raise MeasureError("a time, clock or input value is not finite")
+    rises = crossings(time, clock, vdd / 2)
+    if not rises:
+        raise MeasureError("the clock never rises")
+    values = [_before(time, difference, rise) for rise in rises]
+    if 0 in values:
+        raise MeasureError("the input is zero where CLK rises, so no decision is expected")
+    return [value > 0 for value in values]
+
+
+def decision_delays(time, clock, ready, positive, negative, vdd, expected):
+    """Delays from CLK rising of the decisions that reverse the previous one: [(ready, output)].
+
+    expected holds the decision of every evaluation, OUTP high being True. Each evaluation must start
+    with RDY low, raise RDY through vdd/2 once and end with OUTP and OUTN on opposite sides of vdd/2 as
+    expected. Where the decision reverses, both outputs must cross vdd/2 inside the evaluation; output
+    is the later of the two crossings. Evaluations that repeat the previous decision give no delay.
     """
+    if any(len(wave) != len(time) for wave in (clock, ready, positive, negative)):
+        raise MeasureError("the time and the waveforms differ in length")
+    if not all(math.isfinite(value) for wave in (time, clock, ready, positive, negative) for value in wave):
+        raise MeasureError("a time or waveform value is not finite")
+    if any(not isinstance(decision, bool) for decision in expected):
+        raise MeasureError("an expected decision is not True or False")
     half = vdd / 2
+    rises = crossings(time, clock, half)
     falls = crossings(time, clock, half, rising=False)
+    if len(expected) != len(rises):
+        raise MeasureError(f"{len(expected)} expected decisions for {len(rises)} clock rises")
     ready_rises = crossings(time, ready, half)
-    changes = [moment for output in (positive, negative)
-               for moment in crossings(time, output, half) + crossings(time, output, half, rising=False)]
+    changes = {name: sorted(crossings(time, wave, half) + crossings(time, wave, half, rising=False))
+               for name, wave in (("OUTP", positive), ("OUTN", negative))}
+
     delays = []
-    for rise in crossings(time, clock, half)[1:]:
+    for index, (rise, decision) in enumerate(zip(rises, expected)):
+        where = f"the evaluation from {rise * 1e9:.2f} ns"
         fall = next((moment for moment in falls if moment > rise), None)
         if fall is None:
-            break
-        t_ready = next((moment for moment in ready_rises if rise < moment < fall), None)
-        if t_ready is None:
-            raise MeasureError(f"RDY does not rise in the evaluation from {rise * 1e9:.2f} ns")
-        moved = [moment for moment in changes if rise < moment < fall]
-        delays.append((t_ready - rise, max(moved + [t_ready]) - rise))
+            raise MeasureError(f"{where} does not end inside the waveform")
+
+        # RDY reset and rising once
+        if _before(time, ready, rise) > half:
+            raise MeasureError(f"RDY has not reset when CLK rises in {where}")
+        t_ready = [moment for moment in ready_rises if rise < moment < fall]
+        if len(t_ready) != 1:
+            raise MeasureError(f"RDY does not rise once but {len(t_ready)} times in {where}")
+
+        # both outputs move on a reversed decision
+        reversed_decision = index > 0 and decision != expected[index - 1]
+        moved = {name: [moment for moment in found if rise < moment < fall] for name, found in changes.items()}
+        held = [name for name, found in moved.items() if not found]
+        if reversed_decision and held:
+            raise MeasureError(f"{held[0]} holds through the reversed decision of {where}")
+
+        # outputs at the end of the evaluation
+        high = [_before(time, wave, fall) > half for wave in (positive, negative)]
+        if high != [decision, not decision]:
+            raise MeasureError(f"OUTP and OUTN end {where} at {_before(time, positive, fall):.3f} V and "
+                               f"{_before(time, negative, fall):.3f} V, not {'high' if decision else 'low'} "
+                               f"and {'low' if decision else 'high'} as expected")
+
+        if reversed_decision:
+            t_output = max(found[-1] for found in moved.values())
+            delays.append((t_ready[0] - rise, t_output - rise))
     if not delays:
-        raise MeasureError("no complete evaluation after the first")
+        raise MeasureError("no evaluation after the first reverses the previous decision")
     return delays
