@@ -258,3 +258,47 @@ def decision_delays(time, clock, ready, positive, negative, vdd, expected):
     if not delays:
         raise MeasureError("no evaluation after the first reverses the previous decision")
     return delays
+
+
+# METASTABILITY
+def metastability_fit(inputs, delays):
+    """Least-squares fit of delay = t0 + tau ln(1 V / |input|) over decisions at several inputs: (t0, tau).
+
+    inputs are in volts and may be of either sign, delays in seconds. Each magnitude may appear once.
+    """
+    if len(inputs) != len(delays):
+        raise MeasureError(f"{len(inputs)} inputs and {len(delays)} delays")
+    if len(inputs) < 3:
+        raise MeasureError(f"{len(inputs)} decisions, at least three are needed for a fit")
+    if not all(math.isfinite(value) for value in list(inputs) + list(delays)):
+        raise MeasureError("an input or delay is not finite")
+    magnitudes = [abs(value) for value in inputs]
+    if 0 in magnitudes:
+        raise MeasureError("a decision at zero input has no finite delay")
+    if len(set(magnitudes)) != len(magnitudes):
+        raise MeasureError("two decisions at one input magnitude")
+
+    # Subtract the first delay before the sums, so that equal delays give a tau of exactly zero
+    # and not a rounding residue of either sign.
+    logs = [-math.log(magnitude) for magnitude in magnitudes]
+    offsets = [delay - delays[0] for delay in delays]
+    mean_log = math.fsum(logs) / len(logs)
+    mean_offset = math.fsum(offsets) / len(offsets)
+    spread = math.fsum((value - mean_log) ** 2 for value in logs)
+    tau = math.fsum((value - mean_log) * offset for value, offset in zip(logs, offsets)) / spread
+    if tau <= 0:
+        raise MeasureError(f"the delay does not grow as the input falls: tau {tau * 1e12:.3g} ps")
+    return delays[0] + mean_offset - tau * mean_log, tau
+
+
+def metastable_input(t0, tau, budget):
+    """Input magnitude in volts at which the fitted delay t0 + tau ln(1 V / |input|) reaches budget."""
+    if not all(math.isfinite(value) for value in (t0, tau, budget)):
+        raise MeasureError("t0, tau or the budget is not finite")
+    if tau <= 0 or budget <= 0:
+        raise MeasureError(f"tau {tau:g} s and the budget {budget:g} s must be positive")
+    try:
+        return math.exp(-(budget - t0) / tau)
+    except OverflowError:
+        raise MeasureError(f"a budget of {budget * 1e12:.1f} ps lies too far below t0 {t0 * 1e12:.1f} ps "
+                           f"for tau {tau * 1e12:.3g} ps") from None
