@@ -91,3 +91,30 @@ def bridge_tau(r0, node_cap, switch_resistance=0.0):
     if r0 <= 0 or node_cap < 0 or switch_resistance < 0:
         raise ValueError("resistance and capacitance must not be negative")
     return (r0 / 2 + switch_resistance / 2) * node_cap
+
+
+# COMPARATOR OVERRUN
+def overrun_probability(v_min, sigma):
+    """Chance that one decision with its input exactly at a code edge sees |input + noise| below v_min,
+    for Gaussian comparator noise of rms sigma."""
+    if not (math.isfinite(v_min) and math.isfinite(sigma)):
+        raise ValueError("v_min and sigma must be finite")
+    if sigma <= 0 or v_min < 0:
+        raise ValueError("sigma must be positive and v_min must not be negative")
+    return math.erf(v_min / (math.sqrt(2) * sigma))
+
+
+def overrun_probability_uniform(v_min, lsb, bits=9):
+    """Chance of a decision with |residue| below v_min, summed over one conversion of an input spread evenly
+    over the full scale.
+
+    At the decision of bit b the residue is spread evenly over +-2^b LSB, so that decision falls inside
+    +-v_min with the chance v_min / (2^b LSB), at most 1.
+    """
+    if not (math.isfinite(v_min) and math.isfinite(lsb)):
+        raise ValueError("v_min and the LSB must be finite")
+    if lsb <= 0 or v_min < 0:
+        raise ValueError("the LSB must be positive and v_min must not be negative")
+    if not isinstance(bits, int) or bits < 1:
+        raise ValueError(f"bits {bits!r} is not a positive whole number")
+    return math.fsum(min(1.0, v_min / (2 ** bit * lsb)) for bit in range(bits - 1, -1, -1))
