@@ -15,8 +15,8 @@ COMPARATOR = {
     "hysteresis.sp": ("hysteresis.sp.j2", dict(span="6m", t_first="2n", t_high="8n", period="10n", t_ramp="602n",
                                               t_stop="1202n", c_load="5f", step="20p")),
     "bridge.sp": ("bridge.sp.j2", dict(temps=[-20, 27, 50, 120])),
-    "delay.sp": ("delay.sp.j2", dict(t_first="0.5n", t_high="3n", period="5n", t_input="3.7n", t_step="3.75n",
-                                    t_read="8.45n", t_decided="8.5n", t_stop="8.7n", steps=24,
+    "delay.sp": ("delay.sp.j2", dict(t_first="0.5n", t_high="6n", period="8n", t_input="6.7n", t_step="6.75n",
+                                    t_read="14.45n", t_decided="14.5n", t_stop="14.7n", steps=24,
                                     deltas=DELAY_INPUTS, c_load="5f", step="10p")),
 }
 
