@@ -6,9 +6,10 @@ pull the latch nodes AP and AN and the input-pair drains DP and DN to VDD. When 
 at a rate set by INP and INN, and the cross-coupled nfets and pfets regenerate the difference on AP
 and AN. INP above INN pulls AN low. Each latch node drives one inverter (BP from AP, BN from AN), and
 a NOR latch (OUTP = NOR(BP, OUTN), OUTN = NOR(BN, OUTP)) holds the decision through the next reset.
-RDY is the NAND of AP and AN, so it is low during reset and rises once either latch node has fallen
-(review R2). The equalizers join AP to AN in both halves, and AP to DP and AN to DN, so the reset leaves
-the four nodes at one voltage.
+RDY is a completion signal. QP = NAND(BP, OUTN) and QN = NAND(BN, OUTP) fall only once the output
+latch holds the state that the resolved latch node sets, and RDY = NAND(QP, QN). RDY is low during
+reset and rises only after both outputs have crossed to the new decision. The equalizers join AP to AN
+in both halves, and AP to DP and AN to DN, so the reset leaves the four nodes at one voltage.
 
 Ports
 -----
@@ -27,10 +28,10 @@ Ports
      - low: reset; high: decide
    * - OUTP, OUTN
      - output
-     - output latch, OUTP high when INP was above INN; valid a short time after RDY (see below)
+     - output latch, OUTP high when INP was above INN; valid when RDY rises
    * - RDY
      - output
-     - high once the decision is taken, low during reset
+     - high once the outputs hold the new decision, low during reset
    * - VDD, VSS
      - supply
      - VSS is also the substrate, tied through the p+ guard ring
@@ -68,7 +69,7 @@ Devices
    * - NOR latch M15 to M18, M25 to M28
      - nfet_01v8; pfet_01v8 for the series pull-ups
      - 1.0 / 0.15; 2.0 / 0.15
-   * - ready NAND M19 to M24
+   * - completion NANDs M31 to M38 (QP, QN), ready NAND M19 to M24
      - nfet_01v8, pfet_01v8
      - 1.0 / 0.15
 

@@ -8,8 +8,9 @@ from asaprim.sweep import BRIDGE_ND, BRIDGE_XHIGH_PO, SWITCH_POINTS, TRISTATE_PO
 DELAY_INPUTS = [2, 1, 0.3, 0.1, 0.01, 0.001]    # LSB from the threshold
 
 COMPARATOR = {
-    "regen.sp": ("regen.sp.j2", dict(vin="1m", t_rise="1n", t_high="4n", period="10n", c_load="5f",
-                                    step="1p", stop="3n")),
+    "regen.sp": ("regen.sp.j2", dict(vin=0.6, t_rise="0.5n", t_high="4n", period="8n", c_load="5f",
+                                    steps=16, t_read="12.4n", t_decided="12.45n", search_step="20p",
+                                    step="1p", stop="11.5n")),
     "offset.sp": ("offset.sp.j2", dict(span="20m", t_first="2n", t_high="2n", period="4n", t_ramp="402n",
                                       c_load="5f", step="20p")),
     "hysteresis.sp": ("hysteresis.sp.j2", dict(span="6m", t_first="2n", t_high="8n", period="10n", t_ramp="602n",
