@@ -39,7 +39,7 @@ def transient_tau(folder, corner="tt", vdd=1.8, params=ComparatorParams()):
     deck = "\n".join([title, ngspice.header(corner), f".param vdd={vdd}", comparator_netlist(params), body])
     ngspice.run(deck, folder)
     time, (clock, first, second) = measure.read_wrdata(folder / "regen.txt", 3)
-    start = next(t for t, v in zip(time, clock) if v > vdd / 2)
+    start = measure.crossings(time, clock, vdd / 2)[-1]
     return measure.regeneration_tau(time, first, second, start)
 
 
