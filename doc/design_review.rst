@@ -2,7 +2,9 @@ Design review table
 ===================
 
 The findings R0 to R12 come from the plan's review (``design-review.md`` beside the plan), and S1 to
-S4 from a second reading of the plan and specification. Each row gives the failing case, its severity,
+S4 from a second reading of the plan and specification. B1 to B6 come from the review of the built
+comparator and bridge, and A1 to A4 from the review of the plan's ADC part, both in the same record.
+Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that checks it so far, or the part it waits for.
 Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
 
@@ -134,3 +136,79 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - Each code edge found by bisection to 0.02 LSB or better, DNL from the edges, and the remaining
        edge uncertainty added to the worst figure before the limit.
      - Holds for the plan. Waits for the carry bench.
+   * - B1
+     - RDY = NAND(AP, AN) rises at the metastable point, where AP = AN = 0.844 V gives RDY = 1.59 V
+       with both outputs low, and after an opposite 1 nV decision RDY led OUTN by 247 ps.
+     - high
+     - RDY is a completion signal from the output latch: QP = NAND(BP, OUTN), QN = NAND(BN, OUTP),
+       RDY = NAND(QP, QN). The own binding row ``comparator_ready_after_output`` (RDY after the
+       later output, at least 0 ps) covers 2 LSB down to 0.001 LSB about the threshold, both signs,
+       each after an opposite decision, at every corner.
+     - Rerun before the change on the schematic at tt: RDY 1.59 V at the metastable point, and RDY
+       381 ps after CLK at 1 nV with OUTN crossing some 225 ps later. After the change
+       ``tests/test_ready_metastable.py`` holds RDY low at that point (0.000 V), and the row's figures
+       are in ``doc/comparator.rst``.
+   * - B2
+     - Sign-off extracted capacitance only.
+     - high
+     - ``parasitics = "rc"`` under ``[library]`` of both configurations, so every cell is extracted
+       with R and C; the KLU solver (``[spice] options``) keeps the benches inside the CI time.
+     - Every figure in ``doc/comparator.rst``, ``doc/bridge.rst`` and ``doc/duty_cycle.rst`` is from
+       an rc run, which names itself there.
+   * - B3
+     - The bridge's sleep was judged unloaded; loaded, the floating bridge falls and its standard-Vt
+       rail pfets leak up to about 3 nA.
+     - high
+     - Loaded sleep state in the bridge bench and hvt rail pfets (bridge repair issue).
+     - Waits for the bridge repair, which comes after the comparator repairs.
+   * - B4
+     - The offset and noise benches searched only +-10 mV and +-5 mV, so a large offset stopped them.
+     - high
+     - Every comparator bench that needs the threshold (offset, hysteresis, regeneration, delay,
+       noise) first finds it by bisection over the full scale, +-256 LSB, and ramps or places its
+       levels about it. The fault ``narrow_input_device`` is aimed at the own row
+       ``comparator_offset_margin``.
+     - ``tests/test_threshold_search.py`` runs the decks on a behavioural stand-in with offsets just
+       inside and outside the old windows, both signs, and one that never flips (which must fail).
+       The fault's figures are in ``doc/comparator.rst``.
+   * - B5
+     - ``bridge_differential`` returns Vn - Vp under the name Vp - Vn.
+     - medium
+     - The sign, with a test against one simulated point (bridge repair issue).
+     - Waits for the bridge repair.
+   * - B6
+     - ``decision_delays`` read an output that held after an opposite input as settled at RDY.
+     - medium
+     - The delays are taken only of reversed decisions, checked against the expected decisions, and an
+       output that does not cross fails.
+     - ``tests/test_delay.py``: held outputs after a reversed input fail, the outputs crossing in
+       either order give the later crossing, and ``tests/test_delay_post.py`` covers the bench's
+       post script.
+   * - A1
+     - DONE and the memory data slide down with VDDG after the header opens, and a VDD-domain gate on
+       DONE then draws up to 6.8 uA, about 11 nJ a conversion.
+     - high
+     - An nfet clamp on VDDG after the memory enable closes, isolation gates held by the power-gating
+       latch on every VDDG-to-VDD signal, and energy integrated until VDDG is under 0.1 V.
+     - Waits for the SAR (isolation gates) and the power gate (clamp); ``plan:cell:sar`` and
+       ``plan:cell:powergate`` in ``signoff/pending``.
+   * - A2
+     - The temperature and carry benches, as first planned, exceed the CI time on their own.
+     - high
+     - Blocks drawn on their own in the temperature bench, offset by bisection, one transition of
+       each major carry, a budget line for each bench.
+     - The comparator's part is built: its offset comes from a bisection over the full scale and the
+       fault ``narrow_input_device`` is aimed at ``comparator_offset_margin``, which costs five runs.
+       The rest waits for the temperature and carry benches.
+   * - A3
+     - The sub-array attenuation moves with the sub-array node's parasitic, about 0.16 LSB a fF.
+     - medium
+     - One unsplit bridge capacitor sized from the extracted sub-array node, and a test of the
+       extracted attenuation within 1% of 1/8.
+     - Waits for the DAC (``plan:cell:dac``).
+   * - A4
+     - The sampling gate is slowest cold, and the 20 ns top-plate short leaves 4.75 tau at SS, 0 C.
+     - medium
+     - Sampling gates sized at SS from 0 C to 120 C and at the cold crossing, and CLK low of at least
+       420 ns.
+     - Waits for the SAR and the sampling switches (``plan:cell:sar``).
