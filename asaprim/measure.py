@@ -37,6 +37,36 @@ def read_wrdata(path, vectors):
     return time, values
 
 
+# THRESHOLD SEARCH
+FULL_SCALE = 256                  # LSB either side of zero, the range of the search in benches/threshold.j2
+
+
+def read_search(path):
+    """Threshold in LSB from the bracket 'low high' that a bisection over the full scale ended on.
+
+    A bracket within one of its widths of either end of the full scale is an input that never flips.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such search file")
+    words = path.read_text().split()
+    if len(words) != 2:
+        raise MeasureError(f"{path}: {len(words)} words, expected the bracket 'low high' in LSB")
+    try:
+        low, high = (float(word) for word in words)
+    except ValueError:
+        raise MeasureError(f"{path}: not a number in {' '.join(words)!r}") from None
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise MeasureError(f"{path}: a bound is not finite")
+    if not -FULL_SCALE <= low < high <= FULL_SCALE:
+        raise MeasureError(f"{path}: {low:g} LSB to {high:g} LSB is not a bracket inside the full scale")
+    width = high - low
+    if low - width <= -FULL_SCALE or high + width >= FULL_SCALE:
+        raise MeasureError(f"the search ended at {low:g} LSB to {high:g} LSB, within one step of the end of the "
+                           f"full scale, +-{FULL_SCALE} LSB: the decision never flips")
+    return (low + high) / 2
+
+
 def _rising_crossing(time, values, level, start):
     """Time at which values first rise through level at or after index start, interpolated."""
     for index in range(max(start, 1), len(values)):
