@@ -10,8 +10,10 @@ DELAY_INPUTS = [2, 1, 0.3, 0.1, 0.01, 0.001]    # LSB from the threshold
 COMPARATOR = {
     "regen.sp": ("regen.sp.j2", dict(vin="1m", t_rise="1n", t_high="4n", period="10n", c_load="5f",
                                     step="1p", stop="3n")),
-    "offset.sp": ("offset.sp.j2", dict(span="20m", t_first="2n", t_high="2n", period="4n", t_ramp="402n",
-                                      c_load="5f", step="20p")),
+    # The offset ramp passes its centre midway between two decisions, so a comparator that flips at the
+    # threshold found by the search reads as that threshold.
+    "offset.sp": ("offset.sp.j2", dict(steps=16, t_first="0.5n", t_high="2.5n", period="4.5n", t_read="7.45n",
+                                      t_decided="7.5n", span=3, t_ramp="131.5n", c_load="5f", step="20p")),
     "hysteresis.sp": ("hysteresis.sp.j2", dict(span="6m", t_first="2n", t_high="8n", period="10n", t_ramp="602n",
                                               t_stop="1202n", c_load="5f", step="20p")),
     "bridge.sp": ("bridge.sp.j2", dict(temps=[-20, 27, 50, 120])),
