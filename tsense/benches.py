@@ -14,8 +14,9 @@ COMPARATOR = {
     # threshold found by the search reads as that threshold.
     "offset.sp": ("offset.sp.j2", dict(steps=16, t_first="0.5n", t_high="2.5n", period="4.5n", t_read="7.45n",
                                       t_decided="7.5n", span=3, t_ramp="131.5n", c_load="5f", step="20p")),
-    "hysteresis.sp": ("hysteresis.sp.j2", dict(span="6m", t_first="2n", t_high="8n", period="10n", t_ramp="602n",
-                                              t_stop="1202n", c_load="5f", step="20p")),
+    "hysteresis.sp": ("hysteresis.sp.j2", dict(steps=12, t_first="2n", t_high="8n", period="10n", t_read="19.9n",
+                                              t_decided="20n", span=3, t_ramp="602n", t_stop="1202n", c_load="5f",
+                                              step="20p")),
     "bridge.sp": ("bridge.sp.j2", dict(temps=[-20, 27, 50, 120])),
     "delay.sp": ("delay.sp.j2", dict(t_first="0.5n", t_high="3n", period="5n", t_input="3.7n", t_step="3.75n",
                                     t_read="8.45n", t_decided="8.5n", t_stop="8.7n", steps=24,
