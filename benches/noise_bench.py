@@ -5,14 +5,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from asaprim import analysis, ngspice
-from asaprim.measure import MeasureError, decisions, flip_point, read_wrdata
+from asaprim.measure import MeasureError, decisions, read_search, read_wrdata
 from asaprim.noise import probit_fit, transistors, sample_rms
+from asaprim.render import render
 
 CELL = "comparator"
 PORTS = {"INP": "inp", "INN": "inn", "CLK": "clk", "OUTP": "outp", "OUTN": "outn", "RDY": "rdy", "VDD": "vdd",
          "VSS": "0"}
 PERIOD, HIGH, FIRST = 8e-9, 6e-9, 2e-9      # 6 ns to decide, so a slow latch near its threshold still decides
-RAMP_CYCLES, RAMP_SPAN = 100, 10e-3
+SEARCH_STEPS = 16              # bisection steps over +-256 LSB, to 0.008 LSB
 NOISE_STEP = 20e-12            # noise sample interval and largest time step: white to well past 1 / (2 x 145 ps)
 NOISE_FREQUENCY = 1e9          # white level read above the flicker corner
 LEVELS, REPEATS = 9, 40        # input levels around the 50% point, decisions at each level
@@ -55,6 +56,20 @@ def probe(net):
     return f"v({PORTS[net].lower()})" if net in PORTS and net != "VSS" else ("0" if net == "VSS" else f"v(xdut.{net})")
 
 
+def bias_and_threshold(folder, header, netlist, vdd, nets):
+    """Time, CLK and the voltage of each net over the first cycle at zero input, and the threshold in volts
+    from a bisection over the full scale."""
+    decided = FIRST + PERIOD + HIGH
+    deck = render("noise_search.sp.j2", header=header, netlist=netlist, cell=CELL, first=f"{FIRST:g}",
+                  high=f"{HIGH:g}", period=f"{PERIOD:g}", hold=f"{FIRST + PERIOD:g}", steps=SEARCH_STEPS,
+                  read=f"{decided - 50e-12:.6g}", decided=f"{decided:.6g}", step="20p",
+                  vectors=" ".join(["v(clk)"] + [probe(net) for net in nets]))
+    run(deck, folder, "search")
+    time, (clock, *columns) = read_wrdata(folder / "bias.txt", 1 + len(nets))
+    threshold = read_search(folder / "search.txt") * analysis.lsb(vdd)
+    return threshold, time, clock, dict(zip(nets, columns))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -65,21 +80,9 @@ def main():
     nets = sorted({net for t in devices for net in (t.drain, t.gate, t.source, t.body)} - {"VSS"})
 
     # BIAS AND 50% POINT WITHOUT NOISE
-    hold = FIRST + PERIOD
-    stop = hold + RAMP_CYCLES * PERIOD
-    corners = [(0, 0.0), (hold, 0.0), (hold + 1e-12, -RAMP_SPAN / 2), (stop, RAMP_SPAN / 2)]
-    plus, minus = waveform(corners, "vdd/2")
-    vectors = " ".join(["v(clk)", "v(inp)-v(inn)", "v(outp)"] + [probe(net) for net in nets])
-    run(FRAME.format(title="noise: bias and 50% point", header=header, netlist=netlist_path, first=FIRST,
-                     high=HIGH, period=PERIOD, plus=plus, minus=minus, cell=CELL, step="20p", stop=f"{stop:.6g}",
-                     max_step="20p", data="bias.txt", vectors=vectors),
-        folder, "bias")
-    time, columns = read_wrdata(folder / "bias.txt", 3 + len(nets))
-    clock, differential, positive = columns[:3]
-    voltage = dict(zip(nets, columns[3:]))
+    mu0, time, clock, voltage = bias_and_threshold(folder, header, netlist_path, vdd, nets)
     rise = next(t for t, v in zip(time, clock) if v > vdd / 2)
-    ramp = [(v, high) for v, high in decisions(time, clock, positive, vdd, differential) if abs(v) > 0]
-    mu0 = flip_point(ramp)
+    print(f"search threshold {mu0 / lsb:.4f} LSB")
 
     # integration phase: DP and DN half a threshold below VDD in the first cycle
     falling = [(t, index) for index, t in enumerate(time) if t > rise and t < FIRST + HIGH
