@@ -56,6 +56,11 @@ def probe(net):
     return f"v({PORTS[net].lower()})" if net in PORTS and net != "VSS" else ("0" if net == "VSS" else f"v(xdut.{net})")
 
 
+def net_of(piece):
+    """The net that a piece of a net extracted with wire resistance belongs to: NET for NET__*."""
+    return piece.split("__")[0]
+
+
 def bias_and_threshold(folder, header, netlist, vdd, nets):
     """Time, CLK and the voltage of each net over the first cycle at zero input, and the threshold in volts
     from a bisection over the full scale."""
@@ -116,9 +121,10 @@ def main():
     vth = [values[f"@m.xn{index}.m{t.model}[vth]".lower()] for index, t in enumerate(devices)]
 
     # hand estimate from the input pair alone: sigma^2 = S_i / (gm^2 T) with T the time to fall one threshold
-    pair = [index for index, t in enumerate(devices) if t.gate in ("INP", "INN")]
-    side = {name: [i for i in pair if devices[i].gate == name] for name in ("INP", "INN")}
-    latch = [index for index, t in enumerate(devices) if t.source in ("dp", "dn") and t.gate in ("ap", "an")]
+    pair = [index for index, t in enumerate(devices) if net_of(t.gate) in ("INP", "INN")]
+    side = {name: [i for i in pair if net_of(devices[i].gate) == name] for name in ("INP", "INN")}
+    latch = [index for index, t in enumerate(devices)
+             if net_of(t.source) in ("dp", "dn") and net_of(t.gate) in ("ap", "an")]
     threshold = sum(vth[i] for i in latch) / len(latch)
     crossing = [t for index, t in enumerate(time) if t > rise and t < FIRST + HIGH
                 and (voltage["dp"][index] + voltage["dn"][index]) / 2 < vdd - threshold]
