@@ -99,7 +99,8 @@ def main():
     bias["VSS"] = 0.0
 
     # DEVICE NOISE FROM .NOISE AT THAT BIAS
-    lines = ["noise: device drain noise at the integration-phase bias", f'.include "{header}"']
+    # The header sets KLU, which ngspice 45 does not run .noise with, so this deck goes back to the sparse solver.
+    lines = ["noise: device drain noise at the integration-phase bias", f'.include "{header}"', ".option sparse"]
     control = [".control", "op"]
     for index, t in enumerate(devices):
         lines += [f"Vd{index} d{index} 0 {bias[t.drain]:.6g}", f"Vs{index} d{index} x{index} 0",
