@@ -92,14 +92,15 @@ decision, 4 ns period) outside the repository, on ``build/spice/comparator.spice
 extracted pair, on a netlist from ``signoff sim signoff/tsense.toml offset`` of that layout in the
 previous session. None of them is a bench of the repository.
 
-The memory row (``comparator_memory``, at most 0.25 LSB, our own) takes the flip of a 0.1 mV per
-decision ramp up and then down, with 8 ns to decide and 2 ns to reset, and pairs each decision with the
-input where CLK rose. At the crossing of ss with -20 C the first buffered layout left a difference of
-about 2 mV between AP and AN at the end of a 2 ns reset, which pointed the same way as the last
-decision. The equalizers tie AP, AN, DP and DN together during the reset. In one-off runs of the same
-ramp deck with 8 ns to decide, on netlists from ``signoff sim signoff/tsense.toml regen --corner ss --at
-temp=-20`` before and after the change, they took the memory at that crossing from 0.25 LSB to
-0.05 LSB. Those runs still read the ramp where CLK fell, which adds about 0.1 LSB to both
+The memory row (``comparator_memory``, at most 0.25 LSB, our own) first finds the threshold by bisection
+over the full scale, +-256 LSB, to 0.125 LSB. It then takes the flips of a 0.05 LSB per decision ramp up
+and then down over +-1.5 LSB about that threshold, with 8 ns to decide and 2 ns to reset, and pairs each
+decision with the input where CLK rose. At the crossing of ss with -20 C the first buffered layout left
+a difference of about 2 mV between AP and AN at the end of a 2 ns reset, which pointed the same way as
+the last decision. The equalizers tie AP, AN, DP and DN together during the reset. In one-off runs of
+the same ramp deck with 8 ns to decide, on netlists from ``signoff sim signoff/tsense.toml regen
+--corner ss --at temp=-20`` before and after the change, they took the memory at that crossing from 0.25
+LSB to 0.05 LSB. Those runs still read the ramp where CLK fell, which adds about 0.1 LSB to both
 (doc/duty_cycle.rst). The bench figures below read it where CLK rises.
 
 Output timing
@@ -253,13 +254,14 @@ extracted figure in the table.
 Noise bench
 -----------
 
-The ``noise`` bench (``benches/noise_bench.py``) first finds the bias at the integration phase and the
-50% point with a noiseless ramp. A ``.noise`` run of every device of the extracted netlist at that
-bias gives its drain current density at 1 GHz, and the hand estimate takes the input pair's densities
-and transconductances with the time DP and DN take to fall one latch threshold. A current source of
-white Gaussian samples, sized from each device's density, is then placed in parallel with its channel,
-and 40 decisions are taken at each of nine levels spaced at half the hand estimate around the 50%
-point, with 6 ns to decide. A probit fit of the decision probabilities gives the figure.
+The ``noise`` bench (``benches/noise_bench.py``) first finds the bias at the integration phase, and the
+50% point without noise by bisection over the full scale, +-256 LSB, to 0.008 LSB. A ``.noise`` run of
+every device of the extracted netlist at that bias gives its drain current density at 1 GHz, and the
+hand estimate takes the input pair's densities and transconductances with the time DP and DN take to
+fall one latch threshold. A current source of white Gaussian samples, sized from each device's density,
+is then placed in parallel with its channel, and 40 decisions are taken at each of nine levels spaced at
+half the hand estimate around the 50% point, with 6 ns to decide. A probit fit of the decision
+probabilities gives the figure.
 
 ngspice 45 draws ``trnoise`` afresh on every run whatever the seed, so the sources are ``trrandom``
 Gaussian samples held for 20 ps, which repeat with the deck's ``.option seed``. Held samples of rms

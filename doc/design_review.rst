@@ -50,8 +50,9 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - high
      - The temperature bench uses the sample's own comparator offset and clips as the SAR does; row
        ``range_clip``; the noise bench finds the 50% point before it fits.
-     - The noise bench finds the 50% point with a noiseless ramp and centres its levels there
-       (``benches/noise_bench.py``). The rest waits for the temperature study (fault
+     - The noise bench finds the 50% point without noise by bisection over the full scale, +-256 LSB,
+       and centres its levels there (``benches/noise_bench.py``). The offset and memory benches find
+       their thresholds the same way before they ramp. The rest waits for the temperature study (fault
        ``narrow_input_device``).
    * - R5
      - With one DIR pair per reading, the temperature rows fail at the allowed noise.
