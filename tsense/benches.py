@@ -11,10 +11,13 @@ COMPARATOR = {
     "regen.sp": ("regen.sp.j2", dict(vin=0.6, t_rise="0.5n", t_high="4n", period="8n", c_load="5f",
                                     steps=16, t_read="12.4n", t_decided="12.45n", search_step="20p",
                                     step="1p", stop="11.5n")),
-    "offset.sp": ("offset.sp.j2", dict(span="20m", t_first="2n", t_high="2n", period="4n", t_ramp="402n",
-                                      c_load="5f", step="20p")),
-    "hysteresis.sp": ("hysteresis.sp.j2", dict(span="6m", t_first="2n", t_high="8n", period="10n", t_ramp="602n",
-                                              t_stop="1202n", c_load="5f", step="20p")),
+    # The offset ramp passes its centre midway between two decisions, so a comparator that flips at the
+    # threshold found by the search reads as that threshold.
+    "offset.sp": ("offset.sp.j2", dict(steps=16, t_first="0.5n", t_high="2.5n", period="4.5n", t_read="7.45n",
+                                      t_decided="7.5n", span=3, t_ramp="131.5n", c_load="5f", step="20p")),
+    "hysteresis.sp": ("hysteresis.sp.j2", dict(steps=12, t_first="2n", t_high="8n", period="10n", t_read="19.9n",
+                                              t_decided="20n", span=3, t_ramp="602n", t_stop="1202n", c_load="5f",
+                                              step="20p")),
     "bridge.sp": ("bridge.sp.j2", dict(temps=[-20, 27, 50, 120])),
     "delay.sp": ("delay.sp.j2", dict(t_first="0.5n", t_high="6n", period="8n", t_input="6.7n", t_step="6.75n",
                                     t_read="14.45n", t_decided="14.5n", t_stop="14.7n", steps=24,
