@@ -12,9 +12,9 @@ from asaprim.render import render
 CELL = "comparator"
 PORTS = {"INP": "inp", "INN": "inn", "CLK": "clk", "OUTP": "outp", "OUTN": "outn", "RDY": "rdy", "VDD": "vdd",
          "VSS": "0"}
-PERIOD, HIGH, FIRST = 8e-9, 6e-9, 2e-9      # 6 ns to decide, so a slow latch near its threshold still decides
+PERIOD, HIGH, FIRST = 6.5e-9, 4.5e-9, 2e-9  # 4.5 ns to decide, where ss takes 3.1 ns at 0.001 LSB
 SEARCH_STEPS = 16              # bisection steps over +-256 LSB, to 0.008 LSB
-NOISE_STEP = 20e-12            # noise sample interval and largest time step: white to well past 1 / (2 x 145 ps)
+NOISE_STEP = 40e-12            # noise sample interval and largest time step: white to well past 1 / (2 x 145 ps)
 NOISE_FREQUENCY = 1e9          # white level read above the flicker corner
 LEVELS, REPEATS = 9, 40        # input levels around the 50% point, decisions at each level
 LEVEL_STEP = 0.5               # level spacing as a fraction of the hand estimate, so the levels span +-2 sigma
