@@ -46,7 +46,8 @@ def polarity(device):
 
 
 # DESIGN RULES
-# Each value is in um and carries the rule name the tech file prints, so a test can read it back.
+# Each value is in um, or um2 for a name ending in _area, and carries the rule name the tech file prints,
+# so a test can read it back.
 RULES = {
     "diff_width": (0.150, "diff/tap.1"),
     "diff_space": (0.270, "diff/tap.3"),
@@ -81,6 +82,7 @@ RULES = {
     "m1_space": (0.140, "met1.2"),
     "m1_enc_mcon": (0.030, "met1.4"),
     "m1_enc_mcon_dir": (0.060, "met1.5"),
+    "m1_area": (0.083, "met1.6"),
     "via1": (0.260, "via.1a + 2 * via.4a"),
     "m1_enc_via1_dir": (0.030, "via.5a - via.4a"),
     "m2_enc_via1_dir": (0.030, "met2.5 - met2.4"),

@@ -15,11 +15,13 @@ def techfile():
 @pytest.mark.parametrize("name", sorted(tech.RULES))
 def test_rule_matches_techfile(techfile, name):
     value, label = tech.RULES[name]
-    # a rule line carries its value in internal units of 1 nm before its message with the rule name
+    # a rule line carries its value in internal units of 1 nm, or 1 nm2 for an area, before its message
+    # with the rule name
     pattern = re.compile(r"(?<=\s)(\d+)\s+(?:\w+\s+)*\\?\s*\"[^\"]*\(" + re.escape(label) + r"\)\"", re.S)
     found = [int(match.group(1)) for match in pattern.finditer(techfile)]
     assert found, f"rule {label} is not in the tech file"
-    assert round(value * 1000) in found, f"{name}: {value} um, tech file gives {found} nm for {label}"
+    scale = 1e6 if name.endswith("_area") else 1e3
+    assert round(value * scale) in found, f"{name}: {value} um, tech file gives {found} nm for {label}"
 
 
 def test_device_layer_types_exist(techfile):
