@@ -1,5 +1,6 @@
 import pytest
 
+from asaprim import tech
 from asaprim.magic import Box, Layout, nm
 from asaprim.primitives.guard import GuardRingParams, draw_guard_ring
 from asaprim.primitives.mos import MosStackParams, PairParams, cc_pair, mos_stack
@@ -100,6 +101,37 @@ def test_pair_is_abba_with_a_common_centroid():
 def test_dummies_are_shorted():
     row = draw_row("row", "nfet_01v8", 1.0, 0.15, [Segment(["S", "G", "S"], ["S", "S", "D", "S"])])
     assert "S" not in row.bottom and "G" in row.bottom
+
+
+def test_every_contact_has_mcons_and_a_metal1_strap():
+    row = draw_row("row", "pfet_01v8", 0.42, 0.15, [Segment(["G", "G"], ["S", "D", "S"], contacts=[1, 2, 1])],
+                   top_nets=["D", "S"])
+    diffusion = row.diffusion[0]
+    mcons = row.layout.layer_boxes("mcon")
+    metal = row.layout.layer_boxes("metal1")
+    contacts = row.layout.layer_boxes("pdc")
+    assert len(contacts) == 4
+    for contact in contacts:
+        assert any(contact.contains(mcon) for mcon in mcons)
+        strap = next(box for box in metal if box.overlaps(contact))
+        assert strap.width * strap.height >= round(tech.rule("m1_area") * 1e6)
+        assert diffusion.x0 <= strap.x0 and strap.x1 <= diffusion.x1
+        if strap.y1 <= diffusion.y1:
+            assert strap.y0 >= diffusion.y0
+        else:
+            # the drain, on the nearest bus, is reached on metal1 alone
+            assert strap.overlaps(row.top["D"])
+
+
+def test_contact_columns_lengthen_their_region():
+    one = draw_row("one", "nfet_01v8", 1.0, 0.15, [Segment(["G"], ["S", "D"])])
+    two = draw_row("two", "nfet_01v8", 1.0, 0.15, [Segment(["G"], ["S", "D"], contacts=[1, 2])])
+    assert two.width - one.width == nm(0.36)
+    assert len(two.layout.layer_boxes("ndc")) == 3
+    with pytest.raises(LayoutError, match="contact counts"):
+        Segment(["G"], ["S", "D"], contacts=[1])
+    with pytest.raises(LayoutError, match="whole number of contact columns"):
+        Segment(["G"], ["S", "D"], contacts=0)
 
 
 def test_every_port_is_labelled_on_metal():

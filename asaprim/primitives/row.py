@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from .. import tech
 from ..magic import Box, Layout, nm
 
-SD_LENGTH = 360          # source or drain region between two gates
+SD_LENGTH = 360          # source or drain region between two gates, with one contact column
 CONTACT_INSET = 60       # diffusion contact inside the diffusion edge
 BUS_HEIGHT = 290
 BUS_PITCH = 460
@@ -26,12 +26,24 @@ class Segment:
     sd: list
     w: float = None          # default: the row's
     l: float = None
+    contacts: int | list = 1     # contact columns in every source/drain region, or one count a region
 
     def __post_init__(self):
         if len(self.sd) != len(self.gates) + 1:
             raise LayoutError(f"a segment of {len(self.gates)} fingers needs {len(self.gates) + 1} source/drain nets")
         if not self.gates:
             raise LayoutError("a segment needs at least one finger")
+        counts = self.region_contacts()
+        if len(counts) != len(self.sd):
+            raise LayoutError(f"{len(counts)} contact counts for {len(self.sd)} source/drain regions")
+        for count in counts:
+            if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+                raise LayoutError(f"a source/drain region needs a whole number of contact columns, not {count!r}")
+
+    def region_contacts(self):
+        if isinstance(self.contacts, (list, tuple)):
+            return list(self.contacts)
+        return [self.contacts] * len(self.sd)
 
 
 @dataclass
@@ -73,6 +85,70 @@ def _edge_tie(segment, first, last):
     return None
 
 
+def _spread(start, stop, size, space):
+    """The lower edges of the most cuts of one size and spacing that fit from start to stop, centred there."""
+    count = max(1, (stop - start + space) // (size + space))
+    first = start + (stop - start - count * size - (count - 1) * space) // 2
+    first -= first % 5
+    return [first + index * (size + space) for index in range(count)]
+
+
+def contact_pitch():
+    """Column pitch of the diffusion contacts in one region, which also holds an mcon over each."""
+    return max(nm(tech.rule("licon") + tech.rule("licon_space")), nm(tech.rule("mcon") + tech.rule("mcon_space")))
+
+
+def region_length(contacts):
+    return SD_LENGTH + (contacts - 1) * contact_pitch()
+
+
+def contact_columns(region):
+    """The left edges of the contact columns that a region of its length holds."""
+    size, pitch = nm(tech.rule("licon")), contact_pitch()
+    count = (region.width - SD_LENGTH) // pitch + 1
+    first = region.x0 + (region.width - size - (count - 1) * pitch) // 2
+    return [first + index * pitch for index in range(count)]
+
+
+def _sd_contact(layout, contact, region, bus_y0, nearest):
+    """Contact one source/drain region and join it to its bus above the diffusion.
+
+    A metal1 strap over the contacts takes the current off the local interconnect at once. The nearest bus
+    is reached on metal1. A farther bus is reached on a local-interconnect riser as wide as the region
+    allows, since metal1 would cross the nearer buses."""
+    size = nm(tech.rule("licon"))
+    columns = contact_columns(region)
+    y0, y1 = CONTACT_INSET, region.y1 - CONTACT_INSET
+    for x0 in columns:
+        layout.paint(contact, Box(x0, y0, x0 + size, y1))
+    li_end = nm(tech.rule("li_enc_dir"))
+    layout.paint("locali", Box(columns[0], y0 - li_end, columns[-1] + size, y1 + li_end))
+
+    # mcons and metal1 strap over the contacts
+    mcon = nm(tech.rule("mcon"))
+    bottoms = _spread(y0, y1, mcon, nm(tech.rule("mcon_space")))
+    for x0 in columns:
+        for y in bottoms:
+            layout.paint("mcon", Box(x0, y, x0 + mcon, y + mcon))
+    side, end = nm(tech.rule("m1_enc_mcon")), nm(tech.rule("m1_enc_mcon_dir"))
+    strap = Box(columns[0] - side, bottoms[0] - end, columns[-1] + size + side, bottoms[-1] + mcon + end)
+    short = -(-round(tech.rule("m1_area") * 1e6) // strap.width) - strap.height
+    if short > 0:
+        grow = -(-short // 10) * 5
+        strap = Box(strap.x0, strap.y0 - grow, strap.x1, strap.y1 + grow)
+    if nearest:
+        layout.paint("metal1", Box(strap.x0, strap.y0, strap.x1, bus_y0 + BUS_HEIGHT))
+        return
+    layout.paint("metal1", strap)
+
+    # riser under the nearer buses, li_space clear of a riser across the shortest gate
+    inset = (nm(tech.rule("li_space")) - nm(min(tech.MIN_L.values()))) // 2
+    centre_y = bus_y0 + BUS_HEIGHT // 2
+    layout.paint("locali", Box(region.x0 + inset, y1, region.x1 - inset, centre_y))
+    for x0 in _spread(region.x0 + inset, region.x1 - inset, mcon, nm(tech.rule("mcon_space"))):
+        layout.via("locali", "metal1", x0 + mcon // 2, centre_y)
+
+
 def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None):
     """Draw segments of fingers left to right from x = 0, diffusion from y = 0 to w."""
     if device not in tech.DEVICE_TYPES:
@@ -109,6 +185,7 @@ def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None):
         else:
             top_y[net] = y
     bottom_y = {net: BOTTOM_BUS_TOP - BUS_HEIGHT - index * BUS_PITCH for index, net in enumerate(bottom_nets)}
+    nearest = widest + TOP_BUS_GAP
 
     row = Row(layout, device)
     contact_size = nm(tech.rule("licon"))
@@ -118,17 +195,13 @@ def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None):
         length = nm(segment.l if segment.l is not None else l)
         start = x
         gate_x = []
-        for index, net in enumerate(segment.sd):
-            region = Box(x, 0, x + SD_LENGTH, width)
-            layout.paint(diff, region)
+        regions = []
+        for index, (net, contacts) in enumerate(zip(segment.sd, segment.region_contacts())):
+            region = layout.paint(diff, Box(x, 0, x + region_length(contacts), width))
+            regions.append(region)
             if net is not None:
-                cx0 = x + (SD_LENGTH - contact_size) // 2
-                layout.paint(contact, Box(cx0, CONTACT_INSET, cx0 + contact_size, width - CONTACT_INSET))
-                bus_y0 = top_y[net]
-                centre_y = bus_y0 + BUS_HEIGHT // 2
-                layout.paint("locali", Box(cx0, CONTACT_INSET - 80, cx0 + contact_size, centre_y))
-                layout.via("locali", "metal1", cx0 + contact_size // 2, centre_y)
-            x += SD_LENGTH
+                _sd_contact(layout, contact, region, top_y[net], top_y[net] == nearest)
+            x = region.x1
             if index < len(segment.gates):
                 layout.paint(gate_type, Box(x, 0, x + length, width))
                 layout.paint("poly", Box(x, width, x + length, width + nm(tech.rule("poly_ext_gate"))))
@@ -151,7 +224,7 @@ def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None):
             layout.paint("pc", pc)
             if tie is not None:
                 # dummy gate tied to its outer source/drain through local interconnect
-                column = start + (SD_LENGTH - contact_size) // 2 if tie == "left" else x - SD_LENGTH + (SD_LENGTH - contact_size) // 2
+                column = contact_columns(regions[0])[-1] if tie == "left" else contact_columns(regions[-1])[0]
                 strap_x0, strap_x1 = min(column, pc.x0), max(column + contact_size, pc.x1)
                 layout.paint("locali", Box(column, pc.y0 - 80, column + contact_size, CONTACT_INSET))
                 layout.paint("locali", Box(strap_x0, pc.y0 - 80, strap_x1, pc.y1 + 80))
