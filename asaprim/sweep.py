@@ -8,10 +8,11 @@ from .primitives.mos import MosStackParams, PairParams, cc_pair, mos_stack
 from .primitives.resistor import ResistorArrayParams, resistor_array
 from .primitives.switch import TristateParams, tristate_switch
 
-# the bridge switches: about 2 um of nfet and 5 um of pfet at minimum length, each under 1 kOhm
+# The bridge switches: about 2 um of nfet and 5 um of pfet at minimum length, each under 1 kOhm. The pfet has two
+# contact columns in each source/drain region, as its p+ contacts alone (585 Ohm a cut) take it past 1 kOhm at ss.
 SWITCH_POINTS = [
     MosStackParams("nfet_01v8", 1.0, 0.15, fingers=2),
-    MosStackParams("pfet_01v8", 2.5, 0.15, fingers=2),
+    MosStackParams("pfet_01v8", 2.5, 0.15, fingers=2, contacts=2),
 ]
 
 STACK_POINTS = SWITCH_POINTS + [

@@ -40,18 +40,21 @@ class MosStackParams:
     fingers: int = 1
     series: int = 1
     dummies: int = 1
+    contacts: int = 1          # contact columns in each source/drain region
 
     def check(self):
         _check_device(self.device, self.w, self.l)
         _check_count(self.fingers, "fingers", 1)
         _check_count(self.series, "series", 1)
         _check_count(self.dummies, "dummies", 0)
+        _check_count(self.contacts, "contact columns", 1)
 
     @property
     def name(self):
         stack = f"_s{self.series}" if self.series > 1 else ""
+        contacts = f"_c{self.contacts}" if self.contacts > 1 else ""
         return (f"stack_{self.device}_w{_name_part(self.w)}_l{_name_part(self.l)}"
-                f"_f{self.fingers}{stack}_d{self.dummies}")
+                f"_f{self.fingers}{stack}{contacts}_d{self.dummies}")
 
     def gate_nets(self):
         return ["G"] if self.series == 1 else [f"G{index + 1}" for index in range(self.series)]
@@ -106,8 +109,11 @@ def mos_stack(params):
     params.check()
     gates, sd, chain = stack_segment(params)
     gates, sd = _with_dummies(gates, sd, params.dummies)
-    row = draw_row(params.name, params.device, params.w, params.l, [Segment(gates, sd)],
-                   top_nets=["S", "D"], bottom_nets=params.gate_nets())
+    # regions with only dummies beside them carry no current
+    ends = [1] * params.dummies
+    contacts = ends + [params.contacts] * (len(sd) - 2 * params.dummies) + ends
+    row = draw_row(params.name, params.device, params.w, params.l, [Segment(gates, sd, contacts=contacts)],
+                   top_nets=["D", "S"], bottom_nets=params.gate_nets())
     devices = [Device(f"M{index}", params.device, d, g, s, "B", params.w, params.l)
                for index, (g, d, s) in enumerate(chain)]
     ports = ["D"] + params.gate_nets() + ["S", "B"]
