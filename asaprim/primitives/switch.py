@@ -61,10 +61,17 @@ class TristateParams:
         return "INB" if self.invert else "IN"
 
 
-def _switch_segment(fingers, gate, rail, w):
-    """Fingers of one switch between rail and OUT, a dummy tied to the rail at each end."""
+def _switch_segment(fingers, gate, rail, w, contacts=1):
+    """Fingers of one switch between rail and OUT, a dummy tied to the rail at each end, where the outer regions
+    carry no current and keep one contact column."""
     sd = [rail if index % 2 == 0 else "OUT" for index in range(fingers + 1)]
-    return Segment([rail] + [gate] * fingers + [sd[-1]], [rail] + sd + [sd[-1]], w=w)
+    return Segment([rail] + [gate] * fingers + [sd[-1]], [rail] + sd + [sd[-1]], w=w,
+                   contacts=[1] + [contacts] * len(sd) + [1])
+
+
+def _vdd_doubled(gates, sd):
+    """Logic pfets with two contact columns in each VDD region, as the one p+ cut of a narrow region is 585 Ohm."""
+    return Segment(gates, sd, contacts=[2 if net == "VDD" else 1 for net in sd])
 
 
 def _devices(p):
@@ -105,16 +112,16 @@ def _rows(p):
         Segment(["EN", data], ["VSS", None, "PG"]),
         Segment([data, "ENB"], ["NG", "VSS", "NG"]),
         _switch_segment(p.n_fingers, "NG", "VSS", p.n_w),
-    ], top_nets=list(dict.fromkeys(["VSS"] + (["INB"] if p.invert else []) + [inverted, "PG", "NG", "OUT"])),
+    ], top_nets=list(dict.fromkeys(["OUT", "VSS"] + (["INB"] if p.invert else []) + [inverted, "PG", "NG"])),
         bottom_nets=list(dict.fromkeys(gates + ["EN", data, "ENB", "NG"])))
     logic_p = draw_row("ph", LOGIC_P, p.logic_w, p.l, [
-        Segment(gates, [net.format(rail="VDD") for net in sd]),
-        Segment([data, "EN"], ["PG", "VDD", "PG"]),
-        Segment([data, "ENB"], ["VDD", None, "NG"]),
+        _vdd_doubled(gates, [net.format(rail="VDD") for net in sd]),
+        _vdd_doubled([data, "EN"], ["PG", "VDD", "PG"]),
+        _vdd_doubled([data, "ENB"], ["VDD", None, "NG"]),
     ], top_nets=list(dict.fromkeys(["VDD"] + (["INB"] if p.invert else []) + [inverted, "PG", "NG"])),
         bottom_nets=list(dict.fromkeys(gates + [data, "EN", "ENB"])))
-    switch_p = draw_row("p", "pfet_01v8", p.p_w, p.l, [_switch_segment(p.p_fingers, "PG", "VDD", p.p_w)],
-                        top_nets=["VDD", "OUT"], bottom_nets=["PG"])
+    switch_p = draw_row("p", "pfet_01v8", p.p_w, p.l, [_switch_segment(p.p_fingers, "PG", "VDD", p.p_w, 2)],
+                        top_nets=["OUT", "VDD"], bottom_nets=["PG"])
     return [logic_n, logic_p, switch_p]
 
 
