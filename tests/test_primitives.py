@@ -104,23 +104,32 @@ def test_dummies_are_shorted():
 
 
 def test_every_contact_has_mcons_and_a_metal1_strap():
-    row = draw_row("row", "pfet_01v8", 0.42, 0.15, [Segment(["G", "G"], ["S", "D", "S"], contacts=[1, 2, 1])],
-                   top_nets=["D", "S"])
+    row = draw_row("row", "pfet_01v8", 0.42, 0.15,
+                   [Segment(["G", "G", "H"], ["S", "D", "S", "X"], contacts=[1, 2, 1, 1])],
+                   top_nets=["D", "X"], under_net="S")
     diffusion = row.diffusion[0]
     mcons = row.layout.layer_boxes("mcon")
     metal = row.layout.layer_boxes("metal1")
-    contacts = row.layout.layer_boxes("pdc")
-    assert len(contacts) == 4
-    for contact in contacts:
+    contacts = sorted(row.layout.layer_boxes("pdc"), key=lambda box: box.x0)
+    assert len(contacts) == 5
+    for contact, net in zip(contacts, ["S", "D", "D", "S", "X"]):
         assert any(contact.contains(mcon) for mcon in mcons)
         strap = next(box for box in metal if box.overlaps(contact))
         assert strap.width * strap.height >= round(tech.rule("m1_area") * 1e6)
         assert diffusion.x0 <= strap.x0 and strap.x1 <= diffusion.x1
-        if strap.y1 <= diffusion.y1:
-            assert strap.y0 >= diffusion.y0
+        if net == "X":
+            # a bus past the nearest is reached on local interconnect under the nearer buses
+            assert diffusion.y0 <= strap.y0 and strap.y1 <= diffusion.y1
+            risers = [box for box in row.layout.layer_boxes("locali") if box.overlaps(row.top["X"])]
+            assert any(box.x0 <= contact.x0 and contact.x1 <= box.x1 and box.y0 <= contact.y1 for box in risers)
         else:
-            # the drain, on the nearest bus, is reached on metal1 alone
-            assert strap.overlaps(row.top["D"])
+            assert strap.overlaps(row.bus(net))
+    assert row.under["S"].y1 < diffusion.y0 and row.bus("S") is row.under["S"]
+
+
+def test_a_net_has_one_source_drain_bus():
+    with pytest.raises(LayoutError, match="both above and under"):
+        draw_row("row", "nfet_01v8", 1.0, 0.15, [Segment(["G"], ["S", "D"])], top_nets=["D", "S"], under_net="S")
 
 
 def test_contact_columns_lengthen_their_region():

@@ -51,18 +51,20 @@ class Row:
     layout: Layout
     device: str
     top: dict = field(default_factory=dict)       # net -> bus box above the diffusion
-    bottom: dict = field(default_factory=dict)    # net -> bus box below the diffusion
+    bottom: dict = field(default_factory=dict)    # net -> gate bus box below the gate pads
+    under: dict = field(default_factory=dict)     # net -> bus box between the diffusion and the gate pads
     diffusion: list = field(default_factory=list)
     spare: list = field(default_factory=list)      # (net, box) of second buses
     width: int = 0
 
     def bus(self, net):
-        if net in self.top:
-            return self.top[net]
+        for buses in (self.top, self.under):
+            if net in buses:
+                return buses[net]
         return self.bottom[net]
 
     def buses(self):
-        return list(self.top.items()) + self.spare + list(self.bottom.items())
+        return list(self.top.items()) + self.spare + list(self.under.items()) + list(self.bottom.items())
 
 
 def _gate_groups(gates):
@@ -93,31 +95,31 @@ def _spread(start, stop, size, space):
     return [first + index * (size + space) for index in range(count)]
 
 
-def contact_pitch():
+def _contact_pitch():
     """Column pitch of the diffusion contacts in one region, which also holds an mcon over each."""
     return max(nm(tech.rule("licon") + tech.rule("licon_space")), nm(tech.rule("mcon") + tech.rule("mcon_space")))
 
 
-def region_length(contacts):
-    return SD_LENGTH + (contacts - 1) * contact_pitch()
+def _region_length(contacts):
+    return SD_LENGTH + (contacts - 1) * _contact_pitch()
 
 
-def contact_columns(region):
+def _contact_columns(region):
     """The left edges of the contact columns that a region of its length holds."""
-    size, pitch = nm(tech.rule("licon")), contact_pitch()
+    size, pitch = nm(tech.rule("licon")), _contact_pitch()
     count = (region.width - SD_LENGTH) // pitch + 1
     first = region.x0 + (region.width - size - (count - 1) * pitch) // 2
     return [first + index * pitch for index in range(count)]
 
 
-def _sd_contact(layout, contact, region, bus_y0, nearest):
-    """Contact one source/drain region and join it to its bus above the diffusion.
+def _sd_contact(layout, contact, region, bus_y0, on_metal1):
+    """Contact one source/drain region and join it to its bus.
 
-    A metal1 strap over the contacts takes the current off the local interconnect at once. The nearest bus
-    is reached on metal1. A farther bus is reached on a local-interconnect riser as wide as the region
-    allows, since metal1 would cross the nearer buses."""
+    A metal1 strap over the contacts takes the current off the local interconnect at once. The bus under
+    the diffusion and the nearest one above are reached on metal1. A farther bus is reached on a
+    local-interconnect riser as wide as the region allows, since metal1 would cross the nearer buses."""
     size = nm(tech.rule("licon"))
-    columns = contact_columns(region)
+    columns = _contact_columns(region)
     y0, y1 = CONTACT_INSET, region.y1 - CONTACT_INSET
     for x0 in columns:
         layout.paint(contact, Box(x0, y0, x0 + size, y1))
@@ -136,8 +138,8 @@ def _sd_contact(layout, contact, region, bus_y0, nearest):
     if short > 0:
         grow = -(-short // 10) * 5
         strap = Box(strap.x0, strap.y0 - grow, strap.x1, strap.y1 + grow)
-    if nearest:
-        layout.paint("metal1", Box(strap.x0, strap.y0, strap.x1, bus_y0 + BUS_HEIGHT))
+    if on_metal1:
+        layout.paint("metal1", Box(strap.x0, min(strap.y0, bus_y0), strap.x1, max(strap.y1, bus_y0 + BUS_HEIGHT)))
         return
     layout.paint("metal1", strap)
 
@@ -149,8 +151,9 @@ def _sd_contact(layout, contact, region, bus_y0, nearest):
         layout.via("locali", "metal1", x0 + mcon // 2, centre_y)
 
 
-def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None):
-    """Draw segments of fingers left to right from x = 0, diffusion from y = 0 to w."""
+def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None, under_net=None):
+    """Draw segments of fingers left to right from x = 0, diffusion from y = 0 to w. The source/drain net
+    under_net, if given, has its bus under the diffusion, across the gate poly."""
     if device not in tech.DEVICE_TYPES:
         raise LayoutError(f"unknown device {device!r}; known: {', '.join(tech.DEVICE_TYPES)}")
     if w < tech.MIN_W[device] - 1e-9:
@@ -171,11 +174,13 @@ def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None):
     sd_nets = [net for segment in segments for net in segment.sd if net is not None]
     gate_nets = [net for segment in segments for net, first, last in _gate_groups(segment.gates)
                  if _edge_tie(segment, first, last) is None]
-    top_nets = list(top_nets) if top_nets else list(dict.fromkeys(sd_nets))
+    top_nets = list(top_nets) if top_nets else list(dict.fromkeys(net for net in sd_nets if net != under_net))
     bottom_nets = list(bottom_nets) if bottom_nets else list(dict.fromkeys(gate_nets))
-    missing = (set(sd_nets) - set(top_nets)) | (set(gate_nets) - set(bottom_nets))
+    missing = (set(sd_nets) - set(top_nets) - {under_net}) | (set(gate_nets) - set(bottom_nets))
     if missing:
         raise LayoutError(f"{name}: no bus for {', '.join(sorted(missing))}")
+    if under_net is not None and under_net in top_nets:
+        raise LayoutError(f"{name}: {under_net} has a bus both above and under the diffusion")
     # a net may be listed twice: the first bus takes the contacts, the second only balances a neighbour
     top_y, spare_y = {}, []
     for index, net in enumerate(top_nets):
@@ -186,6 +191,7 @@ def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None):
             top_y[net] = y
     bottom_y = {net: BOTTOM_BUS_TOP - BUS_HEIGHT - index * BUS_PITCH for index, net in enumerate(bottom_nets)}
     nearest = widest + TOP_BUS_GAP
+    under_y = -nm(tech.rule("m1_space")) - BUS_HEIGHT
 
     row = Row(layout, device)
     contact_size = nm(tech.rule("licon"))
@@ -197,9 +203,11 @@ def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None):
         gate_x = []
         regions = []
         for index, (net, contacts) in enumerate(zip(segment.sd, segment.region_contacts())):
-            region = layout.paint(diff, Box(x, 0, x + region_length(contacts), width))
+            region = layout.paint(diff, Box(x, 0, x + _region_length(contacts), width))
             regions.append(region)
-            if net is not None:
+            if net == under_net:
+                _sd_contact(layout, contact, region, under_y, True)
+            elif net is not None:
                 _sd_contact(layout, contact, region, top_y[net], top_y[net] == nearest)
             x = region.x1
             if index < len(segment.gates):
@@ -224,7 +232,7 @@ def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None):
             layout.paint("pc", pc)
             if tie is not None:
                 # dummy gate tied to its outer source/drain through local interconnect
-                column = contact_columns(regions[0])[-1] if tie == "left" else contact_columns(regions[-1])[0]
+                column = _contact_columns(regions[0])[-1] if tie == "left" else _contact_columns(regions[-1])[0]
                 strap_x0, strap_x1 = min(column, pc.x0), max(column + contact_size, pc.x1)
                 layout.paint("locali", Box(column, pc.y0 - 80, column + contact_size, CONTACT_INSET))
                 layout.paint("locali", Box(strap_x0, pc.y0 - 80, strap_x1, pc.y1 + 80))
@@ -241,6 +249,8 @@ def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None):
         row.top[net] = layout.paint("metal1", Box(0, y0, x, y0 + BUS_HEIGHT))
     for net, y0 in spare_y:
         row.spare.append((net, layout.paint("metal1", Box(0, y0, x, y0 + BUS_HEIGHT))))
+    if under_net is not None:
+        row.under[under_net] = layout.paint("metal1", Box(0, under_y, x, under_y + BUS_HEIGHT))
     for net, y0 in bottom_y.items():
         row.bottom[net] = layout.paint("metal1", Box(0, y0, x, y0 + BUS_HEIGHT))
     return row
