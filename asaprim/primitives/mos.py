@@ -113,7 +113,7 @@ def mos_stack(params):
     ends = [1] * params.dummies
     contacts = ends + [params.contacts] * (len(sd) - 2 * params.dummies) + ends
     row = draw_row(params.name, params.device, params.w, params.l, [Segment(gates, sd, contacts=contacts)],
-                   top_nets=["D", "S"], bottom_nets=params.gate_nets())
+                   top_nets=["D"], bottom_nets=params.gate_nets(), under_net="S")
     devices = [Device(f"M{index}", params.device, d, g, s, "B", params.w, params.l)
                for index, (g, d, s) in enumerate(chain)]
     ports = ["D"] + params.gate_nets() + ["S", "B"]
