@@ -112,8 +112,8 @@ def _rows(p):
         Segment(["EN", data], ["VSS", None, "PG"]),
         Segment([data, "ENB"], ["NG", "VSS", "NG"]),
         _switch_segment(p.n_fingers, "NG", "VSS", p.n_w),
-    ], top_nets=list(dict.fromkeys(["OUT", "VSS"] + (["INB"] if p.invert else []) + [inverted, "PG", "NG"])),
-        bottom_nets=list(dict.fromkeys(gates + ["EN", data, "ENB", "NG"])))
+    ], top_nets=list(dict.fromkeys(["OUT"] + (["INB"] if p.invert else []) + [inverted, "PG", "NG"])),
+        bottom_nets=list(dict.fromkeys(gates + ["EN", data, "ENB", "NG"])), under_net="VSS")
     logic_p = draw_row("ph", LOGIC_P, p.logic_w, p.l, [
         _vdd_doubled(gates, [net.format(rail="VDD") for net in sd]),
         _vdd_doubled([data, "EN"], ["PG", "VDD", "PG"]),
@@ -121,7 +121,7 @@ def _rows(p):
     ], top_nets=list(dict.fromkeys(["VDD"] + (["INB"] if p.invert else []) + [inverted, "PG", "NG"])),
         bottom_nets=list(dict.fromkeys(gates + [data, "EN", "ENB"])))
     switch_p = draw_row("p", "pfet_01v8", p.p_w, p.l, [_switch_segment(p.p_fingers, "PG", "VDD", p.p_w, 2)],
-                        top_nets=["OUT", "VDD"], bottom_nets=["PG"])
+                        top_nets=["OUT"], bottom_nets=["PG"], under_net="VDD")
     return [logic_n, logic_p, switch_p]
 
 
@@ -182,7 +182,7 @@ def tristate_switch(params):
     draw_guard_ring(layout, nring, content=pbox, label=False)
     vdd_bus = None
     for row, dy in placed[1:]:
-        box = row.top["VDD"].moved(0, dy)
+        box = row.bus("VDD").moved(0, dy)
         vdd_bus = layout.paint("metal1", Box(inner.x0 - 100, box.y0, box.x1, box.y1))
 
     # SUBSTRATE RING AROUND EVERYTHING
@@ -191,7 +191,7 @@ def tristate_switch(params):
     pring = GuardRingParams("p", tuple(v / 1000 for v in (outer.x0, outer.y0, outer.x1, outer.y1)), net="VSS")
     draw_guard_ring(layout, pring, content=content, label=False)
     row, dy = placed[0]
-    box = row.top["VSS"].moved(0, dy)
+    box = row.bus("VSS").moved(0, dy)
     vss_bus = layout.paint("metal1", Box(outer.x0 - 100, box.y0, box.x1, box.y1))
 
     # PORTS
