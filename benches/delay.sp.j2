@@ -1,5 +1,6 @@
 delay: comparator decisions after an opposite decision, from two LSB down to 0.001 LSB about the threshold
 {% import "threshold.j2" as threshold %}
+.option klu
 .param lsb={0.84*vdd/1.8/512} trial=0 lead=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0

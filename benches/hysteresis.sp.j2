@@ -1,5 +1,6 @@
 hysteresis: comparator threshold on a ramp up and the same ramp down, about the threshold
 {% import "threshold.j2" as threshold %}
+.option klu
 .param lsb={0.84*vdd/1.8/512} centre=0 span=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -22,6 +22,7 @@ LEVEL_STEP = 0.5               # level spacing as a fraction of the hand estimat
 FRAME = """{title}
 .include "{header}"
 .include "{netlist}"
+.option klu
 Vdd vdd 0 {{vdd}}
 Vclk clk 0 pulse(0 {{vdd}} {first} 50p 50p {high} {period})
 Vinp inp 0 pwl({plus})
@@ -99,8 +100,8 @@ def main():
     bias["VSS"] = 0.0
 
     # DEVICE NOISE FROM .NOISE AT THAT BIAS
-    # The header sets KLU, which ngspice 45 does not run .noise with, so this deck goes back to the sparse solver.
-    lines = ["noise: device drain noise at the integration-phase bias", f'.include "{header}"', ".option sparse"]
+    # ngspice 45 runs no .noise with KLU, so this deck keeps the sparse solver
+    lines = ["noise: device drain noise at the integration-phase bias", f'.include "{header}"']
     control = [".control", "op"]
     for index, t in enumerate(devices):
         lines += [f"Vd{index} d{index} 0 {bias[t.drain]:.6g}", f"Vs{index} d{index} x{index} 0",

@@ -2,6 +2,7 @@ noise: bias over the first cycle at zero input, and the threshold by bisection
 {% import "threshold.j2" as threshold %}
 .include "{{ header }}"
 .include "{{ netlist }}"
+.option klu
 .param lsb={0.84*vdd/1.8/512} centre=0
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} {{ first }} 50p 50p {{ high }} {{ period }})

@@ -1,5 +1,6 @@
 regen: StrongARM latch regeneration from a small input about the threshold
 {% import "threshold.j2" as threshold %}
+.option klu
 .param lsb={0.84*vdd/1.8/512} trial=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
