@@ -104,8 +104,8 @@ Section II-A, and a unit test checks that identity.
 Sign-off figures
 ----------------
 
-From ``signoff run signoff/tsense.toml`` on the extracted bridge (2026-12-23, at commit fe17262, with
-the bridge_tied_to_vdd fault entry added after it, which was run alone afterwards with ``--only faults``):
+From ``.ci/run`` on a clean clone of commit 3241ba4 with an empty HOME on 2 cores (2026-12-23), with R
+and C extracted (``parasitics = "rc"``):
 
 .. list-table::
    :header-rows: 1
@@ -119,18 +119,18 @@ the bridge_tied_to_vdd fault entry added after it, which was run alone afterward
      - fs
    * - bridge_range, fraction of full scale
      - 1
-     - 0.343
-     - 0.609
-     - 0.389
-     - 0.343
-     - 0.343
+     - 0.277
+     - 0.543
+     - 0.437
+     - 0.277
+     - 0.277
    * - bridge_switch_ron (Ohm)
      - 1000
-     - 695
-     - 885
-     - 577
-     - 755
-     - 647
+     - 806
+     - 998
+     - 689
+     - 868
+     - 757
    * - bridge_sleep_conducting
      - 0
      - 0
@@ -141,13 +141,17 @@ the bridge_tied_to_vdd fault entry added after it, which was run alone afterward
    * - bridge_sleep_leakage at 27 C (pA)
      - 100, tt only
      - 83.6
-     - 41.0
-     - 139.6
-     - 63.0
-     - 107.2
+     -
+     -
+     -
+     -
 
-The range and switch rows cover -20 C, 50 C and 120 C at each corner's process and supply. The
-figures at sf, fs, ff and ss for the leakage row are printed and not judged.
+The switch row is met by 2 Ohm at ss. Before the row primitive put metal1 straps over every
+source/drain contact, a one-off rc run of the bridge bench on the layout of commit b8eabee gave
+1203.7 Ohm there. The leakage row is judged at tt only. The fault ``bridge_tied_to_vdd`` is caught by
+``bridge_sleep_conducting`` in the same run.
+
+The range and switch rows cover -20 C, 50 C and 120 C at each corner's process and supply.
 
 In sleep at tt the bridge cell draws 81.5 pA on its schematic, in one-off ngspice runs of
 ``build/spice/bridge.spice`` outside the repository, first whole and then with the resistors, the
@@ -195,7 +199,9 @@ figures below are from the run on 2026-12-23 at commit be574fb.
 
 DIR = 1 gives the same figures with the sign turned, to within 0.2 mV. The largest differential is
 409.7 mV, 10.3 mV inside the +-420 mV full scale. That margin is less than the 3-sigma xhigh_po
-mismatch offset (about 19 mV) plus the 3-sigma comparator offset (9.2 mV) added in full. Added as
+mismatch offset (about 19 mV) plus the 3-sigma comparator offset added in full (9.2 mV with C
+alone; with R and C the nominal offset is -10.9 mV at tt and the 40-sample band reaches -20.9 mV,
+``doc/comparator.rst``). Added as
 root sum of squares with the skew, which is itself a 3-sigma case, the three stay inside. The
 range_clip row of the temperature study, with 40 mismatch samples at every corner, will judge this. It
 is not built yet.

@@ -88,7 +88,7 @@ flips at +3.5 mV and -3.5 mV on the schematic at tt, and at +0.65 mV and -1.75 m
 layout. With one inverter on each latch node, whose load during reset is the same whatever the output
 holds, the schematic flips moved to within 0.03 mV of each other. That run also showed that a 100 ps
 time step makes decisions near the threshold scatter, so every comparator bench now limits the step
-to 20 ps or less. These flips come from one-off ngspice runs of a ramp deck (+-3 mV, 0.1 mV a
+to 20 ps or less, and the noise bench to its 40 ps noise samples. These flips come from one-off ngspice runs of a ramp deck (+-3 mV, 0.1 mV a
 decision, 4 ns period) outside the repository, on ``build/spice/comparator.spice`` and, for the
 extracted pair, on a netlist from ``signoff sim signoff/tsense.toml offset`` of that layout in the
 previous session. None of them is a bench of the repository.
@@ -107,11 +107,34 @@ LSB to 0.05 LSB. Those runs still read the ramp where CLK fell, which adds about
 Output timing
 -------------
 
-RDY rises as soon as AP or AN falls, while the output that has to rise waits for the other output to
-fall and then charges through two series pfets. The outputs are therefore settled only some time after
-RDY. The row ``comparator_output_after_ready`` gives that time at a 2 LSB input. The SAR logic must
-take each decision no earlier than that after RDY, and ``plan:cell:sar`` in ``signoff/pending``
-carries that rule. The NOR pull-ups were widened from 1 um to 2 um to shorten it.
+The first RDY was the NAND of AP and AN. At the latch's metastable point both nodes sit near 0.84 V,
+so that NAND read 1.59 V while both outputs were still low. On the schematic at tt, after an opposite
+decision at 1 nV, it rose 381 ps after CLK and OUTN crossed some 225 ps later. The SAR clocks on RDY,
+so it would have taken a stale decision near every code edge.
+
+RDY is now taken from the output latch. QP = NAND(BP, OUTN) falls only when AP has resolved low and
+OUTN has risen, and QN likewise on the other side, so RDY = NAND(QP, QN) rises two gate delays after
+the later output. At the metastable point RDY stays at 0 V (``tests/test_ready_metastable.py``).
+
+The ``delay`` bench holds this over the inputs that matter. For each sign it first finds the threshold
+by bisection over the full scale (24 steps, to 3e-5 LSB), with the input of the evaluation before each
+trial 2 LSB on the other side of the trial, so every trial reverses the previous decision. It then
+takes trials at 2, 1, 0.3, 0.1, 0.01 and 0.001 LSB past the threshold, with 6 ns to decide. The own
+binding row ``comparator_ready_after_output`` is the least time from the later output crossing to RDY
+over all twelve trials, at least 0 ps. It is written this way round because signoff fails a figure
+that meets a lone maximum of 0 ps only by being negative. ``asaprim.measure.decision_delays`` now
+fails where an output holds through a reversed decision, so a comparator that stops deciding can no
+longer read 0 ps.
+
+CLK-to-RDY at 0.1, 0.01 and 0.001 LSB is fitted to t0 + tau ln(1 V / vin) for each sign
+(``asaprim.measure.metastability_fit``). The fitted tau agrees with the regeneration bench within
+about 10% at every corner (79.95 ps against 89.39 ps at tt, 123.4 ps against 135.22 ps at ss, in the run
+below), which is the second method for this figure. From the fit, a decision at ss takes longer than
+the 5 ns per-bit share of the plan's 45 ns for nine decisions only below 1.2e-8 LSB (about 20 pV).
+With the comparator noise of 0.1763 LSB at ss, the chance that one decision taken with the input
+exactly at a code edge comes that close is erf(v / (sqrt(2) sigma)) = 5.4e-8
+(``asaprim.analysis.overrun_probability``), and for an input spread evenly over the full scale it is
+2.4e-8 per conversion summed over the nine decisions (``overrun_probability_uniform``).
 
 Layout
 ------
@@ -144,8 +167,8 @@ offset, and the random offset is several times larger.
 Figures
 -------
 
-From ``signoff run signoff/tsense.toml`` on the extracted layout, at commit 580416e with the change
-to ``asaprim.measure.decisions`` that reads a ramp where CLK rises (run on 2026-12-23, 8 cores):
+From ``.ci/run`` on a clean clone of commit 3241ba4 with an empty HOME on 2 cores (2026-12-23), which
+runs ``signoff run`` on both configurations with R and C extraction (``parasitics = "rc"``):
 
 .. list-table::
    :header-rows: 1
@@ -157,57 +180,89 @@ to ``asaprim.measure.decisions`` that reads a ramp where CLK rises (run on 2026-
      - sf
      - fs
    * - comparator_noise (LSB, at most 0.5)
-     - 0.166
-     - 0.191
-     - 0.154
-     - 0.200
-     - 0.151
+     - 0.1314
+     - 0.1763
+     - 0.1592
+     - 0.158
+     - 0.1235
    * - hand estimate from the ``.noise`` run (LSB)
-     - 0.162
-     - 0.210
-     - 0.156
-     - 0.177
-     - 0.149
+     - 0.1572
+     - 0.2096
+     - 0.1419
+     - 0.1741
+     - 0.1482
    * - comparator_memory (LSB, at most 0.25)
-     - 0.008
-     - 0.009
-     - 0.047
-     - 0.052
-     - 0.008
+     - 0.055
+     - 0.055
+     - 0.055
+     - 0.105
+     - 0.055
+   * - comparator_ready_after_output (ps, at least 0)
+     - 511.4
+     - 732.0
+     - 379.1
+     - 524.2
+     - 507.3
+   * - comparator_offset_margin (mV, -30 to 30)
+     - -10.924
+     - -6.382
+     - -18.544
+     - -13.641
+     - -8.747
    * - regeneration tau (ps)
-     - 78.6
-     - 127.6
-     - 48.6
-     - 78.4
-     - 83.2
-   * - CLK to RDY, 2 LSB input (ps)
-     - 654
-     - 1104
-     - 407
-     - 608
-     - 739
-   * - CLK to settled outputs, 2 LSB input (ps)
-     - 1035
-     - 1642
-     - 694
-     - 1006
-     - 1114
-   * - outputs settled after RDY (ps)
-     - 381
-     - 538
-     - 288
-     - 399
-     - 374
+     - 89.39
+     - 135.22
+     - 59.06
+     - 90.54
+     - 91.23
+   * - metastability fit tau (ps)
+     - 79.95
+     - 123.4
+     - 52.74
+     - 82.58
+     - 79.13
+   * - CLK to RDY, 2 LSB past the threshold (ps)
+     - 1837
+     - 2694
+     - 1320
+     - 1828
+     - 1907
+   * - input below which CLK to RDY exceeds 5 ns (LSB)
+     - 1.0e-17
+     - 1.2e-08
+     - 8.2e-31
+     - 3.1e-17
+     - 1.8e-17
 
-The offset over 40 mismatch samples at tt lies between -9.21 mV and +7.49 mV as mean less and plus
-three sigma, and the nominal offset is -0.84 mV (``signoff sim signoff/tsense.toml offset --samples 0
---corner tt``). Regeneration tau, offset and the delays are stretch rows. The cell is 1143 um^2 and
-clean in DRC, LVS and extraction in the same run, and the fault ``deleted_guard_ring`` is caught.
+The offset over 40 mismatch samples at tt lies between -20.90 mV and -1.26 mV as mean less and plus
+three sigma. The nominal offset is -10.9 mV at tt and -18.5 mV at ff, against -0.84 mV with C alone.
+With R extracted, the input and tail wiring are no longer balanced. In one-off runs of a bisection deck
+at tt on the extracted netlist before the row change, with the resistors of one group of nets scaled
+by 1e-3 in turn by a script outside the repository, all resistors gave -0.99 LSB against -7.48 LSB
+with them, INP and INN alone -4.58 LSB and the tail alone -5.59 LSB. The gate paths are about 600 Ohm
+on the INP side and 670 to 770 Ohm on the INN side, and the kickback at CLK rising drops across
+them unequally. The common-centroid pair issue redraws the pair's buses symmetrically. The own row
+``comparator_offset_margin`` (at most 30 mV either way, from the 40 mV left past the documented transfer
+at a 3-sigma skew, less 10 mV for the random offset) holds at every corner. Regeneration tau, the
+offset over samples and the delays are stretch rows. The cell is clean in DRC, LVS and extraction in
+the same run, and the faults ``deleted_guard_ring`` and ``narrow_input_device`` are caught.
+
+Fault narrow_input_device
+-------------------------
+
+``tests/faults/narrow_input_device.patch`` holds three of the four INP fingers off on VSS, in the
+netlist template and the layout, so LVS still matches and one input device switches at a quarter of
+its width. In one-off runs of ``signoff sim signoff/tsense.toml BENCH --corner tt --samples 0`` on a
+patched clone of 3241ba4 it moves the offset from -10.9 mV to +148.3 mV, the noise from 0.131 LSB to
+0.151 LSB, CLK to RDY at 2 LSB from 1837 ps to 2155 ps and the fitted tau from 80 ps to 98 ps, while
+RDY still follows the outputs by 511 ps. The noise row cannot see it, and ``comparator_offset_margin``
+catches it (the faults check of the run above).
 
 Crossings
 ---------
 
-The shortest benches were run once outside CI at the two crossings of the specification's corners,
+The figures in this section are from the C-only extraction of commit 580416e and were not rerun with R
+and C. The shortest benches were run once outside CI at the two crossings of the specification's corners,
 with ``signoff sim signoff/tsense.toml BENCH --corner ss --at temp=-20`` and ``--corner ff --at
 vdd=1.62 --at temp=120``, on the same layout.
 
@@ -236,7 +291,8 @@ vdd=1.62 --at temp=120``, on the same layout.
 Both crossings meet the rows. The cold slow crossing has the slowest latch. Its tau is 2.2 times that
 of ss at 120 C, because at -20 C and 1.62 V the cross-coupled pair has little overdrive left at the
 metastable point. The noise is lower there, since the integration is longer and the devices are
-colder. This crossing is what made the memory bench decide over 8 ns and the noise bench over 6 ns.
+colder. This crossing is what made the memory bench decide over 8 ns and the noise bench over 6 ns
+(4.5 ns since the noise bench was shortened for the R+C netlist, see below).
 With 2 ns to decide, inputs under about 0.4 mV were still undecided when CLK fell, the output latch
 kept the last decision, and the noise bench saw every decision high.
 
@@ -261,18 +317,24 @@ every device of the extracted netlist at that bias gives its drain current densi
 hand estimate takes the input pair's densities and transconductances with the time DP and DN take to
 fall one latch threshold. A current source of white Gaussian samples, sized from each device's density,
 is then placed in parallel with its channel, and 40 decisions are taken at each of nine levels spaced at
-half the hand estimate around the 50% point, with 6 ns to decide. A probit fit of the decision
+half the hand estimate around the 50% point, with 4.5 ns to decide in a 6.5 ns period. A probit fit of the decision
 probabilities gives the figure.
 
 ngspice 45 draws ``trnoise`` afresh on every run whatever the seed, so the sources are ``trrandom``
-Gaussian samples held for 20 ps, which repeat with the deck's ``.option seed``. Held samples of rms
+Gaussian samples held for 40 ps, which repeat with the deck's ``.option seed``. Held samples of rms
 sigma every T give a one-sided density of 2 sigma^2 T below 1/T, which is also the density of
 ``trnoise`` at that step. That sizing was checked against a simulated RC:
 ``tests/test_noise_fit.py::test_sample_rms_against_a_simulated_rc`` reads a variance of 4.02e-9 V^2
 against S R / (4 C) = 4.00e-9 V^2.
 
-The bench figure is 0.91 to 1.13 times the hand estimate (0.191 against 0.210 LSB at ss, 0.200
-against 0.177 LSB at sf). The hand estimate counts only the input pair and ends the integration at a
+With R and C extracted the 8 ns period and 20 ps samples took 741 s a corner, which CI cannot
+hold at five corners. In one-off ``signoff sim`` runs at tt of copies of the bench, 20 ps and 8 ns gave
+0.1256 LSB, 40 ps and 8 ns 0.1909 LSB, 20 ps and 6.5 ns 0.1499 LSB, and 40 ps and 6.5 ns 0.1313 LSB in
+329 s. The spread is that of 360 decisions with one seed, so the bench keeps the last setting. At ss a
+decision at 0.001 LSB takes 3.1 ns (delay bench), inside the 4.5 ns window.
+
+In the run above the bench figure is 0.83 to 1.12 times the hand estimate (0.1235 against 0.1482 LSB at
+fs, 0.1592 against 0.1419 LSB at ff). The hand estimate counts only the input pair and ends the integration at a
 fixed fall of one threshold on DP and DN, while the transient has every device's noise and the real
 hand-over to the latch. We have not split the difference between those two causes. The agreement is
 close enough to rule out a factor of two in the source sizing or the fit.

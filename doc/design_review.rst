@@ -35,11 +35,12 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
    * - R2
      - Ready taken from the SR latch outputs never falls, so the loop stalls.
      - high
-     - Ready is the NAND of the precharged latch nodes AP and AN, before the SR latch.
-     - Built in the comparator (``tsense/templates/comparator.spice.j2``, LVS clean). RDY comes up to
-       0.54 ns before the outputs settle at SS (row ``comparator_output_after_ready``), so the SAR
-       must take each decision that much later. The convert bench that counts nine comparator clocks
-       waits for the SAR.
+     - Ready from the output latch gated by the resolved latch nodes, QP = NAND(BP, OUTN),
+       QN = NAND(BN, OUTP), RDY = NAND(QP, QN), so it falls with CLK and rises only once the outputs
+       hold the new decision (review B1 replaced the first fix, a NAND of AP and AN).
+     - Row ``comparator_ready_after_output``: RDY 379.1 ps to 732.0 ps after the later output over
+       the five corners, 2 LSB down to 0.001 LSB about the threshold (``.ci/run`` at 3241ba4,
+       ``doc/comparator.rst``). The convert bench that counts nine comparator clocks waits for the SAR.
    * - R3
      - The two resistor types spread independently; at a 3-sigma skew a ±340 mV range clips.
      - high
@@ -54,22 +55,25 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
        ``range_clip``; the noise bench finds the 50% point before it fits.
      - The noise bench finds the 50% point without noise by bisection over the full scale, +-256 LSB,
        and centres its levels there (``benches/noise_bench.py``). The offset and memory benches find
-       their thresholds the same way before they ramp. The rest waits for the temperature study (fault
-       ``narrow_input_device``).
+       their thresholds the same way before they ramp. The fault ``narrow_input_device`` exists and is
+       caught by the own row ``comparator_offset_margin`` (+148.3 mV against +-30 mV at tt, a one-off
+       run of the patched clone at 3241ba4; the faults check of ``.ci/run`` at 3241ba4 passes). The
+       range_clip row waits for the temperature study.
    * - R5
      - With one DIR pair per reading, the temperature rows fail at the allowed noise.
      - high
      - Each reading and trim point is the mean of 16 DIR pairs; design target 0.25 LSB at SS.
-     - Row ``comparator_noise``: 0.191 LSB at SS after extraction, under the 0.25 LSB target
-       (``signoff run signoff/tsense.toml``, ``doc/comparator.rst``). The 16-pair mean waits for the
+     - Row ``comparator_noise``: 0.1763 LSB at SS with R and C extracted, under the 0.25 LSB target
+       (``.ci/run`` at 3241ba4, ``doc/comparator.rst``). The 16-pair mean waits for the
        behavioural loop.
    * - R6
      - Sign-off cannot end in 60 minutes on 2 cores with whole-sensor sweeps.
      - high
      - Temperature and DNL benches on the extracted ``core``; 100 core-minutes in all.
-     - ``.ci/run`` on a clean clone with 2 cores and an empty HOME: 773 s in all at commit e9954ed.
-       Spec check of ``tsense`` 685 s, most of it the noise bench (five runs of about 3.5 minutes)
-       and the 40 offset samples; ``primitives`` spec 9 s. The temperature and DNL benches are not
+     - ``.ci/run`` on a clean clone of 3241ba4 with 2 cores (``taskset -c 0,1``) and an empty HOME,
+       with R and C extraction: 1837 s in all. Spec check of ``tsense`` 1643 s, its faults 106 s;
+       ``primitives`` spec 13 s. The noise bench was shortened to about 330 s a corner and the
+       comparator decks use the KLU solver to get there. The temperature and DNL benches are not
        built yet.
    * - R7
      - Bridge settling at SS is only about 4 tau in 320 ns.
@@ -147,8 +151,8 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
        each after an opposite decision, at every corner.
      - Rerun before the change on the schematic at tt: RDY 1.59 V at the metastable point, and RDY
        381 ps after CLK at 1 nV with OUTN crossing some 225 ps later. After the change
-       ``tests/test_ready_metastable.py`` holds RDY low at that point (0.000 V), and the row's figures
-       are in ``doc/comparator.rst``.
+       ``tests/test_ready_metastable.py`` holds RDY low at that point (0.000 V), and the row reads
+       379.1 ps at ff to 732.0 ps at ss (``.ci/run`` at 3241ba4).
    * - B2
      - Sign-off extracted capacitance only.
      - high
@@ -171,7 +175,8 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
        ``comparator_offset_margin``.
      - ``tests/test_threshold_search.py`` runs the decks on a behavioural stand-in with offsets just
        inside and outside the old windows, both signs, and one that never flips (which must fail).
-       The fault's figures are in ``doc/comparator.rst``.
+       The fault moves the offset to +148.3 mV at tt and is caught by ``comparator_offset_margin``
+       (``doc/comparator.rst``).
    * - B5
      - ``bridge_differential`` returns Vn - Vp under the name Vp - Vn.
      - medium

@@ -16,6 +16,11 @@ previous decision leaves no memory. The paper's 180 nm figures were not used.
 Set-up
 ------
 
+Every figure in this note comes from the C-only extraction of commit 580416e. The study has not been
+rerun since sign-off moved to R and C extraction, which slows the extracted latch (CLK to RDY at 2 LSB
+went from 654 ps to 1837 ps at tt, ``doc/comparator.rst``), so the timing bounds below are optimistic
+for the present layout. The rerun is listed as ``plan:study:duty_cycle_rc`` in ``signoff/pending``.
+
 We chose a 4 ns period. It is the period of the offset bench, and nine decisions at 4 ns take 36 ns of
 the 500 ns conversion time, which leaves the rest for bridge settling. The hysteresis bench behind the
 comparator_memory row runs at 10 ns with CLK high for 8 ns, so it does not repeat any point of this
