@@ -4,7 +4,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from asaprim.analysis import lsb
-from asaprim.measure import MeasureError, decision_delays, metastability_fit, metastable_input, read_wrdata
+from asaprim.measure import (MeasureError, decision_delays, metastability_fit, metastable_input, read_search,
+                             read_wrdata)
 from tsense.benches import DELAY_INPUTS
 
 PRIORS = (2, -2)                  # LSB, the decision before each trial
@@ -16,6 +17,7 @@ def trial_delays(folder, vdd):
     """(prior, input in LSB from the threshold, CLK to RDY, CLK to the later output) of every trial."""
     found = []
     for prior in PRIORS:
+        read_search(folder / f"delay_search_{prior}.txt")
         for delta in DELAY_INPUTS:
             path = folder / f"delay_{prior}_{delta:g}.txt"
             time, (clock, ready, positive, negative) = read_wrdata(path, 4)

@@ -13,8 +13,7 @@ Cload_n outn 0 {{ c_load }}
 Cload_r rdy 0 {{ c_load }}
 .save v(clk) v(inp) v(inn) v(outp) v(outn)
 .control
-{{ threshold.search("centre", steps, t_decided, t_read, step) -}}
-echo $low $high > hysteresis_search.txt
+{{ threshold.search("centre", steps, t_decided, t_read, step, "hysteresis_search.txt") -}}
 
 * ramps up and down about the threshold
 alterparam centre = $threshold

@@ -17,7 +17,6 @@ tran {{ step }} {{ hold }} 0 {{ step }}
 wrdata bias.txt {{ vectors }}
 destroy all
 
-{{ threshold.search("centre", steps, decided, read, step) -}}
-echo $low $high > search.txt
+{{ threshold.search("centre", steps, decided, read, step, "search.txt") -}}
 .endc
 .end

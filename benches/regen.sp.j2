@@ -12,7 +12,7 @@ Cload_p outp 0 {{ c_load }}
 Cload_n outn 0 {{ c_load }}
 Cload_r rdy 0 {{ c_load }}
 .control
-{{ threshold.search("trial", steps, t_decided, t_read, search_step) }}
+{{ threshold.search("trial", steps, t_decided, t_read, search_step, "regen_search.txt") }}
 let value = $threshold + {{ vin }}
 set value = "$&value"
 alterparam trial = $value

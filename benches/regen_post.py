@@ -3,10 +3,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from asaprim.measure import MeasureError, crossings, read_wrdata, regeneration_tau
+from asaprim.measure import MeasureError, crossings, read_search, read_wrdata, regeneration_tau
 
 try:
-    time, (clock, first, second) = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "regen.txt", 3)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    read_search(folder / "regen_search.txt")
+    time, (clock, first, second) = read_wrdata(folder / "regen.txt", 3)
     vdd = float(os.environ["SIGNOFF_VDD"])
     rises = crossings(time, clock, vdd / 2)
     if len(rises) != 2:

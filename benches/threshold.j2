@@ -1,4 +1,4 @@
-{% macro search(parameter, steps, stop, at, step) %}
+{% macro search(parameter, steps, stop, at, step, record) %}
 * threshold by bisection over the full scale, +-256 LSB
 set low = -256
 set high = 256
@@ -19,6 +19,7 @@ while count < {{ steps }}
   destroy all
   let count = count + 1
 end
+echo $low $high > {{ record }}
 let threshold = ($low + $high) / 2
 set threshold = "$&threshold"
 {% endmacro %}

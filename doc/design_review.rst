@@ -188,7 +188,7 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - The delays are taken only of reversed decisions, checked against the expected decisions, and an
        output that does not cross fails.
      - ``tests/test_delay.py``: held outputs after a reversed input fail, the outputs crossing in
-       either order give the later crossing, and ``tests/test_delay_post.py`` covers the bench's
+       either order give the later crossing, and ``tests/test_delay_post.py`` tests the bench's
        post script.
    * - A1
      - DONE and the memory data slide down with VDDG after the header opens, and a VDD-domain gate on

@@ -83,11 +83,17 @@ def test_a_delay_that_does_not_grow_as_the_input_falls_fails():
         delay_post.summary(found, VDD)
 
 
+def write_bench(folder, searches=((-7.5, -7.49), (-7.5, -7.49))):
+    """Every trial file with RDY at 900 ps and the outputs at 600 ps, and each prior's search bracket."""
+    for prior, (low, high) in zip(delay_post.PRIORS, searches):
+        (folder / f"delay_search_{prior}.txt").write_text(f"{low} {high}\n")
+        for delta in DELAY_INPUTS:
+            write_trial(folder, prior, delta, ready=900e-12, output=600e-12)
+
+
 # TRIAL FILES
 def test_trial_files_give_their_delays(tmp_path):
-    for prior in delay_post.PRIORS:
-        for delta in DELAY_INPUTS:
-            write_trial(tmp_path, prior, delta, ready=900e-12, output=600e-12)
+    write_bench(tmp_path)
     found = delay_post.trial_delays(tmp_path, VDD)
     assert len(found) == 2 * len(DELAY_INPUTS)
     for _, _, ready, output in found:
@@ -96,16 +102,14 @@ def test_trial_files_give_their_delays(tmp_path):
 
 
 def test_a_missing_trial_file_fails(tmp_path):
-    for delta in DELAY_INPUTS:
-        write_trial(tmp_path, 2, delta, ready=900e-12, output=600e-12)
+    write_bench(tmp_path)
+    (tmp_path / "delay_-2_1.txt").unlink()
     with pytest.raises(MeasureError, match="no such waveform file"):
         delay_post.trial_delays(tmp_path, VDD)
 
 
 def test_a_garbled_trial_file_fails(tmp_path):
-    for prior in delay_post.PRIORS:
-        for delta in DELAY_INPUTS:
-            write_trial(tmp_path, prior, delta, ready=900e-12, output=600e-12)
+    write_bench(tmp_path)
     path = tmp_path / "delay_-2_0.01.txt"
     path.write_text(path.read_text().replace("e-", "x-", 1))
     with pytest.raises(MeasureError, match="not a number"):
@@ -113,9 +117,22 @@ def test_a_garbled_trial_file_fails(tmp_path):
 
 
 def test_a_trial_whose_outputs_hold_fails(tmp_path):
-    for prior in delay_post.PRIORS:
-        for delta in DELAY_INPUTS:
-            write_trial(tmp_path, prior, delta, ready=900e-12, output=600e-12)
+    write_bench(tmp_path)
     write_trial(tmp_path, 2, 0.001, ready=900e-12, output=5e-9)
     with pytest.raises(MeasureError, match="holds through the reversed decision"):
+        delay_post.trial_delays(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("searches", [((255.99, 256.0), (-7.5, -7.49)), ((-7.5, -7.49), (-256.0, -255.99))],
+                         ids=["first_prior", "second_prior"])
+def test_a_search_that_never_flips_fails(tmp_path, searches):
+    write_bench(tmp_path, searches)
+    with pytest.raises(MeasureError, match="never flips"):
+        delay_post.trial_delays(tmp_path, VDD)
+
+
+def test_a_missing_search_file_fails(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / "delay_search_2.txt").unlink()
+    with pytest.raises(MeasureError, match="no such search file"):
         delay_post.trial_delays(tmp_path, VDD)
