@@ -19,7 +19,7 @@ Set-up
 Every figure in this note comes from the C-only extraction of commit 580416e. The study has not been
 rerun since sign-off moved to R and C extraction, which slows the extracted latch (CLK to RDY at 2 LSB
 went from 654 ps to 1837 ps at tt, ``doc/comparator.rst``), so the timing bounds below are optimistic
-for the present layout. The rerun is listed as ``plan:study:duty_cycle_rc`` in ``signoff/pending``.
+for the present layout. The study has not been rerun yet.
 
 We chose a 4 ns period. It is the period of the offset bench, and nine decisions at 4 ns take 36 ns of
 the 500 ns conversion time, which leaves the rest for bridge settling. The hysteresis bench behind the
