@@ -31,8 +31,9 @@ def latch_tau(capacitance, conductance):
 
 
 def bridge_differential(r_nd, r_po, vdd):
-    """Vp - Vn of the bridge: each arm has one resistor of each type, in opposite order."""
-    return vdd * (r_po - r_nd) / (r_nd + r_po)
+    """Vp - Vn of the bridge with rail A at VDD (DIR = 0): P hangs from rail A through a po resistor and sits on
+    rail B through an nd one, N the other way round."""
+    return vdd * (r_nd - r_po) / (r_nd + r_po)
 
 
 def two_point_residual(temps, readings, trim=(0.0, 100.0)):

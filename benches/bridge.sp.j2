@@ -1,4 +1,4 @@
-bridge: differential at -20 C, 50 C and 120 C for both DIR, rail drive when on, and the switches in sleep
+bridge: differential at -20 C, 50 C and 120 C for both DIR, rail drive when on, and the switches in sleep with the outputs open, loaded and held at VSS
 Vdd vdd 0 {vdd}
 Vlow low 0 0
 Vhigh high 0 {vdd}
@@ -7,11 +7,19 @@ Vs0 s0 0 {vdd}
 Xd0 low low p0 n0 s0 0 bridge
 Vs1 s1 0 {vdd}
 Xd1 high low p1 n1 s1 0 bridge
-* asleep, for both DIR
-Vz0 z0 0 {vdd}
-Xz0 low high pz0 nz0 z0 0 bridge
-Vz1 z1 0 {vdd}
-Xz1 high high pz1 nz1 z1 0 bridge
+* asleep, for both DIR, with each output open, loaded to VSS and held at VSS
+{% for sleeper, load in sleepers %}
+{% set direction = sleeper[-1] %}
+V{{ sleeper }} {{ sleeper }} 0 {vdd}
+X{{ sleeper }} {{ 'low' if direction == '0' else 'high' }} high p{{ sleeper }} n{{ sleeper }} {{ sleeper }} 0 bridge
+{% if load == 0 %}
+Vp{{ sleeper }} p{{ sleeper }} 0 0
+Vn{{ sleeper }} n{{ sleeper }} 0 0
+{% elif load %}
+Rp{{ sleeper }} p{{ sleeper }} 0 {{ load }}
+Rn{{ sleeper }} n{{ sleeper }} 0 {{ load }}
+{% endif %}
+{% endfor %}
 .control
 {% for temp in temps %}
 {% set tag = (temp | string) | replace('-', 'm') %}
@@ -25,7 +33,7 @@ let i0_t{{ tag }} = abs(i(vs0))
 let ra1_t{{ tag }} = v(xd1.RA)
 let rb1_t{{ tag }} = v(s1) - v(xd1.RB)
 let i1_t{{ tag }} = abs(i(vs1))
-{% for sleeper in ("z0", "z1") %}
+{% for sleeper, load in sleepers %}
 let {{ sleeper }}_pga_t{{ tag }} = v({{ sleeper }}) - v(x{{ sleeper }}.DA_PG)
 let {{ sleeper }}_pgb_t{{ tag }} = v({{ sleeper }}) - v(x{{ sleeper }}.DB_PG)
 let {{ sleeper }}_nga_t{{ tag }} = v(x{{ sleeper }}.DA_NG)
@@ -33,8 +41,9 @@ let {{ sleeper }}_ngb_t{{ tag }} = v(x{{ sleeper }}.DB_NG)
 let {{ sleeper }}_leak_t{{ tag }}_pa = 1e12 * abs(i(v{{ sleeper }}))
 {% endfor %}
 print d0_t{{ tag }}_mv d1_t{{ tag }}_mv ra0_t{{ tag }} rb0_t{{ tag }} i0_t{{ tag }} ra1_t{{ tag }} rb1_t{{ tag }} i1_t{{ tag }}
-print z0_pga_t{{ tag }} z0_pgb_t{{ tag }} z0_nga_t{{ tag }} z0_ngb_t{{ tag }} z0_leak_t{{ tag }}_pa
-print z1_pga_t{{ tag }} z1_pgb_t{{ tag }} z1_nga_t{{ tag }} z1_ngb_t{{ tag }} z1_leak_t{{ tag }}_pa
+{% for sleeper, load in sleepers %}
+print {{ sleeper }}_pga_t{{ tag }} {{ sleeper }}_pgb_t{{ tag }} {{ sleeper }}_nga_t{{ tag }} {{ sleeper }}_ngb_t{{ tag }} {{ sleeper }}_leak_t{{ tag }}_pa
+{% endfor %}
 {% endfor %}
 .endc
 .end

@@ -20,8 +20,9 @@ Xl high off outl vdd 0 {{ cell }}
 op
 let ron_n_ohm = abs({{ vds }} / i(vn))
 let ron_p_ohm = abs({{ vds }} / i(vp))
-let leak_pa = 1e12 * abs(i(vh))
+let leak_high_pa = 1e12 * abs(i(vh))
 let leak_low_pa = 1e12 * abs(i(vl))
-print ron_n_ohm ron_p_ohm leak_pa leak_low_pa
+let leak_pa = (leak_high_pa + leak_low_pa + abs(leak_high_pa - leak_low_pa)) / 2
+print ron_n_ohm ron_p_ohm leak_high_pa leak_low_pa leak_pa
 .endc
 .end

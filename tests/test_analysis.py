@@ -25,9 +25,9 @@ def test_latch_tau_needs_gain():
         analysis.latch_tau(20e-15, -1e-3)
 
 
-def test_bridge_sign_follows_the_larger_resistor():
-    assert analysis.bridge_differential(90e3, 110e3, 1.8) == pytest.approx(0.18)
-    assert analysis.bridge_differential(110e3, 90e3, 1.8) == pytest.approx(-0.18)
+def test_bridge_differential_rises_with_the_nd_resistor():
+    assert analysis.bridge_differential(110e3, 90e3, 1.8) == pytest.approx(0.18)
+    assert analysis.bridge_differential(90e3, 110e3, 1.8) == pytest.approx(-0.18)
 
 
 def test_trim_needs_a_span():
@@ -42,21 +42,23 @@ def kit_readings():
     return [analysis.bridge_differential(90e3 + 19.5e3 * (t + 20) / 140, 107.45e3, 1.8) for t in TEMPS]
 
 
-def documented_readings():
-    # TC1 +1.42e-3/K for nd and -2.47e-3/K for xhigh_po, balanced at 50 C
+def tc1_only_readings():
+    # TC1 alone, +1.42e-3/K for nd and -2.47e-3/K for xhigh_po, balanced at 50 C, without the xhigh_po TC2
     return [analysis.bridge_differential(100e3 * (1 + 1.42e-3 * (t - 50)), 100e3 * (1 - 2.47e-3 * (t - 50)), 1.8)
             for t in TEMPS]
 
 
-def test_kit_and_documented_curvatures_are_opposite():
+def test_kit_and_tc1_only_curvatures_are_opposite():
+    """Two-point trim residuals of the kit as ngspice reads it and of TC1 alone have opposite curvature, so the
+    kit-fitted correction on a TC1-only part leaves more than 2 K at 50 C. With the xhigh_po TC2 of the model
+    card as well, the curvature has the kit's sign (the xhigh_po study in doc/bridge.rst)."""
     kit = dict(zip(TEMPS, analysis.two_point_residual(TEMPS, kit_readings())))
-    documented = dict(zip(TEMPS, analysis.two_point_residual(TEMPS, documented_readings())))
-    print(f"residual at 50 C: kit {kit[50]:+.2f} K, documented {documented[50]:+.2f} K; "
-          f"at 120 C: kit {kit[120]:+.2f} K, documented {documented[120]:+.2f} K")
-    assert kit[50] > 1.0 and documented[50] < -1.0
-    assert kit[120] < -1.0 and documented[120] > 1.0
-    # the kit-fitted correction on a part with the documented coefficients doubles the error
-    assert documented[50] - kit[50] < -2.0
+    tc1_only = dict(zip(TEMPS, analysis.two_point_residual(TEMPS, tc1_only_readings())))
+    print(f"residual at 50 C: kit {kit[50]:+.2f} K, TC1 only {tc1_only[50]:+.2f} K; "
+          f"at 120 C: kit {kit[120]:+.2f} K, TC1 only {tc1_only[120]:+.2f} K")
+    assert kit[50] > 1.0 and tc1_only[50] < -1.0
+    assert kit[120] < -1.0 and tc1_only[120] > 1.0
+    assert tc1_only[50] - kit[50] < -2.0
 
 
 # BRIDGE HAND ANALYSIS

@@ -59,7 +59,7 @@ JUNCTION = 0.11e-12      # nd junction and po plate capacitance on each output n
 def test_energy_and_time_constant_of_one_powered_phase(tmp_path, netlist):
     nd, po = resistances(tmp_path / "r", [27])
     r_bridge = (nd[0] + po[0]) / 2
-    switches = 410 + 690          # the rail drivers' nfet and pfet at tt (tristate rows)
+    switches = 540 + 500          # the rail drivers' nfet and pfet at tt, extracted (tristate rows)
     (tmp_path / "bridge.spice").write_text(netlist)
     deck = (f"bridge energy\n{ngspice.header('tt')}\n.include \"{tmp_path / 'bridge.spice'}\"\n.temp 27\n"
             f"Vdd vdd 0 {VDD}\nVdir dir 0 0\nVoff off 0 0\nXb dir off vp vn vdd 0 bridge\n"
@@ -76,3 +76,14 @@ def test_energy_and_time_constant_of_one_powered_phase(tmp_path, netlist):
     assert values["energy"] == pytest.approx(hand_energy, rel=0.05)
     assert values["tau"] == pytest.approx(hand_tau, rel=0.10)
     assert math.isfinite(values["final"])
+
+
+def test_differential_sign_against_the_kit_at_120_c(tmp_path, netlist):
+    nd, po = resistances(tmp_path / "r", [120])
+    simulated = differential(tmp_path / "t120", netlist, 120)
+    hand = analysis.bridge_differential(nd[0], po[0], VDD)
+    print(f"120 C, DIR 0: R_nd {nd[0]:.0f} Ohm, R_po {po[0]:.0f} Ohm, simulated {simulated * 1e3:+.2f} mV, "
+          f"hand {hand * 1e3:+.2f} mV")
+    # the rail switches add equally to both arms and take about 1% off the differential
+    assert simulated == pytest.approx(hand, rel=0.03)
+    assert simulated > 0

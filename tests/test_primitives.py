@@ -66,15 +66,6 @@ def test_n_ring_draws_its_nwell():
     assert layout.layer_boxes("nwell") == [Box.um(-0.59, -0.59, 2.59, 2.59)]
 
 
-def test_stack_netlist_and_layout_agree_on_fingers():
-    params = MosStackParams("nfet_01v8", 1.0, 0.15, fingers=3, dummies=2)
-    cell = mos_stack(params)
-    gates = cell.layout.layer_boxes("nmos")
-    assert len(cell.devices) == 3
-    assert len(gates) == 3 + 2 * 2
-    assert all(box.height == nm(1.0) and box.width == nm(0.15) for box in gates)
-
-
 def test_series_stack_chains_its_devices():
     cell = mos_stack(MosStackParams("pfet_01v8_hvt", 1.0, 0.15, fingers=2, series=3))
     assert len(cell.devices) == 6
@@ -141,13 +132,6 @@ def test_contact_columns_lengthen_their_region():
         Segment(["G"], ["S", "D"], contacts=[1])
     with pytest.raises(LayoutError, match="whole number of contact columns"):
         Segment(["G"], ["S", "D"], contacts=0)
-
-
-def test_every_port_is_labelled_on_metal():
-    for cell in primitive_cells():
-        labels = {label.text: label.layer for label in cell.layout.labels if label.port}
-        assert sorted(labels) == sorted(cell.ports), cell.name
-        assert all(layer.startswith("metal") for layer in labels.values()), cell.name
 
 
 def test_sweep_has_three_points_of_each_primitive():

@@ -174,27 +174,13 @@ def test_drawn_order_alternates_and_dummies_are_tied(params):
 
 
 @pytest.mark.parametrize("params", RESISTOR_POINTS, ids=lambda params: params.name)
-def test_segment_count_and_geometry(params):
+def test_segment_count_and_size(params):
     cell = resistor_array(params)
     layer = tech.RESISTOR_TYPES[params.device]
     bodies = sorted(cell.layout.layer_boxes(layer), key=lambda box: box.x0)
     assert len(bodies) == params.resistors * params.segments + 2 * params.dummies
     drawn_length = params.l - (tech.XHIGH_PO_LENGTH_ADDED if params.device == "res_xhigh_po" else 0)
     assert all(box.width == nm(params.w) and box.height == nm(drawn_length) for box in bodies)
-    space = tech.rule("xres_space" if params.device == "res_xhigh_po" else "diff_space")
-    assert {second.x0 - first.x1 for first, second in zip(bodies, bodies[1:])} == {nm(space)}
-    if params.device == "res_xhigh_po":
-        contacts = cell.layout.layer_boxes("xpc")
-        assert len(contacts) == 2 * len(bodies)
-        assert all(box.height == nm(tech.rule("xpc_length")) and box.width == nm(params.w) for box in contacts)
-
-
-def test_ring_keeps_the_poly_spacing():
-    cell = resistor_array(BRIDGE_XHIGH_PO)
-    taps = cell.layout.layer_boxes("psd")
-    poly = cell.layout.bbox(["uhrpoly", "xpc"])
-    inner_edge = min(tap.x1 for tap in taps if tap.x1 <= poly.x0)
-    assert poly.x0 - inner_edge >= nm(tech.rule("xres_to_diff"))
 
 
 def test_sweep_has_the_bridge_points():

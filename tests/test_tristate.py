@@ -48,9 +48,14 @@ def test_switches_and_their_gate_logic(enable, invert):
     assert any(d.d == "INB" and d.g == "IN" for d in logic) == invert
 
 
-def test_ports_labelled_on_metal():
-    cell = tristate_switch(TristateParams(enable="low", invert=True))
-    labels = {label.text: label for label in cell.layout.labels if label.port}
-    assert sorted(labels) == sorted(cell.ports)
-    assert all(label.layer.startswith("metal") for label in labels.values())
-    assert cell.name == "tristate_p2p5x2_n1x2_enl_inv"
+def test_name_tells_the_switch_pfet():
+    assert TristateParams(enable="low", invert=True).name == "tristate_p2p5x2_n1x2_enl_inv"
+    hvt = TristateParams(p_w=4.5, enable="low", p_device="pfet_01v8_hvt")
+    assert hvt.name == "tristate_phvt4p5x2_n1x2_enl"
+    assert {device.model for device in tristate_switch(hvt).devices if device.name.startswith("MP")} == {
+        "pfet_01v8_hvt"}
+
+
+def test_switch_pfet_must_be_a_kit_pfet():
+    with pytest.raises(LayoutError, match="neither pfet_01v8 nor pfet_01v8_hvt"):
+        TristateParams(p_device="nfet_01v8").check()

@@ -7,6 +7,10 @@ from asaprim.sweep import BRIDGE_ND, BRIDGE_XHIGH_PO, SWITCH_POINTS, TRISTATE_PO
 
 DELAY_INPUTS = [2, 1, 0.3, 0.1, 0.01, 0.001]    # LSB from the threshold
 
+# The sleeping bridge for each DIR with its outputs open, on 10 GOhm to VSS each, and held at VSS, which spans
+# the off sampling switches of the sensor from an open circuit to a discharged top plate.
+BRIDGE_SLEEPERS = [("z0", None), ("z1", None), ("l0", "1e10"), ("l1", "1e10"), ("h0", 0), ("h1", 0)]
+
 COMPARATOR = {
     "regen.sp": ("regen.sp.j2", dict(vin=0.6, t_rise="0.5n", t_high="4n", period="8n", c_load="5f",
                                     steps=16, t_read="12.4n", t_decided="12.45n", search_step="20p",
@@ -18,7 +22,7 @@ COMPARATOR = {
     "hysteresis.sp": ("hysteresis.sp.j2", dict(steps=12, t_first="2n", t_high="8n", period="10n", t_read="19.9n",
                                               t_decided="20n", span=3, t_ramp="602n", t_stop="1202n", c_load="5f",
                                               step="20p")),
-    "bridge.sp": ("bridge.sp.j2", dict(temps=[-20, 27, 50, 120])),
+    "bridge.sp": ("bridge.sp.j2", dict(temps=[-20, 27, 50, 120], sleepers=BRIDGE_SLEEPERS)),
     "delay.sp": ("delay.sp.j2", dict(t_first="0.5n", t_high="6n", period="8n", t_input="6.7n", t_step="6.75n",
                                     t_read="14.45n", t_decided="14.5n", t_stop="14.7n", steps=24,
                                     deltas=DELAY_INPUTS, c_load="5f", step="10p")),

@@ -29,9 +29,12 @@ class TristateParams:
     invert: bool = False
     logic_w: float = 0.42
     l: float = 0.15
+    p_device: str = "pfet_01v8"
 
     def check(self):
-        _check_device("pfet_01v8", self.p_w, self.l)
+        if self.p_device not in ("pfet_01v8", "pfet_01v8_hvt"):
+            raise LayoutError(f"switch pfet {self.p_device!r} is neither pfet_01v8 nor pfet_01v8_hvt")
+        _check_device(self.p_device, self.p_w, self.l)
         _check_device("nfet_01v8", self.n_w, self.l)
         _check_device(LOGIC_N, self.logic_w, self.l)
         _check_device(LOGIC_P, self.logic_w, self.l)
@@ -44,7 +47,8 @@ class TristateParams:
 
     @property
     def name(self):
-        return (f"tristate_p{_name_part(self.p_w)}x{self.p_fingers}_n{_name_part(self.n_w)}x{self.n_fingers}"
+        hvt = "hvt" if self.p_device == "pfet_01v8_hvt" else ""
+        return (f"tristate_p{hvt}{_name_part(self.p_w)}x{self.p_fingers}_n{_name_part(self.n_w)}x{self.n_fingers}"
                 f"_en{self.enable[0]}{'_inv' if self.invert else ''}")
 
     @property
@@ -92,7 +96,7 @@ def _devices(p):
         Device("MO2", ph, "ps", data, "VDD", "VDD", w, l),
         Device("MO3", ph, "NG", "ENB", "ps", "VDD", w, l),
     ]
-    devices += [Device(f"MP{index}", "pfet_01v8", "OUT", "PG", "VDD", "VDD", p.p_w, l)
+    devices += [Device(f"MP{index}", p.p_device, "OUT", "PG", "VDD", "VDD", p.p_w, l)
                 for index in range(p.p_fingers)]
     devices += [Device(f"MN{index}", "nfet_01v8", "OUT", "NG", "VSS", "VSS", p.n_w, l)
                 for index in range(p.n_fingers)]
@@ -120,7 +124,7 @@ def _rows(p):
         _vdd_doubled([data, "ENB"], ["VDD", None, "NG"]),
     ], top_nets=list(dict.fromkeys(["VDD"] + (["INB"] if p.invert else []) + [inverted, "PG", "NG"])),
         bottom_nets=list(dict.fromkeys(gates + [data, "EN", "ENB"])))
-    switch_p = draw_row("p", "pfet_01v8", p.p_w, p.l, [_switch_segment(p.p_fingers, "PG", "VDD", p.p_w, 2)],
+    switch_p = draw_row("p", p.p_device, p.p_w, p.l, [_switch_segment(p.p_fingers, "PG", "VDD", p.p_w, 2)],
                         top_nets=["OUT"], bottom_nets=["PG"], under_net="VDD")
     return [logic_n, logic_p, switch_p]
 
