@@ -2,6 +2,7 @@
 
 import bisect
 import math
+import re
 from pathlib import Path
 
 
@@ -9,31 +10,43 @@ class MeasureError(ValueError):
     pass
 
 
+NUMBER = re.compile(r"[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf(?:inity)?)", re.IGNORECASE)
+
+
 def read_wrdata(path, vectors):
     """Columns of a wrdata file as lists: time, then each vector (wrdata repeats time before every vector)."""
     path = Path(path)
+    if vectors < 1:
+        raise MeasureError(f"{path}: {vectors} vectors asked for, at least one is needed")
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
     time, values = [], [[] for _ in range(vectors)]
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
             continue
         if len(words) != 2 * vectors:
             raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {2 * vectors}")
-        try:
-            numbers = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+
+        # Python's float() also takes '1_0' as ten, so every word must look like a number first.
+        if not all(NUMBER.fullmatch(word) for word in words):
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+        numbers = [float(word) for word in words]
         if not all(math.isfinite(value) for value in numbers):
             raise MeasureError(f"{path}:{number}: a value is not finite")
+        if any(numbers[2 * index] != numbers[0] for index in range(1, vectors)):
+            raise MeasureError(f"{path}:{number}: the time columns differ, so the vectors are not on one scale")
+        if time and numbers[0] < time[-1]:
+            raise MeasureError(f"{path}:{number}: time runs backwards from {time[-1]:g} s to {numbers[0]:g} s")
         time.append(numbers[0])
         for index in range(vectors):
             values[index].append(numbers[2 * index + 1])
     if len(time) < 2:
         raise MeasureError(f"{path}: fewer than two time points")
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time runs backwards")
     return time, values
 
 
@@ -83,10 +96,14 @@ def regeneration_tau(time, first, second, start_time, low=0.05, high=0.4, tolera
     The difference must pass low and high once each, and the two halves of the window (split at the
     geometric mean) must give time constants within tolerance of each other, so the window is exponential.
     """
-    if not 0 < low < high:
-        raise MeasureError(f"the window {low} V to {high} V is not a rising pair of positive levels")
+    if not 0 < low < high < math.inf:
+        raise MeasureError(f"the window {low} V to {high} V is not a rising pair of finite positive levels")
+    if not 0 < tolerance < math.inf:
+        raise MeasureError(f"the tolerance {tolerance} is not a finite positive fraction")
     if len(time) != len(first) or len(time) != len(second):
         raise MeasureError("the time and the two outputs differ in length")
+    if not all(math.isfinite(value) for wave in (time, first, second) for value in wave):
+        raise MeasureError("a time or output value is not finite")
     start = next((index for index, value in enumerate(time) if value >= start_time), None)
     if start is None:
         raise MeasureError(f"the waveform ends before {start_time} s")
@@ -135,6 +152,11 @@ def _ordered(samples):
     """Inputs in rising order and the decisions taken at them; at least two, no input twice."""
     if len(samples) < 2:
         raise MeasureError("fewer than two decisions")
+    for value, decision in samples:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"a decision has no finite input but {value!r}")
+        if not isinstance(decision, bool):
+            raise MeasureError(f"the decision at {value:g} V is {decision!r}, not True or False")
     ordered = sorted(samples, key=lambda pair: pair[0])
     inputs = [pair[0] for pair in ordered]
     if len(set(inputs)) != len(inputs):
@@ -201,7 +223,9 @@ def history_flips(samples):
 def crossings(time, values, level, rising=True):
     """Interpolated times at which values cross level in one direction."""
     if len(time) != len(values):
-        raise MeasureError("the time and the waveform differ in length")
+        raise MeasureError(f"the time and the waveform differ in length: {len(time)} and {len(values)} points")
+    if not all(math.isfinite(value) for wave in (time, values) for value in wave):
+        raise MeasureError("a time or waveform value is not finite")
     found = []
     for index in range(1, len(time)):
         before, after = values[index - 1], values[index]

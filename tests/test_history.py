@@ -58,7 +58,7 @@ def test_too_few_decisions_fail():
 
 
 def test_scattered_decisions_split_evenly():
-    up = [(index * 0.1e-3, high) for index, high in enumerate([0, 0, 0, 1, 0, 1, 1, 1])]
+    up = [(index * 0.1e-3, high) for index, high in enumerate([False, False, False, True, False, True, True, True])]
     down = [(v, True) for v in (0.65e-3, 0.55e-3)] + [(v, False) for v in (0.05e-3, -0.05e-3)]
     rising, _ = history_flips(up + down)
     assert rising == pytest.approx(0.35e-3)
