@@ -18,6 +18,7 @@ VIA = (68, 44)
 MET2 = (69, 20)
 LABEL_PURPOSE = 5
 
+GDS_HEADER = b"\x00\x06\x00\x02"   # first record of a GDSII stream: six bytes long, HEADER, two-byte integer
 GROUND = "VSS"
 LISTED = 20                 # device lines printed before the rest are counted only
 
@@ -39,6 +40,11 @@ def read_cell(db, path, name):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"no such layout file: {path}")
+
+    # KLayout reads OASIS, CIF, DXF and more without complaint, so the format is checked here.
+    with path.open("rb") as stream:
+        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
+            raise CheckError(f"{path} is not a GDS file: it does not begin with a GDSII HEADER record")
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -112,7 +118,8 @@ def net_text(names):
 
 
 def on_ground(names):
-    return any(GROUND in name.split(",") for name in names)
+    """True when the ring is on VSS alone. KLayout names a net with several labels 'VDD,VSS', which is a short."""
+    return bool(names) and all(set(name.split(",")) == {GROUND} for name in names)
 
 
 def check(path, cell_name):

@@ -54,3 +54,85 @@ def test_missing_cell_fails(drawn_gds):
     status, output = layout_check(drawn_gds, "no_such_cell")
     assert status == 2
     assert "has no cell no_such_cell" in output
+
+
+# SMALL CELLS
+def small_check(tmp_path, **options):
+    gds = ring_cases.small_cell(tmp_path / "guarded.gds", **options)
+    return layout_check(gds, ring_cases.SMALL)
+
+
+@pytest.mark.parametrize("rings", [(("VSS",),), (("VSS", "VSS"),), (("VSS",), ("VDD",)), (("VDD",), ("VSS",)),
+                                   ((), ("VSS",)), (("VSS",), ())])
+def test_small_cell_in_a_ring_on_vss_passes(tmp_path, rings):
+    status, output = small_check(tmp_path, rings=rings)
+    assert status == 0, output
+    assert output.splitlines()[-1] == "LAYOUT CHECK PASS: all 1 devices of guarded lie in a closed p+ ring on VSS"
+
+
+@pytest.mark.parametrize("rings, net", [
+    ((("VDD",),), "VDD"),
+    (((),), "unlabelled"),
+    ((("VSS", "VDD"),), "VDD,VSS"),
+    ((("VDD",), ()), "VDD, unlabelled"),
+    (((), ("VDD",)), "VDD, unlabelled"),
+])
+def test_small_cell_in_a_ring_off_vss_fails(tmp_path, rings, net):
+    status, output = small_check(tmp_path, rings=rings)
+    assert status == 1, output
+    assert f"device at (0.000, 0.000) um: no closed p+ ring on VSS (its ring is on {net})" in output
+    assert output.splitlines()[-1] == "LAYOUT CHECK FAIL: 1 of 1 devices of guarded have no closed p+ ring on VSS"
+
+
+def test_small_ring_with_a_gap_of_one_grid_step_fails(tmp_path):
+    status, output = small_check(tmp_path, gap=5)
+    assert status == 1, output
+    assert "closed p+ rings: 0" in output and "on net VSS is open, not a ring" in output
+
+
+def test_small_ring_under_nwell_fails(tmp_path):
+    status, output = small_check(tmp_path, nwell=True)
+    assert status == 1, output
+    assert "p+ tap shapes after merging: 0" in output
+
+
+def test_gate_outside_the_ring_fails(tmp_path):
+    status, output = small_check(tmp_path, outside=True)
+    assert status == 1, output
+    assert "on net VSS encloses 1 of 2 devices" in output
+    assert "device at (5.000, 0.000) um: no closed p+ ring on VSS\n" in output
+
+
+def test_cell_with_no_device_fails(tmp_path):
+    status, output = small_check(tmp_path, device=False)
+    assert status == 2, output
+    assert "LAYOUT CHECK ERROR: cell guarded has no device" in output
+
+
+@pytest.mark.parametrize("name, content", [
+    ("empty.gds", b""),
+    ("text.gds", b"not a layout\n"),
+    ("short.gds", b"\x00\x06"),
+])
+def test_file_that_is_not_gds_fails(tmp_path, name, content):
+    path = tmp_path / name
+    path.write_bytes(content)
+    status, output = layout_check(path, ring_cases.SMALL)
+    assert status == 2, output
+    assert f"LAYOUT CHECK ERROR: {path} is not a GDS file" in output
+
+
+def test_oasis_file_fails(tmp_path):
+    oasis = ring_cases.small_cell(tmp_path / "guarded.oas", file_format="OASIS")
+    status, output = layout_check(oasis, ring_cases.SMALL)
+    assert status == 2, output
+    assert "is not a GDS file" in output
+
+
+def test_truncated_gds_fails(tmp_path):
+    whole = ring_cases.small_cell(tmp_path / "guarded.gds").read_bytes()
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(whole[:len(whole) // 2])
+    status, output = layout_check(path, ring_cases.SMALL)
+    assert status == 2, output
+    assert "LAYOUT CHECK ERROR: cannot read" in output

@@ -1,7 +1,10 @@
-"""The comparator with its outer p+ ring as drawn, deleted, broken or around the lower rows only."""
+"""The comparator with its outer p+ ring as drawn, deleted, broken or around the lower rows only, and small
+cells drawn with KLayout around one transistor gate."""
 
 import sys
 from pathlib import Path
+
+import klayout.db as db
 
 from asaprim import tech
 from asaprim.magic import Box, nm, run_magic
@@ -92,6 +95,57 @@ def write(variant, folder):
     script.write_text(layout.tcl(gds=str(gds.resolve())))
     run_magic(script, folder, log_path=folder / f"{layout.name}_{variant}.log")
     return gds
+
+
+# SMALL CELLS
+# SKY130 GDS layers, written out here and not taken from asaprim.layout_check so that a wrong number there shows.
+GDS = {"diff": (65, 20), "tap": (65, 44), "nwell": (64, 20), "psdm": (94, 20), "poly": (66, 20),
+       "licon": (66, 44), "li": (67, 20), "li_label": (67, 5)}
+SMALL = "guarded"
+RING_WIDTH = 500            # nm
+RING_PITCH = 1000           # nm between the holes of nested rings
+
+
+def small_cell(path, rings=(("VSS",),), device=True, outside=False, gap=0, nwell=False, file_format="GDS2"):
+    """One gate at the origin inside nested p+ rings, innermost first, each given as its tuple of li labels.
+
+    gap cuts that many nm out of the tap on the left side of every ring; outside adds a second gate beyond
+    the outermost ring; nwell covers the rings with nwell, which makes them n-well taps.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(SMALL)
+
+    def put(name, shape):
+        cell.shapes(layout.layer(*GDS[name])).insert(shape)
+
+    if device:
+        put("diff", db.Box(-1000, -500, 1000, 500))
+        put("poly", db.Box(-150, -1000, 150, 1000))
+    reach = 2000 + RING_PITCH * len(rings)
+    if outside:
+        put("diff", db.Box(reach + 1000, -500, reach + 3000, 500))
+        put("poly", db.Box(reach + 1850, -1000, reach + 2150, 1000))
+
+    for number, labels in enumerate(rings):
+        hole = 2000 + RING_PITCH * number
+        edge = hole + RING_WIDTH
+        ring = db.Region(db.Box(-edge, -edge, edge, edge)) - db.Region(db.Box(-hole, -hole, hole, hole))
+        tap = ring - db.Region(db.Box(-edge, 0, -hole, gap)) if gap else ring
+        for name, region in (("tap", tap), ("psdm", ring), ("li", ring)):
+            for polygon in region.each():
+                put(name, polygon)
+        if nwell:
+            put("nwell", db.Box(-edge, -edge, edge, edge))
+        middle = -(hole + RING_WIDTH // 2)
+        put("licon", db.Box(middle - 85, middle - 85, middle + 85, middle + 85))
+        for index, label in enumerate(labels):
+            put("li_label", db.Text(label, db.Trans(middle, 500 * index)))
+
+    options = db.SaveLayoutOptions()
+    options.format = file_format
+    layout.write(str(path), options)
+    return path
 
 
 if __name__ == "__main__":
