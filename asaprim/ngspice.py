@@ -53,5 +53,8 @@ def values(log):
     """Every 'name = number' line of a log, as floats; the last one wins."""
     found = {}
     for name, number in re.findall(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$", log):
-        found[name.lower()] = float(number)
+        try:
+            found[name.lower()] = float(number)
+        except ValueError:
+            raise SimulationError(f"the log prints {name} = {number}, which is not a number") from None
     return found

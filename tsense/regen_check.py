@@ -43,8 +43,22 @@ def transient_tau(folder, corner="tt", vdd=1.8, params=ComparatorParams()):
     return measure.regeneration_tau(time, first, second, start)
 
 
+def admittance_tau(log, source="the admittance run"):
+    """C / G of the latch from the c_f and g_s lines of an admittance run's log: (tau, c_f, g_s)."""
+    found = ngspice.values(log)
+    missing = [name for name in ("c_f", "g_s") if name not in found]
+    if missing:
+        raise measure.MeasureError(f"{source} prints no {' and no '.join(missing)}")
+    capacitance, conductance = found["c_f"], found["g_s"]
+    if capacitance <= 0:
+        raise measure.MeasureError(f"{source} gives c_f = {capacitance:g} F, but a latch capacitance must be positive")
+    return analysis.latch_tau(capacitance, conductance), capacitance, conductance
+
+
 def metastable_tau(folder, corner="tt", vdd=1.8, params=ComparatorParams(), guess=25e-12, rounds=2):
     """C / G at s = j / tau, iterated from a guess, with AP and AN brought out as ports."""
+    if rounds < 1:
+        raise measure.MeasureError(f"{rounds} rounds of the admittance run, at least one is needed")
     netlist = comparator_netlist(params)
     netlist = re.sub(r"(?m)^\.subckt comparator .*$", f".subckt comparator_probe {PROBE_PORTS}", netlist)
     netlist = netlist.replace(".ends comparator", ".ends comparator_probe")
@@ -53,6 +67,6 @@ def metastable_tau(folder, corner="tt", vdd=1.8, params=ComparatorParams(), gues
         frequency = 1 / (2 * math.pi * tau)
         deck = ADMITTANCE.format(header=ngspice.header(corner), netlist=netlist, vdd=vdd, half=vdd / 2,
                                  frequency=f"{frequency:.4g}")
-        found = ngspice.values(ngspice.run(deck, folder / f"round{round_}"))
-        tau = analysis.latch_tau(found["c_f"], found["g_s"])
-    return tau, found["c_f"], found["g_s"]
+        run = folder / f"round{round_}"
+        tau, capacitance, conductance = admittance_tau(ngspice.run(deck, run), f"the admittance run in {run}")
+    return tau, capacitance, conductance
