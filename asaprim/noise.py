@@ -36,7 +36,7 @@ def transistors(netlist, cell):
 
 def sample_rms(psd, step):
     """RMS of white noise samples drawn every step (trnoise or trrandom) for a one-sided density psd (A^2/Hz)."""
-    if psd < 0 or step <= 0:
+    if not (math.isfinite(psd) and math.isfinite(step)) or psd < 0 or step <= 0:
         raise MeasureError(f"a noise density of {psd} A^2/Hz or a step of {step} s cannot be drawn")
     return math.sqrt(psd / (2 * step))
 
@@ -59,6 +59,8 @@ def probit_fit(points, iterations=100):
     if len(points) < 3:
         raise MeasureError("a probit fit needs at least three input levels")
     for level, highs, total in points:
+        if not math.isfinite(level):
+            raise MeasureError(f"an input level of {level} V is not a number")
         if total <= 0 or not 0 <= highs <= total:
             raise MeasureError(f"at {level:g} V, {highs} of {total} decisions is not a count")
     if len({level for level, _, _ in points}) != len(points):
@@ -71,6 +73,14 @@ def probit_fit(points, iterations=100):
         raise MeasureError("the decisions split with no level in between, so the noise is below the level step")
     if fractions[-1] < fractions[0]:
         raise MeasureError("fewer high decisions at the highest input than at the lowest: the output sense is wrong")
+    # Falling shares with equal ends pass the check above and leave the fit unsettled, so the trend of the share
+    # over every level is refused here with its real cause.
+    decisions = sum(total for _, _, total in points)
+    mean_level = sum(total * level for level, _, total in points) / decisions
+    mean_share = sum(highs for _, highs, _ in points) / decisions
+    trend = sum(total * (level - mean_level) * (highs / total - mean_share) for level, highs, total in points)
+    if trend <= 0:
+        raise MeasureError("the share of high decisions does not rise with the input: the output sense is wrong")
 
     # iteratively reweighted least squares for p = Phi(a + b x)
     levels = [level for level, _, _ in points]

@@ -124,3 +124,93 @@ def test_sample_rms_against_a_simulated_rc(tmp_path):
     deck = RC_DECK.format(step=f"{step:g}", rms=sample_rms(psd, step))
     variance = ngspice.values(ngspice.run(deck, tmp_path, seed=5))["var"]
     assert variance == pytest.approx(psd * 1e3 / (4 * 1e-12), rel=0.12)
+
+
+# FIT REFUSALS
+UNSETTLED = pytest.mark.xfail(strict=True, reason="the fit takes whole Newton steps, which overshoot and never "
+                                                  "settle when the 50% point lies well off the centre of the levels "
+                                                  "or sigma is large against their span")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_repeated_level_fails(order):
+    points = [(0.0, 1, 40), (1e-3, 20, 40), (1e-3, 22, 40), (2e-3, 39, 40)][::order]
+    with pytest.raises(MeasureError, match="two groups of decisions at one input level"):
+        probit_fit(points)
+
+
+@pytest.mark.parametrize("level", [math.nan, math.inf, -math.inf])
+def test_a_level_that_is_not_a_number_fails(level):
+    with pytest.raises(MeasureError, match="not a number"):
+        probit_fit([(level, 1, 4), (0.0, 2, 4), (1e-3, 3, 4)])
+
+
+def settles(points, iterations):
+    try:
+        probit_fit(points, iterations=iterations)
+    except MeasureError as error:
+        if "did not settle" not in str(error):
+            raise
+        return False
+    return True
+
+
+def test_a_fit_that_does_not_settle_fails():
+    points = expected(0.1 * LSB, 0.3 * LSB, LEVELS, 2000)
+    needed = next(count for count in range(1, 100) if settles(points, count))
+    assert needed > 1
+    with pytest.raises(MeasureError, match=f"did not settle in {needed - 1} iterations"):
+        probit_fit(points, iterations=needed - 1)
+
+
+# Levels in powers of two and shares centred on 1/2 give a trend of exactly zero.
+FLAT = [(index * 2.0 ** -10, highs, 40) for index, highs in zip(range(-2, 3), (10, 30, 20, 30, 10))]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_share_that_falls_with_the_input_fails(order):
+    falling = [(level, highs, 40) for level, highs in zip(LEVELS, (20, 36, 20, 4, 20))]
+    with pytest.raises(MeasureError, match="does not rise with the input"):
+        probit_fit(falling[::order])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_share_with_no_trend_fails(order):
+    with pytest.raises(MeasureError, match="does not rise with the input"):
+        probit_fit(FLAT[::order])
+    rising = FLAT[:-1] + [(FLAT[-1][0], 11, 40)]
+    try:
+        probit_fit(rising[::order])
+    except MeasureError as error:
+        assert "does not rise" not in str(error)
+
+
+@pytest.mark.parametrize("mu", [
+    pytest.param(0.58, marks=UNSETTLED), pytest.param(-0.58, marks=UNSETTLED), 0.3, -0.3])
+def test_a_fitted_mu_just_inside_the_levels(mu):
+    assert probit_fit(expected(mu * LSB, 0.3 * LSB, LEVELS, 10 ** 6))[0] == pytest.approx(mu * LSB, abs=0.01 * LSB)
+
+
+@UNSETTLED
+@pytest.mark.parametrize("mu", [0.62, -0.62])
+def test_a_fitted_mu_just_outside_the_levels_fails(mu):
+    with pytest.raises(MeasureError, match="lies outside the levels"):
+        probit_fit(expected(mu * LSB, 0.3 * LSB, LEVELS, 10 ** 6))
+
+
+@UNSETTLED
+@pytest.mark.parametrize("mu, sigma", [(0.5, 0.3), (-0.5, 0.3), (0.0, 2.0)])
+def test_a_fit_of_clean_decisions_settles(mu, sigma):
+    found = probit_fit(expected(mu * LSB, sigma * LSB, LEVELS, 10 ** 6))
+    assert found == pytest.approx((mu * LSB, sigma * LSB), abs=1e-3 * LSB)
+
+
+@pytest.mark.parametrize("psd, step", [(-1e-40, 10e-12), (math.nan, 10e-12), (math.inf, 10e-12),
+                                       (1e-24, math.nan), (1e-24, math.inf), (1e-24, -1e-15)])
+def test_sample_rms_of_a_density_or_step_that_cannot_be_drawn(psd, step):
+    with pytest.raises(MeasureError, match="cannot be drawn"):
+        sample_rms(psd, step)
+
+
+def test_sample_rms_of_no_noise():
+    assert sample_rms(0.0, 10e-12) == 0.0
