@@ -49,6 +49,17 @@ def _cdf(x):
     return 0.5 * math.erfc(-x / math.sqrt(2))
 
 
+def _log_cdf(x):
+    if x > -30:
+        return math.log(_cdf(x))
+    return -x * x / 2 - math.log(-x * math.sqrt(2 * math.pi))
+
+
+def _log_likelihood(a, b, xs, points):
+    return sum(highs * _log_cdf(a + b * x) + (total - highs) * _log_cdf(-a - b * x)
+               for x, (_, highs, total) in zip(xs, points))
+
+
 def probit_fit(points, iterations=100):
     """Maximum-likelihood Gaussian fit of decision probabilities.
 
@@ -88,6 +99,7 @@ def probit_fit(points, iterations=100):
     scale = (levels[-1] - levels[0]) or 1.0
     xs = [(level - centre) / scale for level in levels]
     a, b = 0.0, 4.0
+    likelihood = _log_likelihood(a, b, xs, points)
     for _ in range(iterations):
         weights, targets = [], []
         for x, (_, highs, total) in zip(xs, points):
@@ -104,10 +116,21 @@ def probit_fit(points, iterations=100):
             raise MeasureError("the fit lost every level but one")
         new_b = sum(w * (x - mean_x) * (z - mean_z) for w, x, z in zip(weights, xs, targets)) / sxx
         new_a = mean_z - new_b * mean_x
-        if abs(new_a - a) < 1e-10 and abs(new_b - b) < 1e-10:
-            a, b = new_a, new_b
+        settled = abs(new_a - a) < 1e-10 and abs(new_b - b) < 1e-10
+
+        # A whole step overshoots and never settles when the 50% point lies well off the centre of the levels
+        # or sigma is large against their span, so a step that lowers the likelihood is halved. Near the optimum
+        # the likelihood changes by less than its rounding, which the allowance covers.
+        new_likelihood = _log_likelihood(new_a, new_b, xs, points)
+        allowance = 1e-10 * (1 + abs(likelihood))
+        for _ in range(60):
+            if settled or new_likelihood >= likelihood - allowance:
+                break
+            new_a, new_b = (a + new_a) / 2, (b + new_b) / 2
+            new_likelihood = _log_likelihood(new_a, new_b, xs, points)
+        a, b, likelihood = new_a, new_b, new_likelihood
+        if settled:
             break
-        a, b = new_a, new_b
     else:
         raise MeasureError(f"the probit fit did not settle in {iterations} iterations")
     if b <= 0:

@@ -127,11 +127,6 @@ def test_sample_rms_against_a_simulated_rc(tmp_path):
 
 
 # FIT REFUSALS
-UNSETTLED = pytest.mark.xfail(strict=True, reason="the fit takes whole Newton steps, which overshoot and never "
-                                                  "settle when the 50% point lies well off the centre of the levels "
-                                                  "or sigma is large against their span")
-
-
 @pytest.mark.parametrize("order", [1, -1])
 def test_a_repeated_level_fails(order):
     points = [(0.0, 1, 40), (1e-3, 20, 40), (1e-3, 22, 40), (2e-3, 39, 40)][::order]
@@ -185,20 +180,17 @@ def test_a_share_with_no_trend_fails(order):
         assert "does not rise" not in str(error)
 
 
-@pytest.mark.parametrize("mu", [
-    pytest.param(0.58, marks=UNSETTLED), pytest.param(-0.58, marks=UNSETTLED), 0.3, -0.3])
+@pytest.mark.parametrize("mu", [0.58, -0.58, 0.3, -0.3])
 def test_a_fitted_mu_just_inside_the_levels(mu):
     assert probit_fit(expected(mu * LSB, 0.3 * LSB, LEVELS, 10 ** 6))[0] == pytest.approx(mu * LSB, abs=0.01 * LSB)
 
 
-@UNSETTLED
 @pytest.mark.parametrize("mu", [0.62, -0.62])
 def test_a_fitted_mu_just_outside_the_levels_fails(mu):
     with pytest.raises(MeasureError, match="lies outside the levels"):
         probit_fit(expected(mu * LSB, 0.3 * LSB, LEVELS, 10 ** 6))
 
 
-@UNSETTLED
 @pytest.mark.parametrize("mu, sigma", [(0.5, 0.3), (-0.5, 0.3), (0.0, 2.0)])
 def test_a_fit_of_clean_decisions_settles(mu, sigma):
     found = probit_fit(expected(mu * LSB, sigma * LSB, LEVELS, 10 ** 6))
