@@ -36,7 +36,7 @@ def transistors(netlist, cell):
 
 def sample_rms(psd, step):
     """RMS of white noise samples drawn every step (trnoise or trrandom) for a one-sided density psd (A^2/Hz)."""
-    if psd < 0 or step <= 0:
+    if not (math.isfinite(psd) and math.isfinite(step)) or psd < 0 or step <= 0:
         raise MeasureError(f"a noise density of {psd} A^2/Hz or a step of {step} s cannot be drawn")
     return math.sqrt(psd / (2 * step))
 
@@ -49,6 +49,17 @@ def _cdf(x):
     return 0.5 * math.erfc(-x / math.sqrt(2))
 
 
+def _log_cdf(x):
+    if x > -30:
+        return math.log(_cdf(x))
+    return -x * x / 2 - math.log(-x * math.sqrt(2 * math.pi))
+
+
+def _log_likelihood(a, b, xs, points):
+    return sum(highs * _log_cdf(a + b * x) + (total - highs) * _log_cdf(-a - b * x)
+               for x, (_, highs, total) in zip(xs, points))
+
+
 def probit_fit(points, iterations=100):
     """Maximum-likelihood Gaussian fit of decision probabilities.
 
@@ -59,6 +70,8 @@ def probit_fit(points, iterations=100):
     if len(points) < 3:
         raise MeasureError("a probit fit needs at least three input levels")
     for level, highs, total in points:
+        if not math.isfinite(level):
+            raise MeasureError(f"an input level of {level} V is not a number")
         if total <= 0 or not 0 <= highs <= total:
             raise MeasureError(f"at {level:g} V, {highs} of {total} decisions is not a count")
     if len({level for level, _, _ in points}) != len(points):
@@ -71,6 +84,14 @@ def probit_fit(points, iterations=100):
         raise MeasureError("the decisions split with no level in between, so the noise is below the level step")
     if fractions[-1] < fractions[0]:
         raise MeasureError("fewer high decisions at the highest input than at the lowest: the output sense is wrong")
+    # Falling shares with equal ends pass the check above and leave the fit unsettled, so the trend of the share
+    # over every level is refused here with its real cause.
+    decisions = sum(total for _, _, total in points)
+    mean_level = sum(total * level for level, _, total in points) / decisions
+    mean_share = sum(highs for _, highs, _ in points) / decisions
+    trend = sum(total * (level - mean_level) * (highs / total - mean_share) for level, highs, total in points)
+    if trend <= 0:
+        raise MeasureError("the share of high decisions does not rise with the input: the output sense is wrong")
 
     # iteratively reweighted least squares for p = Phi(a + b x)
     levels = [level for level, _, _ in points]
@@ -78,6 +99,7 @@ def probit_fit(points, iterations=100):
     scale = (levels[-1] - levels[0]) or 1.0
     xs = [(level - centre) / scale for level in levels]
     a, b = 0.0, 4.0
+    likelihood = _log_likelihood(a, b, xs, points)
     for _ in range(iterations):
         weights, targets = [], []
         for x, (_, highs, total) in zip(xs, points):
@@ -94,10 +116,21 @@ def probit_fit(points, iterations=100):
             raise MeasureError("the fit lost every level but one")
         new_b = sum(w * (x - mean_x) * (z - mean_z) for w, x, z in zip(weights, xs, targets)) / sxx
         new_a = mean_z - new_b * mean_x
-        if abs(new_a - a) < 1e-10 and abs(new_b - b) < 1e-10:
-            a, b = new_a, new_b
+        settled = abs(new_a - a) < 1e-10 and abs(new_b - b) < 1e-10
+
+        # A whole step overshoots and never settles when the 50% point lies well off the centre of the levels
+        # or sigma is large against their span, so a step that lowers the likelihood is halved. Near the optimum
+        # the likelihood changes by less than its rounding, which the allowance covers.
+        new_likelihood = _log_likelihood(new_a, new_b, xs, points)
+        allowance = 1e-10 * (1 + abs(likelihood))
+        for _ in range(60):
+            if settled or new_likelihood >= likelihood - allowance:
+                break
+            new_a, new_b = (a + new_a) / 2, (b + new_b) / 2
+            new_likelihood = _log_likelihood(new_a, new_b, xs, points)
+        a, b, likelihood = new_a, new_b, new_likelihood
+        if settled:
             break
-        a, b = new_a, new_b
     else:
         raise MeasureError(f"the probit fit did not settle in {iterations} iterations")
     if b <= 0:
