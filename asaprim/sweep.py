@@ -8,13 +8,15 @@ from .primitives.mos import MosStackParams, PairParams, cc_pair, mos_stack
 from .primitives.resistor import ResistorArrayParams, resistor_array
 from .primitives.switch import TristateParams, tristate_switch
 
-# The bridge switches: about 2 um of nfet and 9 um of high-Vt pfet at minimum length, each under 1 kOhm. The pfet
+# The bridge switches: about 2 um of nfet and 15 um of high-Vt pfet at minimum length, each under 1 kOhm. The pfet
 # is high-Vt because a sleeping bridge pulled towards VSS by its load puts the whole supply across it, where a
 # standard pfet leaks about 320 pA/um at tt. Its off current is nearly the same for every finger width, so it has
-# two wide fingers, each with two contact columns in every source/drain region (585 Ohm a p+ cut).
+# two wide fingers, each with two contact columns in every source/drain region (585 Ohm a p+ cut). The fingers are
+# 7.5 um because the kit's ff corner makes high-Vt fingers of 3.5 um to 6.5 um up to 2.6 times more resistive than
+# at tt; from 7 um up they are within 2% of tt.
 SWITCH_POINTS = [
     MosStackParams("nfet_01v8", 1.0, 0.15, fingers=2),
-    MosStackParams("pfet_01v8_hvt", 4.5, 0.15, fingers=2, contacts=2),
+    MosStackParams("pfet_01v8_hvt", 7.5, 0.15, fingers=2, contacts=2),
 ]
 
 STACK_POINTS = SWITCH_POINTS + [
@@ -33,8 +35,8 @@ PAIR_POINTS = [
 
 # the two bridge rail drivers (rail A inverts DIR, rail B follows it, both off while ENB is high) and a small one
 TRISTATE_POINTS = [
-    TristateParams(p_w=4.5, p_fingers=2, n_w=1.0, n_fingers=2, enable="low", invert=True, p_device="pfet_01v8_hvt"),
-    TristateParams(p_w=4.5, p_fingers=2, n_w=1.0, n_fingers=2, enable="low", p_device="pfet_01v8_hvt"),
+    TristateParams(p_w=7.5, p_fingers=2, n_w=1.0, n_fingers=2, enable="low", invert=True, p_device="pfet_01v8_hvt"),
+    TristateParams(p_w=7.5, p_fingers=2, n_w=1.0, n_fingers=2, enable="low", p_device="pfet_01v8_hvt"),
     TristateParams(p_w=1.0, p_fingers=1, n_w=0.42, n_fingers=1, enable="high"),
 ]
 

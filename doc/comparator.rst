@@ -301,11 +301,12 @@ local time constant is flat at every corner, and the fit is refused where the tw
 window differ by more than 30%. Below 100 mV the extracted latch is still handing over from the input
 pair, and at fs the local tau there is 130 ps against 81 ps above. The tau was compared once with a
 second method: C/G of the latch at its metastable point (CLK high, INP = INN), from the differential
-admittance at the regeneration frequency. On the schematic at tt the transient fit gives 31.7 ps and
-C/G gives 19.95 fF / 0.838 mS = 23.8 ps, a ratio of 1.33 (``pytest -s tests/test_regen_second_method.py``).
+admittance at the regeneration frequency. On the schematic at tt the transient fit gives 23.4 ps and
+C/G gives 17.58 fF / 0.844 mS = 20.8 ps, a ratio of 1.12 (``pytest -s tests/test_regen_second_method.py``
+at commit f7a6eb4, the comparator drawn as at 3241ba4).
 The transient is slower because the latch regenerates while DP and DN are still falling, where the
 static point has them near ground. Extraction adds about as much wiring capacitance to AP and AN as
-the devices give at the metastable point, so tau at tt grows from 31.7 ps on the schematic to the
+the devices give at the metastable point, so tau at tt grows from 23.4 ps on the schematic to the
 extracted figure in the table.
 
 Noise bench
@@ -336,5 +337,6 @@ decision at 0.001 LSB takes 3.1 ns (delay bench), inside the 4.5 ns window.
 In the run above the bench figure is 0.83 to 1.12 times the hand estimate (0.1235 against 0.1482 LSB at
 fs, 0.1592 against 0.1419 LSB at ff). The hand estimate counts only the input pair and ends the integration at a
 fixed fall of one threshold on DP and DN, while the transient has every device's noise and the real
-hand-over to the latch. We have not split the difference between those two causes. The agreement is
-close enough to rule out a factor of two in the source sizing or the fit.
+hand-over to the latch. We have not split the difference between those two causes. The bench prints
+the ratio as ``noise_over_hand`` and fails outside 0.67 to 1.5, which a factor of two in the source
+sizing or the fit would leave at every corner (tests/test_noise_bench.py).

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The findings R0 to R12 come from the plan's review (``design-review.md`` beside the plan), and S1 to
+The findings R0 to R12 come from *Design review of the sensor plan*, and S1 to
 S4 from a second reading of the plan and specification. B1 to B6 come from the review of the built
 comparator and bridge, and A1 to A4 from the review of the plan's ADC part, both in the same record.
 Each row gives the failing case, its severity,

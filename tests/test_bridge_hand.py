@@ -59,7 +59,7 @@ JUNCTION = 0.11e-12      # nd junction and po plate capacitance on each output n
 def test_energy_and_time_constant_of_one_powered_phase(tmp_path, netlist):
     nd, po = resistances(tmp_path / "r", [27])
     r_bridge = (nd[0] + po[0]) / 2
-    switches = 540 + 500          # the rail drivers' nfet and pfet at tt, extracted (tristate rows)
+    switches = 540 + 311          # the rail drivers' nfet and pfet at tt, extracted (tristate rows)
     (tmp_path / "bridge.spice").write_text(netlist)
     deck = (f"bridge energy\n{ngspice.header('tt')}\n.include \"{tmp_path / 'bridge.spice'}\"\n.temp 27\n"
             f"Vdd vdd 0 {VDD}\nVdir dir 0 0\nVoff off 0 0\nXb dir off vp vn vdd 0 bridge\n"
