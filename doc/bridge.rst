@@ -11,8 +11,8 @@ which rises with temperature because nd has a positive coefficient and xhigh_po 
 rail has a tri-state rail driver (the tri-state switch primitive) with its pfet to VDD and nfet to
 VSS. Rail A's driver inverts DIR and rail B's follows it, so DIR = 0 puts rail A at VDD and rail B at
 VSS, and DIR = 1 swaps them. While OFF is high both drivers are off and the bridge floats. The
-drivers' logic is static CMOS with ``pfet_01v8_hvt`` for every PMOS, and only the four switches are
-``pfet_01v8`` and ``nfet_01v8``.
+drivers' logic is static CMOS, and every PMOS of the cell, the two rail pfets included, is
+``pfet_01v8_hvt``. The rail nfets are ``nfet_01v8``.
 
 Ports
 -----
@@ -52,7 +52,7 @@ Sizing
      - one interdigitated xhigh_po array, 0.69 um wide, 4 segments of 8.395 um each, one dummy at each end
      - 105.9 kOhm in the kit, 99.5 kOhm at 50 C with the documented coefficients
    * - rail drivers
-     - pfet 2 x 2.5 um, nfet 2 x 1.0 um, L 0.15 um; logic at 0.42 um
+     - high-Vt pfet 2 x 7.5 um, nfet 2 x 1.0 um, L 0.15 um; logic at 0.42 um
      - under 1 kOhm each at every corner
 
 The xhigh_po resistors are sized to balance the bridge at 50 C with the body coefficients of the kit's
@@ -69,7 +69,9 @@ Hand analysis
 
 ``asaprim.analysis`` holds the bridge transfer (alpha_nd - alpha_po) VDD dT / ((alpha_nd + alpha_po)
 dT + 2 R0), the energy of a powered phase and the node time constant. Each was compared once with
-ngspice on the bridge's netlist (``pytest -s tests/test_bridge_hand.py``, tt).
+ngspice on the bridge's netlist (``pytest -s tests/test_bridge_hand.py`` at commit f53fa24, tt). The kit
+point checks the sign of ``bridge_differential``, which returned Vn - Vp until this comparison was
+added.
 
 .. list-table::
    :header-rows: 1
@@ -78,34 +80,93 @@ ngspice on the bridge's netlist (``pytest -s tests/test_bridge_hand.py``, tt).
      - Simulated
      - Hand
    * - Vp - Vn at -20 C, documented coefficients
-     - -240.6 mV
+     - -241.6 mV
      - -235.9 mV
    * - Vp - Vn at 50 C
      - -0.3 mV
      - 0
    * - Vp - Vn at 120 C
-     - +238.8 mV
+     - +239.9 mV
      - +254.5 mV
+   * - Vp - Vn at 120 C, the kit as ngspice reads it, from the two resistances
+     - +32.00 mV
+     - +31.58 mV
    * - energy from VDD over a 400 ns on-time, 1 pF on each output
-     - 14.84 pJ
-     - 14.48 pJ
+     - 14.96 pJ
+     - 14.51 pJ
    * - output node time constant with that load
-     - 55.2 ns
-     - 56.7 ns
+     - 54.9 ns
+     - 56.6 ns
 
 The transfer is linear in both coefficients, so it misses their second-order terms, which take 6% at
 120 C. The first version of the energy formula charged each output node for C VDD^2 / 2, and this
 comparison showed it a factor of two high on the dynamic part. While a node charges to VDD/2, its
-lower resistor draws less than its share, so a node costs only C VDD^2 / 4. With that, the energy
-over an on-time of 5 tau is 3 (C_bridge + C_DAC) VDD^2 per output node, the formula of *A 2.18-pJ/
+lower resistor draws less than its share, so a node costs only C VDD^2 / 4. With that, the bridge's
+whole energy over an on-time of 5 tau is 3 (C_bridge + C_DAC) VDD^2, where C_bridge and C_DAC are the
+capacitances on each output node. This is the formula of *A 2.18-pJ/
 conversion, 1656-um2 Temperature Sensor With a 0.61-pJ·K2 FoM and 52-pW Stand-By Power*,
 Section II-A, and a unit test checks that identity.
+
+Sleep state
+-----------
+
+In sleep both drivers are off and the bridge floats. In the sensor its outputs meet the off sampling
+switches, whose gate domain collapses in sleep, so the bridge can be pulled anywhere down to VSS. The
+bridge bench therefore sleeps each DIR three ways: with VP and VN open, with 10 GOhm from each to VSS,
+and with both held at VSS. ``bridge_sleep_leakage`` is the worst of the six at 27 C, and
+``bridge_sleep_conducting`` counts the switches with gate drive in all six.
+
+The first rail pfets were standard-Vt, 2 x 2.5 um. Unloaded, the bridge settled at 1.25 V, where the
+pfet and nfet leakage balance. Any load pulls it down, and the pfet then leaks at up to the whole supply
+(about 320 pA/um at tt). The rail pfets are now ``pfet_01v8_hvt``. Their off current is about 3 pA a
+finger at tt and 27 C whatever the finger width, so they have two wide fingers, and the floating bridge
+now settles near VSS. The fingers are 7.5 um wide, because the kit's ff corner makes high-Vt fingers of
+3.5 um to 6.5 um up to 2.6 times more resistive than at tt. A first try at 2 x 4.5 um (commit 5679644) read 1076 Ohm at
+ff with 1.62 V, over the switch limit. From 7 um up, ff is within 2% of tt
+(``tests/test_switch_pfet_width.py``).
+
+The figures below are from the bridge bench at tt. Before is the layout of commit a75aa6d with the new
+bench, after is commit f53fa24, both from ``signoff sim signoff/tsense.toml bridge --corner tt
+--samples 0`` with R and C extracted. The energy and the time constant are from the hand comparison
+above, on the schematic, with 1 pF on each output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before, standard-Vt 2 x 2.5 um
+     - After, high-Vt 2 x 7.5 um
+   * - sleep current, outputs open (DIR 0 / DIR 1)
+     - 81.4 / 83.6 pA
+     - 31.9 / 34.1 pA
+   * - sleep current, 10 GOhm to VSS
+     - 229.4 / 231.6 pA
+     - 33.2 / 35.4 pA
+   * - sleep current, outputs held at VSS
+     - 1958.6 / 1960.8 pA
+     - 33.7 / 35.9 pA
+   * - worst switch on-resistance at tt
+     - 806 Ohm
+     - 585 Ohm
+   * - worst switch on-resistance at ss
+     - 998 Ohm (``.ci/run`` at 3241ba4)
+     - 738 Ohm
+   * - energy over a 400 ns on-time
+     - 14.84 pJ
+     - 14.96 pJ
+   * - output node time constant
+     - 55.2 ns
+     - 54.9 ns
+
+The worst switch is now the nfet at ss. The lower pfet resistance draws a little more static current,
+which is the 0.8% rise in energy. The gate charge of the wider pfets at each wake-up is not in these
+benches.
 
 Sign-off figures
 ----------------
 
-From ``.ci/run`` on a clean clone of commit 3241ba4 with an empty HOME on 2 cores (2026-12-23), with R
-and C extracted (``parasitics = "rc"``):
+From ``signoff sim signoff/tsense.toml bridge --corner C --samples 0`` at each corner at commit f53fa24,
+with R and C extracted (``parasitics = "rc"``):
 
 .. list-table::
    :header-rows: 1
@@ -119,18 +180,18 @@ and C extracted (``parasitics = "rc"``):
      - fs
    * - bridge_range, fraction of full scale
      - 1
-     - 0.277
-     - 0.543
-     - 0.437
-     - 0.277
-     - 0.277
+     - 0.279
+     - 0.546
+     - 0.439
+     - 0.279
+     - 0.279
    * - bridge_switch_ron (Ohm)
      - 1000
-     - 806
-     - 998
-     - 689
-     - 868
-     - 757
+     - 585
+     - 738
+     - 481
+     - 553
+     - 620
    * - bridge_sleep_conducting
      - 0
      - 0
@@ -140,28 +201,25 @@ and C extracted (``parasitics = "rc"``):
      - 0
    * - bridge_sleep_leakage at 27 C (pA)
      - 100, tt only
-     - 83.6
+     - 35.9
      -
      -
      -
      -
 
-The switch row is met by 2 Ohm at ss. Before the row primitive put metal1 straps over every
-source/drain contact, a one-off rc run of the bridge bench on the layout of commit b8eabee gave
-1203.7 Ohm there. The leakage row is judged at tt only. The fault ``bridge_tied_to_vdd`` is caught by
-``bridge_sleep_conducting`` in the same run.
+The range and switch rows cover -20 C, 50 C and 120 C at each corner's process and supply. The
+leakage row is judged at tt only, and the bench reads 23.9 pA at ss and 62.1 pA at ff. The fault
+``bridge_tied_to_vdd`` (both pfets on in sleep) is caught by ``bridge_sleep_conducting``.
 
-The range and switch rows cover -20 C, 50 C and 120 C at each corner's process and supply.
+Crossings
+---------
 
-In sleep at tt the bridge cell draws 81.5 pA on its schematic, in one-off ngspice runs of
-``build/spice/bridge.spice`` outside the repository, first whole and then with the resistors, the
-switch pfets and the switch nfets left out in turn. The drivers' logic takes 24.5 pA and
-the switches 8 pA, and the nd arrays' junctions to the substrate take the other 49 pA, because the
-floating bridge settles near VDD. The plan's standby budget gives the bridge 20 pA and the always-on
-control 80 pA, so the bridge alone is over its share, while the cell as a whole stays inside the two
-together. The specification's standby row is 10 nW, so this is a question of the budget and not of
-the limit. The fault ``bridge_tied_to_vdd`` (both pfets on in sleep) is caught by
-``bridge_sleep_conducting``, which reads 2.
+The bench was run once at the two crossings of the specification's corners,
+``--corner ss --at temp=-20`` and ``--corner ff --at vdd=1.62 --at temp=120``, at commit f53fa24. The
+bench sets its own temperatures, so only the supply of the second differs from its corner. At ss the
+figures are those of the ss corner. At ff with 1.62 V the range is 0.438, the worst switch 564 Ohm and
+the sleep current 25.2 pA, and no switch conducts in sleep. This is the crossing that found the ff
+bump of the 4.5 um fingers.
 
 xhigh_po study
 --------------

@@ -164,8 +164,12 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - The bridge's sleep was judged unloaded; loaded, the floating bridge falls and its standard-Vt
        rail pfets leak up to about 3 nA.
      - high
-     - Loaded sleep state in the bridge bench and hvt rail pfets (bridge repair issue).
-     - Waits for the bridge repair, which comes after the comparator repairs.
+     - The bridge bench sleeps each DIR with its outputs open, on 10 GOhm to VSS and held at VSS, and
+       ``bridge_sleep_leakage`` takes the worst. The rail pfets are ``pfet_01v8_hvt``, 2 x 7.5 um,
+       with fingers clear of the kit's ff bump at 3.5 um to 6.5 um.
+     - Rerun first: held at VSS, the standard-Vt bridge drew 1960.8 pA at tt. After the change it
+       draws 35.9 pA, and the worst switch is 738 Ohm at ss (``signoff sim ... bridge`` at f53fa24,
+       ``doc/bridge.rst``). ``tests/test_switch_pfet_width.py`` keeps the finger width off the bump.
    * - B4
      - The offset and noise benches searched only +-10 mV and +-5 mV, so a large offset stopped them.
      - high
@@ -180,8 +184,9 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
    * - B5
      - ``bridge_differential`` returns Vn - Vp under the name Vp - Vn.
      - medium
-     - The sign, with a test against one simulated point (bridge repair issue).
-     - Waits for the bridge repair.
+     - The sign is fixed: VDD (R_nd - R_po) / (R_nd + R_po).
+     - ``tests/test_bridge_hand.py`` compares it with the bridge at 120 C on the kit, sign included:
+       +32.00 mV simulated against +31.58 mV by hand.
    * - B6
      - ``decision_delays`` read an output that held after an opposite input as settled at RDY.
      - medium
