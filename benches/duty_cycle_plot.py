@@ -63,9 +63,10 @@ def main():
                               [r for r, good in zip(residue, valid) if good], "o", color=colour, markersize=4)
 
         # window from the latch's own decision and reset times
-        for key in ("predicted_shortest_output", "predicted_longest"):
+        shortest = max(float(limits["predicted_shortest"]), float(limits["predicted_shortest_output"]))
+        for bound in (shortest, float(limits["predicted_longest"])):
             for axis in (energy_axis, residue_axis):
-                axis.axvline(100 * float(limits[key]), color=colour, linestyle=":", linewidth=1)
+                axis.axvline(100 * bound, color=colour, linestyle=":", linewidth=1)
 
     residue_axis.axhline(MEMORY_LSB, color="black", linestyle="--", linewidth=1, label="residue limit")
     energy_axis.set_ylabel("energy from VDD per decision (fJ)")
@@ -77,7 +78,7 @@ def main():
     for axis in (energy_axis, residue_axis):
         axis.grid(True, which="both", alpha=0.3)
     figure.text(0.01, 0.005, f"python -m tsense.duty_cycle per corner, asaprim {commit()}\n"
-                "Filled points pass. Dotted lines bound the window from the OUTP decision and reset times.",
+                "Filled points pass. Dotted lines bound the window from the later of RDY and OUTP and the reset time.",
                 fontsize=7)
     figure.tight_layout(rect=(0, 0.035, 1, 1))
     out = Path(args.out)

@@ -1,3 +1,4 @@
+import csv
 import math
 
 import pytest
@@ -5,8 +6,8 @@ import pytest
 from asaprim.measure import MeasureError, crossings
 from tsense import duty_cycle
 from tsense.duty_cycle import (alternating, corner_conditions, decision_errors, decision_times,
-                               driver_energy, integration_gain, output_times, reset_times, residues, staircase,
-                               supply_energy, threshold, window)
+                               driver_energy, integration_gain, output_times, reset_ends, reset_times, residues,
+                               staircase, supply_energy, threshold, window)
 
 VDD = 1.8
 STEP = 1e-12
@@ -222,8 +223,49 @@ def test_residue_at_the_end_of_reset():
     clock = clock_wave(time, 1e-9, 2e-9)
     first, second = decaying_pair(time, 1.5e-9, 100e-12)
     found = residues(time, clock, [(first, second)], VDD)
-    rise = crossings(time, clock, 0.1 * VDD)[1]
-    assert found[1] == pytest.approx(0.9 * math.exp(-(rise - 1.5e-9) / 100e-12), rel=0.01)
+    foot = 2.5e-9 - 25e-12
+    assert found[1] == pytest.approx(0.9 * math.exp(-(foot - 1.5e-9) / 100e-12), rel=0.01)
+
+
+def edge_feedthrough(time, clock, height):
+    """AP held at VDD, AN pushed height away from it only while CLK is on its rising edge."""
+    first = [VDD] * len(time)
+    second = [VDD]
+    for index in range(1, len(time)):
+        rising = clock[index] > clock[index - 1] and 0 < clock[index] < VDD
+        second.append(VDD - height if rising else VDD)
+    return first, second
+
+
+def test_residue_leaves_out_the_clock_edge():
+    time = grid(3e-9)
+    clock = clock_wave(time, 1e-9, 2e-9)
+    first, second = edge_feedthrough(time, clock, 2e-3)
+    assert residues(time, clock, [(first, second)], VDD) == [0.0, 0.0]
+    assert reset_times(time, clock, [(first, second)], VDD, 0.76e-3)[0] == 0.0
+
+
+def test_residue_just_before_and_just_after_the_foot():
+    time = grid(3e-9)
+    clock = clock_wave(time, 1e-9, 2e-9)
+    foot = reset_ends(time, clock, VDD)[1]
+    assert clock[foot] <= 0.01 * VDD < clock[foot + 1]
+    first = [VDD] * len(time)
+    for start, expected in ((foot, 1e-3), (foot + 1, 0.0)):
+        second = [VDD - (1e-3 if start <= index < start + 10 else 0.0) for index in range(len(time))]
+        assert residues(time, clock, [(first, second)], VDD)[1] == pytest.approx(expected)
+
+
+def test_residue_refuses_a_rise_without_a_foot():
+    time = grid(3e-9)
+    clock = clock_wave(time, 1e-9, 2e-9)
+    start = next(index for index, value in enumerate(clock) if value > 0.01 * VDD)
+    with pytest.raises(MeasureError, match="no foot"):
+        reset_ends(time[start:], clock[start:], VDD)
+    with pytest.raises(MeasureError, match="never rises"):
+        reset_ends(time, [0.0] * len(time), VDD)
+    with pytest.raises(MeasureError, match="differ in length"):
+        reset_ends(time, clock[:-1], VDD)
 
 
 def test_residue_refuses_unequal_lengths():
@@ -247,7 +289,7 @@ def test_reset_just_past_the_limit_when_clk_rises():
     time = grid(3e-9)
     clock = clock_wave(time, 1e-9, 2e-9)
     fall = crossings(time, clock, VDD / 2, rising=False)[0]
-    end = crossings(time, clock, 0.1 * VDD)[1]
+    end = time[reset_ends(time, clock, VDD)[1]]
     first, second = decaying_pair(time, fall, 100e-12)
     residue = 0.9 * math.exp(-(end - fall) / 100e-12)
     assert reset_times(time, clock, [(first, second)], VDD, residue * 1.02)
@@ -392,29 +434,53 @@ def test_threshold_refuses_a_garbled_staircase():
         threshold(samples[:3])
 
 
-def test_threshold_from_a_simulated_staircase(monkeypatch):
-    """flip() on a stand-in for ngspice: a comparator that flips at -1.2 mV and follows its last decision
-    by 0.1 mV."""
+def stand_in(threshold_value, runs, memory=0.1e-3):
+    """ngspice stand-in for flip(): a comparator on the deck's own input that flips at threshold_value and
+    follows its last decision by memory."""
     period = duty_cycle.PERIOD
-    levels = staircase(duty_cycle.RAMP_SPAN, duty_cycle.RAMP_STEPS)
 
     def simulate(folder, text):
-        time = grid(len(levels) * period + 1e-9, 50e-12)
+        positive, negative = source(text, "Vinp"), source(text, "Vinn")
+        stop = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[2])
+        time = grid(stop, 50e-12)
         clock = clock_wave(time, period / 2, period, edge=100e-12, start=1e-9)
         inputs, outputs, high = [], [], False
         for moment in time:
-            cycle = min(max(int((moment - 1e-9 + period / 4) // period), 0), len(levels) - 1)
-            inputs.append(levels[cycle])
-            if (moment - 1e-9) % period < 50e-12:
-                high = levels[cycle] > -1.2e-3 + (-0.1e-3 if high else 0.1e-3)
+            value = value_at(positive, moment) - value_at(negative, moment)
+            inputs.append(value)
+            if moment >= 1e-9 and (moment - 1e-9) % period < 50e-12:
+                high = value > threshold_value + (-memory if high else memory)
             outputs.append(VDD if high else 0.0)
+        runs.append(folder)
         return time, dict(clock=clock, input=inputs, outp=outputs)
 
-    monkeypatch.setattr(duty_cycle, "simulate", simulate)
+    return simulate
+
+
+def test_threshold_from_a_simulated_staircase(monkeypatch):
+    runs = []
+    monkeypatch.setattr(duty_cycle, "simulate", stand_in(-1.2e-3, runs))
     middle, rising, falling = duty_cycle.flip("unused", "tt", VDD, 27, "* models", "cells.spice")
     assert rising == pytest.approx(-1.1e-3, abs=0.03e-3)
     assert falling == pytest.approx(-1.3e-3, abs=0.03e-3)
     assert middle == pytest.approx(-1.2e-3, abs=0.03e-3)
+    assert [folder.name for folder in runs] == ["coarse", "fine"]
+
+
+def test_threshold_outside_the_fine_staircase_about_zero(monkeypatch):
+    monkeypatch.setattr(duty_cycle, "simulate", stand_in(-18.6e-3, []))
+    middle, rising, falling = duty_cycle.flip("unused", "ff", VDD, -20, "* models", "cells.spice")
+    assert (rising, falling) == pytest.approx((-18.5e-3, -18.7e-3), abs=0.03e-3)
+    assert middle == pytest.approx(-18.6e-3, abs=0.03e-3)
+
+
+def test_threshold_just_inside_and_just_past_the_coarse_staircase(monkeypatch):
+    monkeypatch.setattr(duty_cycle, "simulate", stand_in(-31.2e-3, [], memory=0.0))
+    assert duty_cycle.flip("unused", "tt", VDD, 27, "* models", "cells.spice")[0] == pytest.approx(-31.2e-3,
+                                                                                                   abs=0.03e-3)
+    monkeypatch.setattr(duty_cycle, "simulate", stand_in(-32.2e-3, [], memory=0.0))
+    with pytest.raises(MeasureError, match="every decision is high"):
+        duty_cycle.flip("unused", "tt", VDD, 27, "* models", "cells.spice")
 
 
 # INPUT LEVELS
@@ -432,6 +498,14 @@ def test_alternating_levels_refuse_no_amplitude():
 
 def test_staircase_rises_and_falls_once():
     assert staircase(4e-3, 2) == pytest.approx([-2e-3, -2e-3, 0.0, 2e-3, 0.0, -2e-3])
+
+
+def test_staircase_about_a_centre():
+    assert staircase(4e-3, 2, -10e-3) == pytest.approx([-12e-3, -12e-3, -10e-3, -8e-3, -10e-3, -12e-3])
+    with pytest.raises(MeasureError, match="not a number"):
+        staircase(4e-3, 2, math.nan)
+    with pytest.raises(MeasureError, match="not a number"):
+        staircase(4e-3, 2, None)
 
 
 def test_staircase_refuses_too_few_steps_or_no_span():
@@ -494,3 +568,48 @@ def test_deck_input_steps_in_the_middle_of_the_low_phase():
 def test_deck_refuses_no_levels():
     with pytest.raises(MeasureError, match="no input levels"):
         duty_cycle.deck("tt", 1.8, 27, "* models", "cells.spice", 0.5, 4e-9, [])
+
+
+# REPORT
+def study_stand_in(valid):
+    """study() stand-in: a timing run and one sweep row for each entry of valid."""
+    found = dict(threshold=-11.0e-3, rising=-10.96e-3, falling=-11.04e-3, decision=1.96e-9,
+                 decision_positive=1.93e-9, decision_negative=1.96e-9, output=1.42e-9, output_positive=1.42e-9,
+                 output_negative=1.15e-9, reset=1.0e-9, gain=3.9, limit=0.8e-3)
+    rows = [dict(duty=0.4 + 0.025 * index, decisions=13, wrong=0 if good else 6, undecided=0, residue_mv=0.14,
+                 residue_lsb=0.022, power_uw=237.0, energy_fj=949.0, clock_energy_fj=114.0, valid=good)
+            for index, good in enumerate(valid)]
+    return lambda corner, header, netlist, out: (1.8, 27.0, found, rows)
+
+
+def run_main(monkeypatch, tmp_path, valid):
+    monkeypatch.setattr(duty_cycle, "study", study_stand_in(valid))
+    duty_cycle.main(["--corner", "tt", "--netlist", "cells.spice", "--header", "header.spice",
+                     "--out", str(tmp_path)])
+    with open(tmp_path / "duty_cycle_tt_timing.csv") as handle:
+        return next(csv.DictReader(handle))
+
+
+def test_report_of_a_window(monkeypatch, tmp_path, capsys):
+    summary = run_main(monkeypatch, tmp_path, [False, True, True, False])
+    assert (summary["shortest"], summary["longest"]) == ("0.425", "0.45")
+    assert "swept_window = 0.425 to 0.450" in capsys.readouterr().out
+
+
+def test_report_without_a_window_is_written_and_fails(monkeypatch, tmp_path, capsys):
+    with pytest.raises(SystemExit) as exit_info:
+        run_main(monkeypatch, tmp_path, [False, False, False])
+    assert exit_info.value.code == 1
+    assert "no duty cycle is valid" in capsys.readouterr().err
+    with open(tmp_path / "duty_cycle_tt_timing.csv") as handle:
+        summary = next(csv.DictReader(handle))
+    assert (summary["shortest"], summary["longest"]) == ("none", "none")
+    with open(tmp_path / "duty_cycle_tt.csv") as handle:
+        assert len(list(csv.DictReader(handle))) == 3
+
+
+def test_report_of_a_window_at_an_end_of_the_sweep_fails(monkeypatch, tmp_path, capsys):
+    with pytest.raises(SystemExit) as exit_info:
+        run_main(monkeypatch, tmp_path, [False, True, True])
+    assert exit_info.value.code == 1
+    assert "end of the sweep" in capsys.readouterr().err

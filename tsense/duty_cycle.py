@@ -28,7 +28,10 @@ LOAD = "5f"
 PROCESSES = 2
 SEED = 1
 
-# Threshold staircase at 50% of PERIOD, up and back down, one level per decision
+# Threshold staircases at 50% of PERIOD, up and back down, one level per decision. The fine one is centred
+# on the coarse result, because with R extracted the threshold lies well outside the fine span about zero.
+COARSE_SPAN = 64e-3
+COARSE_STEPS = 64
 RAMP_SPAN = 6e-3
 RAMP_STEPS = 150
 
@@ -173,38 +176,60 @@ def output_times(time, clock, output, vdd):
     return found
 
 
-def residues(time, clock, pairs, vdd, level=0.1):
-    """Largest |a - b| over the pairs at the end of each reset phase, taken where CLK rises through
-    level x VDD, before its edge reaches the tail."""
-    moments = crossings(time, clock, level * vdd)
-    if not moments:
+def reset_ends(time, clock, vdd, level=0.01):
+    """Index of the last sample before each CLK rise at which CLK is still at or under level x VDD.
+
+    The residue is read there and not on the edge, because with R extracted the edge drives its
+    feedthrough current through the wiring, and the pieces of one net part by a millivolt or more
+    until the edge ends, after every decision alike.
+    """
+    if len(clock) != len(time):
+        raise MeasureError("the time and the clock differ in length")
+    found, foot = [], None
+    for index in range(len(time)):
+        if clock[index] <= level * vdd:
+            foot = index
+        if index and clock[index - 1] < vdd / 2 <= clock[index]:
+            if foot is None:
+                raise MeasureError(f"the clock rise at {time[index]:.4g} s has no foot inside the waveform")
+            found.append(foot)
+            foot = None
+    if not found:
         raise MeasureError("the clock never rises")
+    return found
+
+
+def residues(time, clock, pairs, vdd, level=0.01):
+    """Largest |a - b| over the pairs at the end of each reset phase, at the foot of the CLK rise."""
     for first, second in pairs:
         if len(first) != len(time) or len(second) != len(time):
             raise MeasureError("the time and a latch node differ in length")
-    return [max(abs(_at(time, first, moment) - _at(time, second, moment)) for first, second in pairs)
-            for moment in moments]
+    return [max(abs(first[index] - second[index]) for first, second in pairs)
+            for index in reset_ends(time, clock, vdd, level)]
 
 
-def reset_times(time, clock, pairs, vdd, limit, level=0.1):
+def reset_times(time, clock, pairs, vdd, limit, level=0.01):
     """CLK falling through VDD/2 until every |a - b| over the pairs stays within limit, for each reset phase
-    that ends inside the waveform. A pair still outside the limit when CLK rises again raises."""
+    that ends inside the waveform. A pair still outside the limit at the foot of the next CLK rise raises."""
     if not limit > 0:
         raise MeasureError(f"the residue limit {limit!r} is not positive")
+    for first, second in pairs:
+        if len(first) != len(time) or len(second) != len(time):
+            raise MeasureError("the time and a latch node differ in length")
     falls = crossings(time, clock, vdd / 2, rising=False)
-    ends = crossings(time, clock, level * vdd)
+    ends = reset_ends(time, clock, vdd, level)
     found = []
     for fall in falls:
-        end = next((moment for moment in ends if moment > fall), None)
+        end = next((index for index in ends if time[index] > fall), None)
         if end is None:
             break
         last = fall
-        for index, moment in enumerate(time):
-            if fall < moment <= end and any(abs(first[index] - second[index]) > limit for first, second in pairs):
-                last = moment
-        if any(abs(_at(time, first, end) - _at(time, second, end)) > limit for first, second in pairs):
+        for index in range(end + 1):
+            if time[index] > fall and any(abs(first[index] - second[index]) > limit for first, second in pairs):
+                last = time[index]
+        if any(abs(first[end] - second[end]) > limit for first, second in pairs):
             raise MeasureError(f"the latch nodes are still more than {limit * 1e3:.3g} mV apart when CLK rises "
-                               f"at {end:.4g} s")
+                               f"at {time[end]:.4g} s")
         found.append(last - fall)
     if not found:
         raise MeasureError("no reset phase ends inside the waveform")
@@ -278,12 +303,14 @@ def alternating(centre, amplitude, cycles):
     return [centre + amplitude if cycle % 2 == 0 else centre - amplitude for cycle in range(cycles)]
 
 
-def staircase(span, steps):
-    """Input of each cycle, from -span/2 up to +span/2 in equal steps and back down. The first cycle
-    repeats the bottom level, for the decision that is dropped."""
+def staircase(span, steps, centre=0.0):
+    """Input of each cycle, from centre - span/2 up to centre + span/2 in equal steps and back down. The
+    first cycle repeats the bottom level, for the decision that is dropped."""
     if not span > 0 or steps < 2:
         raise MeasureError(f"a staircase of {steps!r} steps over {span!r} V")
-    up = [-span / 2 + span * step / steps for step in range(steps + 1)]
+    if centre is None or not math.isfinite(centre):
+        raise MeasureError(f"the staircase centre {centre!r} is not a number")
+    up = [centre - span / 2 + span * step / steps for step in range(steps + 1)]
     return [up[0]] + up + up[-2::-1]
 
 
@@ -326,13 +353,19 @@ def simulate(folder, text):
 
 
 def flip(folder, corner, vdd, temp, header, netlist):
-    """Threshold at 50% of PERIOD from a noiseless staircase up and down: (middle, rising, falling)."""
-    levels = staircase(RAMP_SPAN, RAMP_STEPS)
-    time, wave = simulate(folder, deck(corner, vdd, temp, header, netlist, 0.5, PERIOD, levels))
-    samples = decisions(time, wave["clock"], wave["outp"], vdd, wave["input"])[1:]
-    if len(samples) != len(levels) - 1:
-        raise MeasureError(f"{corner}: {len(samples)} decisions on a staircase of {len(levels) - 1} levels")
-    return threshold(samples)
+    """Threshold at 50% of PERIOD from noiseless staircases up and down, a coarse one about zero and a fine
+    one about the coarse result: (middle, rising, falling) of the fine one."""
+    folder = Path(folder)
+    centre = 0.0
+    for name, span, steps in (("coarse", COARSE_SPAN, COARSE_STEPS), ("fine", RAMP_SPAN, RAMP_STEPS)):
+        levels = staircase(span, steps, centre)
+        time, wave = simulate(folder / name, deck(corner, vdd, temp, header, netlist, 0.5, PERIOD, levels))
+        samples = decisions(time, wave["clock"], wave["outp"], vdd, wave["input"])[1:]
+        if len(samples) != len(levels) - 1:
+            raise MeasureError(f"{corner}: {len(samples)} decisions on a {name} staircase of {len(levels) - 1} "
+                               "levels")
+        centre, rising, falling = threshold(samples)
+    return centre, rising, falling
 
 
 def timing(folder, corner, vdd, temp, header, netlist, centre):
@@ -400,7 +433,6 @@ def study(corner, header_path, netlist, out):
     with ThreadPoolExecutor(PROCESSES) as pool:
         rows = list(pool.map(lambda duty: point(out / f"duty_{round(duty * 1000):03d}", corner, vdd, temp,
                                                 header, netlist, duty, centre, found["limit"]), DUTIES))
-    found["shortest"], found["longest"] = window([(row["duty"], row["valid"]) for row in rows])
     return vdd, temp, found, rows
 
 
@@ -428,7 +460,7 @@ def write(out, corner, vdd, temp, found, rows):
                       gain=found["gain"], limit_mv=found["limit"] * 1e3,
                       predicted_shortest=found["decision"] / PERIOD,
                       predicted_shortest_output=found["output"] / PERIOD, predicted_longest=1 - found["reset"] / PERIOD,
-                      shortest=found["shortest"], longest=found["longest"])
+                      shortest=found.get("shortest", "none"), longest=found.get("longest", "none"))
     with open(out / f"duty_cycle_{corner}_timing.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, list(timing_row))
         writer.writeheader()
@@ -449,6 +481,13 @@ def main(argv=None):
     print(f"{args.corner}, {vdd} V, {temp:g} C, period {PERIOD * 1e9:g} ns, input threshold +-{INPUT_LSB} LSB",
           flush=True)
     vdd, temp, found, rows = study(args.corner, args.header, args.netlist, args.out)
+
+    # rows are written before the window is judged, so that a sweep without one still reports
+    try:
+        found["shortest"], found["longest"] = window([(row["duty"], row["valid"]) for row in rows])
+        failure = None
+    except MeasureError as error:
+        failure = str(error)
     summary = write(args.out, args.corner, vdd, temp, found, rows)
 
     print(" duty  wrong  undecided  residue_lsb  power_uw  energy_fj  clock_fj  valid")
@@ -464,6 +503,8 @@ def main(argv=None):
     print(f"reset_ps = {summary['reset_ps']:.0f}")
     print(f"predicted_window = {summary['predicted_shortest']:.3f} (RDY) or {summary['predicted_shortest_output']:.3f} "
           f"(OUTP) to {summary['predicted_longest']:.3f}")
+    if failure:
+        parser.exit(1, f"swept_window = none: {failure}\n")
     print(f"swept_window = {summary['shortest']:.3f} to {summary['longest']:.3f}")
 
 
