@@ -101,7 +101,7 @@ a difference of about 2 mV between AP and AN at the end of a 2 ns reset, which p
 the last decision. The equalizers tie AP, AN, DP and DN together during the reset. In one-off runs of
 the same ramp deck with 8 ns to decide, on netlists from ``signoff sim signoff/tsense.toml regen
 --corner ss --at temp=-20`` before and after the change, they took the memory at that crossing from 0.25
-LSB to 0.05 LSB. Those runs still read the ramp where CLK fell, which adds about 0.1 LSB to both
+LSB to 0.05 LSB. Those runs still read the ramp where CLK fell, which adds about 0.08 LSB to both
 (doc/duty_cycle.rst). The bench figures below read it where CLK rises.
 
 Output timing
