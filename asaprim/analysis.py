@@ -25,6 +25,10 @@ def strongarm_noise(node_cap, id_over_gm, threshold, temp_c, gamma=1.0):
 
 def latch_tau(capacitance, conductance):
     """Regeneration time constant C / G of a latch at its metastable point."""
+    if not (math.isfinite(capacitance) and math.isfinite(conductance)):
+        raise ValueError(f"a capacitance of {capacitance} F or a conductance of {conductance} S is not a number")
+    if capacitance <= 0:
+        raise ValueError(f"the latch capacitance must be positive, not {capacitance:g} F")
     if conductance <= 0:
         raise ValueError("a latch regenerates only with a net negative conductance G > 0")
     return capacitance / conductance

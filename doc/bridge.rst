@@ -125,10 +125,12 @@ now settles near VSS. The fingers are 7.5 um wide, because the kit's ff corner m
 ff with 1.62 V, over the switch limit. From 7 um up, ff is within 2% of tt
 (``tests/test_switch_pfet_width.py``).
 
-The figures below are from the bridge bench at tt. Before is the layout of commit a75aa6d with the new
-bench, after is commit f53fa24, both from ``signoff sim signoff/tsense.toml bridge --corner tt
---samples 0`` with R and C extracted. The energy and the time constant are from the hand comparison
-above, on the schematic, with 1 pF on each output.
+The sleep currents and switch resistances below are from ``signoff sim signoff/tsense.toml bridge
+--corner C --samples 0`` with R and C extracted, at the corner each row names. Before is the layout of
+commit a75aa6d with the new bench (the ss resistance is from ``.ci/run`` at 3241ba4), after is commit
+f53fa24. The energy and the time constant are from the hand comparison above
+(``pytest -s tests/test_bridge_hand.py`` at a75aa6d and at f53fa24), on the schematic, with 1 pF on
+each output.
 
 .. list-table::
    :header-rows: 1
@@ -136,20 +138,20 @@ above, on the schematic, with 1 pF on each output.
    * - Figure
      - Before, standard-Vt 2 x 2.5 um
      - After, high-Vt 2 x 7.5 um
-   * - sleep current, outputs open (DIR 0 / DIR 1)
+   * - sleep current at tt, outputs open (DIR 0 / DIR 1)
      - 81.4 / 83.6 pA
      - 31.9 / 34.1 pA
-   * - sleep current, 10 GOhm to VSS
+   * - sleep current at tt, 10 GOhm to VSS
      - 229.4 / 231.6 pA
      - 33.2 / 35.4 pA
-   * - sleep current, outputs held at VSS
+   * - sleep current at tt, outputs held at VSS
      - 1958.6 / 1960.8 pA
      - 33.7 / 35.9 pA
    * - worst switch on-resistance at tt
      - 806 Ohm
      - 585 Ohm
    * - worst switch on-resistance at ss
-     - 998 Ohm (``.ci/run`` at 3241ba4)
+     - 998 Ohm
      - 738 Ohm
    * - energy over a 400 ns on-time
      - 14.84 pJ
@@ -158,8 +160,9 @@ above, on the schematic, with 1 pF on each output.
      - 55.2 ns
      - 54.9 ns
 
-The worst switch is now the nfet at ss. The lower pfet resistance draws a little more static current,
-which is the 0.8% rise in energy. The gate charge of the wider pfets at each wake-up is not in these
+The worst switch is now the nfet at ss. The energy rises by 0.8%. The lower pfet resistance lets a
+little more static current flow, which we expect to be the cause, but the two were not separated. The
+gate charge of the wider pfets at each wake-up is not in these
 benches.
 
 Sign-off figures

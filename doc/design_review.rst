@@ -185,8 +185,8 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - ``bridge_differential`` returns Vn - Vp under the name Vp - Vn.
      - medium
      - The sign is fixed: VDD (R_nd - R_po) / (R_nd + R_po).
-     - ``tests/test_bridge_hand.py`` compares it with the bridge at 120 C on the kit, sign included:
-       +32.00 mV simulated against +31.58 mV by hand.
+     - ``tests/test_bridge_hand.py`` compares it with the bridge at 120 C on the kit, sign included.
+       ``pytest -s`` of that test at f53fa24 printed +32.00 mV simulated against +31.58 mV by hand.
    * - B6
      - ``decision_delays`` read an output that held after an opposite input as settled at RDY.
      - medium

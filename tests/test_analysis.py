@@ -23,6 +23,10 @@ def test_latch_tau_needs_gain():
     assert analysis.latch_tau(20e-15, 1e-3) == pytest.approx(20e-12)
     with pytest.raises(ValueError):
         analysis.latch_tau(20e-15, -1e-3)
+    assert analysis.latch_tau(1e-18, 1e-3) == pytest.approx(1e-15)
+    for capacitance in (0.0, -1e-18, float("nan")):
+        with pytest.raises(ValueError, match="capacitance"):
+            analysis.latch_tau(capacitance, 1e-3)
 
 
 def test_bridge_differential_rises_with_the_nd_resistor():

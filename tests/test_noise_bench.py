@@ -52,12 +52,18 @@ def test_clock_rise_is_the_first_sample_over_half_vdd():
 
 
 DROP = bench.INTEGRATION_DROP
+THRESHOLD = 0.5
 
 
-@pytest.mark.parametrize("positive, negative, falls", [
-    (DROP + 1e-3, DROP + 1e-3, True), (DROP - 1e-3, DROP - 1e-3, False),
-    (2 * DROP + 2e-3, 0.0, True), (0.0, 2 * DROP + 2e-3, True),
-    (2 * DROP - 2e-3, 0.0, False), (0.0, 2 * DROP - 2e-3, False)])
+def fall_cases(level):
+    """(DP drop, DN drop, whether their mean falls past level): both sides just past and short of it, and one
+    side alone either way."""
+    return [(level + 1e-3, level + 1e-3, True), (level - 1e-3, level - 1e-3, False),
+            (2 * level + 2e-3, 0.0, True), (0.0, 2 * level + 2e-3, True),
+            (2 * level - 2e-3, 0.0, False), (0.0, 2 * level - 2e-3, False)]
+
+
+@pytest.mark.parametrize("positive, negative, falls", fall_cases(DROP))
 def test_integration_bias_on_the_mean_of_dp_and_dn(positive, negative, falls):
     voltage = first_cycle(positive, negative)
     if falls:
@@ -92,13 +98,7 @@ def test_a_comparator_without_dp_or_dn_fails():
         bench.integration_bias(TIME, RISE, voltage, VDD)
 
 
-THRESHOLD = 0.5
-
-
-@pytest.mark.parametrize("positive, negative, falls", [
-    (THRESHOLD + 1e-3, THRESHOLD + 1e-3, True), (THRESHOLD - 1e-3, THRESHOLD - 1e-3, False),
-    (2 * THRESHOLD + 2e-3, 0.0, True), (0.0, 2 * THRESHOLD + 2e-3, True),
-    (2 * THRESHOLD - 2e-3, 0.0, False), (0.0, 2 * THRESHOLD - 2e-3, False)])
+@pytest.mark.parametrize("positive, negative, falls", fall_cases(THRESHOLD))
 def test_fall_time_of_one_threshold(positive, negative, falls):
     voltage = first_cycle(positive, negative)
     if falls:

@@ -2,11 +2,12 @@
 
 from asaprim import analysis
 from asaprim.measure import MeasureError
+from tsense.benches import BRIDGE_SLEEPERS
 
 SPAN_TEMPS = (-20, 50, 120)
 LEAK_TEMP = 27
 GATE_ON = 0.2          # gate drive past which a switch counts as conducting, in V
-SLEEPERS = ("z0", "z1", "l0", "l1", "h0", "h1")    # open, loaded and held at VSS, each DIR
+SLEEPERS = tuple(name for name, _ in BRIDGE_SLEEPERS)
 
 
 def _tag(temp):

@@ -50,9 +50,10 @@ def admittance_tau(log, source="the admittance run"):
     if missing:
         raise measure.MeasureError(f"{source} prints no {' and no '.join(missing)}")
     capacitance, conductance = found["c_f"], found["g_s"]
-    if capacitance <= 0:
-        raise measure.MeasureError(f"{source} gives c_f = {capacitance:g} F, but a latch capacitance must be positive")
-    return analysis.latch_tau(capacitance, conductance), capacitance, conductance
+    try:
+        return analysis.latch_tau(capacitance, conductance), capacitance, conductance
+    except ValueError as error:
+        raise measure.MeasureError(f"{source}: {error}") from None
 
 
 def metastable_tau(folder, corner="tt", vdd=1.8, params=ComparatorParams(), guess=25e-12, rounds=2):
