@@ -7,6 +7,7 @@ CONFIGS := signoff/tsense.toml signoff/primitives.toml
 
 all: venv
 	$(PYTHON) -m asaprim.build --build build --jobs $(JOBS)
+	$(PYTHON) -m tsense.build --build build --jobs $(JOBS)
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)

@@ -1,4 +1,5 @@
-"""Write every cell's netlist and Magic Tcl, then run Magic on them in parallel."""
+"""Write every cell's netlist and Magic Tcl, then run Magic on them in parallel. Run as a module, it builds
+the library's sweep and its benches; a user of the library calls build() with its own cells and decks."""
 
 import argparse
 import os
@@ -17,8 +18,9 @@ def write_cells(cells, build):
     for cell in cells:
         (build / "spice" / f"{cell.name}.spice").write_text(cell.netlist())
         script = build / "tcl" / f"{cell.name}.tcl"
-        text = cell.layout.tcl(gds=str((build / "gds" / f"{cell.name}.gds").resolve()))
-        if not script.exists() or script.read_text() != text or not (build / "gds" / f"{cell.name}.gds").exists():
+        gds = build / "gds" / f"{cell.name}.gds"
+        text = cell.layout.tcl(gds=str(gds.resolve()))
+        if not script.exists() or script.read_text() != text or not gds.exists():
             script.write_text(text)
             scripts.append(script)
     return scripts
@@ -38,27 +40,30 @@ def run_scripts(scripts, build, jobs=None):
             print(f"magic: {Path(script).stem}")
 
 
-def all_cells():
-    from .sweep import primitive_cells
-    from tsense.cells import sensor_cells
-    return primitive_cells() + sensor_cells()
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def arguments(argv, about):
+    parser = argparse.ArgumentParser(description=about)
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--netlists-only", action="store_true")
-    args = parser.parse_args(argv)
-    cells = all_cells()
+    return parser.parse_args(argv)
+
+
+def build(cells, write_benches, args):
+    """Write the cells and the bench decks under args.build, and draw the layouts that changed."""
     scripts = write_cells(cells, args.build)
-    from tsense.benches import write_benches
     benches = write_benches(Path(args.build) / "benches")
     print(f"benches: {' '.join(benches)}")
     if not args.netlists_only:
         run_scripts(scripts, args.build, args.jobs)
     print(f"{len(cells)} cells written, {len(scripts)} layouts redrawn")
     return 0
+
+
+def main(argv=None):
+    from .benches import bench_decks, write_decks
+    from .sweep import primitive_cells
+    args = arguments(argv, "Build the primitive sweep of signoff/primitives.toml and its benches.")
+    return build(primitive_cells(), lambda folder: write_decks(folder, bench_decks()), args)
 
 
 if __name__ == "__main__":

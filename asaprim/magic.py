@@ -6,6 +6,8 @@ import subprocess
 
 from . import tech
 
+GRID_NM = round(tech.GRID * 1000)
+
 
 def nm(value):
     """A length in um as an integer count of nanometres on the 5 nm grid."""
@@ -13,6 +15,11 @@ def nm(value):
     if count % 5:
         raise ValueError(f"{value} um is off the 5 nm grid")
     return count
+
+
+def snap(value):
+    """A length in nm rounded down to the 5 nm manufacturing grid."""
+    return value - value % GRID_NM
 
 
 @dataclass(frozen=True)

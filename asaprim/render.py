@@ -4,17 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-TEMPLATE_DIRS = [Path(__file__).parent / "templates",
-                 Path(__file__).resolve().parent.parent / "tsense" / "templates",
-                 Path(__file__).resolve().parent.parent / "benches"]
-
-_environment = jinja2.Environment(
-    loader=jinja2.FileSystemLoader([str(path) for path in TEMPLATE_DIRS]),
-    undefined=jinja2.StrictUndefined,
-    trim_blocks=True,
-    lstrip_blocks=True,
-    keep_trailing_newline=True,
-)
+LIBRARY_TEMPLATES = Path(__file__).parent / "templates"
 
 
 def spice_number(value):
@@ -22,8 +12,21 @@ def spice_number(value):
     return f"{value:.4g}"
 
 
-_environment.filters["um"] = spice_number
+class Renderer:
+    """Templates from a list of folders, searched in order; a user of the library puts its own folders first."""
+
+    def __init__(self, folders):
+        self.environment = jinja2.Environment(
+            loader=jinja2.FileSystemLoader([str(path) for path in folders]),
+            undefined=jinja2.StrictUndefined,
+            trim_blocks=True,
+            lstrip_blocks=True,
+            keep_trailing_newline=True,
+        )
+        self.environment.filters["um"] = spice_number
+
+    def render(self, template, **values):
+        return self.environment.get_template(template).render(**values)
 
 
-def render(template, **values):
-    return _environment.get_template(template).render(**values)
+render = Renderer([LIBRARY_TEMPLATES]).render

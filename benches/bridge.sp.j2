@@ -27,17 +27,17 @@ option temp={{ temp }}
 op
 let d0_t{{ tag }}_mv = 1000 * (v(p0) - v(n0))
 let d1_t{{ tag }}_mv = 1000 * (v(p1) - v(n1))
-let ra0_t{{ tag }} = v(s0) - v(xd0.RA)
-let rb0_t{{ tag }} = v(xd0.RB)
+let ra0_t{{ tag }} = v(s0) - v(xd0.{{ probes.RA }})
+let rb0_t{{ tag }} = v(xd0.{{ probes.RB }})
 let i0_t{{ tag }} = abs(i(vs0))
-let ra1_t{{ tag }} = v(xd1.RA)
-let rb1_t{{ tag }} = v(s1) - v(xd1.RB)
+let ra1_t{{ tag }} = v(xd1.{{ probes.RA }})
+let rb1_t{{ tag }} = v(s1) - v(xd1.{{ probes.RB }})
 let i1_t{{ tag }} = abs(i(vs1))
 {% for sleeper, load in sleepers %}
-let {{ sleeper }}_pga_t{{ tag }} = v({{ sleeper }}) - v(x{{ sleeper }}.DA_PG)
-let {{ sleeper }}_pgb_t{{ tag }} = v({{ sleeper }}) - v(x{{ sleeper }}.DB_PG)
-let {{ sleeper }}_nga_t{{ tag }} = v(x{{ sleeper }}.DA_NG)
-let {{ sleeper }}_ngb_t{{ tag }} = v(x{{ sleeper }}.DB_NG)
+let {{ sleeper }}_pga_t{{ tag }} = v({{ sleeper }}) - v(x{{ sleeper }}.{{ probes.PGA }})
+let {{ sleeper }}_pgb_t{{ tag }} = v({{ sleeper }}) - v(x{{ sleeper }}.{{ probes.PGB }})
+let {{ sleeper }}_nga_t{{ tag }} = v(x{{ sleeper }}.{{ probes.NGA }})
+let {{ sleeper }}_ngb_t{{ tag }} = v(x{{ sleeper }}.{{ probes.NGB }})
 let {{ sleeper }}_leak_t{{ tag }}_pa = 1e12 * abs(i(v{{ sleeper }}))
 {% endfor %}
 print d0_t{{ tag }}_mv d1_t{{ tag }}_mv ra0_t{{ tag }} rb0_t{{ tag }} i0_t{{ tag }} ra1_t{{ tag }} rb1_t{{ tag }} i1_t{{ tag }}

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from asaprim import analysis, ngspice
 from asaprim.measure import MeasureError, decisions, read_search, read_wrdata
 from asaprim.noise import probit_fit, transistors, sample_rms
-from asaprim.render import render
+from tsense.render import render
 
 CELL = "comparator"
 PORTS = {"INP": "inp", "INN": "inn", "CLK": "clk", "OUTP": "outp", "OUTN": "outn", "RDY": "rdy", "VDD": "vdd",

@@ -11,8 +11,8 @@ import pytest
 from asaprim import ngspice
 from asaprim.analysis import lsb
 from asaprim.measure import FULL_SCALE, MeasureError, read_search
-from asaprim.render import render
-from tsense.benches import COMPARATOR
+from tsense.render import render
+from tsense.benches import DECKS
 
 ROOT = Path(__file__).resolve().parent.parent
 STAND_IN = ROOT / "tests" / "cases" / "comparator_stand_in.spice"
@@ -27,7 +27,7 @@ EDGE = FULL_SCALE * LSB                 # 420 mV at 1.8 V
 
 def run_deck(bench, offset, folder):
     """The bench's deck on the stand-in, with the supply and offset put ahead of it as signoff puts its own."""
-    template, values = COMPARATOR[f"{bench}.sp"]
+    template, values = DECKS[f"{bench}.sp"]
     title, body = render(template, **values).split("\n", 1)
     deck = f'{title}\n.param vdd={VDD} comparator_offset={offset!r}\n.include "{STAND_IN}"\n{body}'
     ngspice.run(deck, folder, name="run")

@@ -1,9 +1,8 @@
 """Bench decks rendered from the templates in benches/, with the settings that signoff runs them at."""
 
-from pathlib import Path
+from asaprim.benches import write_decks
 
-from asaprim.render import render
-from asaprim.sweep import BRIDGE_ND, BRIDGE_XHIGH_PO, SWITCH_POINTS, TRISTATE_POINTS
+from .render import render
 
 DELAY_INPUTS = [2, 1, 0.3, 0.1, 0.01, 0.001]    # LSB from the threshold
 
@@ -11,7 +10,7 @@ DELAY_INPUTS = [2, 1, 0.3, 0.1, 0.01, 0.001]    # LSB from the threshold
 # the off sampling switches of the sensor from an open circuit to a discharged top plate.
 BRIDGE_SLEEPERS = [("z0", None), ("z1", None), ("l0", "1e10"), ("l1", "1e10"), ("h0", 0), ("h1", 0)]
 
-COMPARATOR = {
+DECKS = {
     "regen.sp": ("regen.sp.j2", dict(vin=0.6, t_rise="0.5n", t_high="4n", period="8n", c_load="5f",
                                     steps=16, t_read="12.4n", t_decided="12.45n", search_step="20p",
                                     step="1p", stop="11.5n")),
@@ -29,22 +28,15 @@ COMPARATOR = {
 }
 
 
-def bench_decks():
-    decks = dict(COMPARATOR)
-    for point in SWITCH_POINTS:
-        polarity = "p" if point.device.startswith("pfet") else "n"
-        decks[f"ron_{polarity}.sp"] = ("ron.sp.j2", dict(cell=point.name, polarity=polarity, vds=0.01))
-    bridge_driver = TRISTATE_POINTS[0]
-    decks["tristate.sp"] = ("tristate.sp.j2", dict(cell=bridge_driver.name, enable=bridge_driver.enable,
-                                                   invert=bridge_driver.invert, vds=0.01))
-    for kind, point in (("nd", BRIDGE_ND), ("po", BRIDGE_XHIGH_PO)):
-        decks[f"rratio_{kind}.sp"] = ("rratio.sp.j2", dict(cell=point.name, ports=point.ports()))
+def bench_decks(cells):
+    """The decks, with the nets that the bridge bench reads taken from the names that the bridge exports."""
+    bridge = next(cell for cell in cells if cell.name == "bridge")
+    decks = dict(DECKS)
+    template, values = decks["bridge.sp"]
+    probes = {net: bridge.probe(net) for net in ("RA", "RB", "PGA", "PGB", "NGA", "NGB")}
+    decks["bridge.sp"] = (template, dict(values, probes=probes))
     return decks
 
 
-def write_benches(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, (template, values) in bench_decks().items():
-        (folder / name).write_text(render(template, **values))
-    return sorted(bench_decks())
+def write_benches(folder, cells):
+    return write_decks(folder, bench_decks(cells), render)

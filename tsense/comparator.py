@@ -3,16 +3,20 @@
 from dataclasses import dataclass
 
 from asaprim.cell import Cell
-from asaprim.magic import Box, Layout, nm
-from asaprim.primitives.guard import CLEARANCE, GuardRingParams, draw_guard_ring
+from asaprim.checks import LayoutError, check_count, check_device
+from asaprim.floorplan import (BUS_OVERLAP, INTO_RING, ROW_GAP, TRUNK_PITCH, TRUNK_WIDTH, Trunks, ring_around, run_out,
+                               snap, stack, trunk_slots, union)
+from asaprim.magic import Box, Layout
 from asaprim.primitives.mos import PairParams, pair_segment
 from asaprim.primitives.row import Segment, draw_row
-from asaprim.render import render
+from .render import render
 
 PORTS = ["INP", "INN", "CLK", "OUTP", "OUTN", "RDY", "VDD", "VSS"]
-ROW_GAP = 500
-TRUNK_PITCH = 460
-TRUNK_WIDTH = 260
+STRAP_GAP = 600          # the top of the rows to the first metal3 strap
+STRAP_PITCH = 700
+STRAP_HALF = 165         # half the width of a strap
+STRAP_REACH = 185        # a trunk past its strap's centre line
+SIDE_REACH = {"L": "right", "R": "left"}      # the way a half row's bus runs to its trunk
 CHANNEL_ORDER = ("DP", "DN", "AN", "AP", "BP", "OUTP", "OUTN", "QN", "QP")     # left trunks, outer to inner
 OUTPUT_NETS = ("OUTP", "OUTN")
 
@@ -35,9 +39,19 @@ class ComparatorParams:
 
     def check(self):
         self.pair.check()
-        for value, what in ((self.tail_fingers, "tail fingers"), (self.latch_fingers, "latch fingers")):
-            if not isinstance(value, int) or value < 1 or value % 2:
-                raise ValueError(f"{what} must be a positive even whole number, not {value!r}")
+        for what in ("tail_fingers", "latch_fingers"):
+            value = getattr(self, what)
+            check_count(value, what, 2)
+            if value % 2:
+                raise LayoutError(f"{what} = {value}: must be even, half on each side of the mirror")
+        for what in ("tail_w", "latch_n_w", "reset_w", "equalizer_w", "logic_n_w"):
+            check_device("nfet_01v8" if what != "reset_w" and what != "equalizer_w" else "pfet_01v8",
+                         getattr(self, what), self.l, ("device", what, "l"))
+        for what in ("latch_p_w", "logic_p_w", "nor_p_w"):
+            check_device("pfet_01v8", getattr(self, what), self.l, ("device", what, "l"))
+
+    def ports(self):
+        return list(PORTS)
 
 
 SWAP = {"DP": "DN", "AP": "AN", "BP": "BN", "OUTP": "OUTN", "QP": "QN", "INP": "INN"}
@@ -97,40 +111,21 @@ def _draw(spec, mirrored=False):
     return draw_row(name + ("_r" if mirrored else ""), device, w, l, segments, top_nets=top, bottom_nets=bottom)
 
 
-def _centred(value):
-    return value - value % 5
-
-
-def comparator(params=ComparatorParams()):
-    params.check()
-    layout = Layout(params.name)
-    specs = _rows(params)
-    pfet_index = 2
-    ring_space = nm(CLEARANCE) + nm(0.41) + nm(0.18) + nm(0.34) + ROW_GAP
-
-    # HALF ROWS
-    halves = []
-    for index, spec in enumerate(specs):
-        if index == 0:
-            halves.append((_draw(spec), None))
-        else:
-            halves.append((_draw(spec), _draw(spec, mirrored=True)))
-
-    # TRUNK SLOTS IN THE CENTRAL CHANNEL
-    left_nets, centre_nets = [], []
+def _trunk_nets(halves):
+    """Nets with buses in two or more rows: those of a P/N pair get a trunk each side of the channel, listed
+    by their left one, and the others a trunk in the middle."""
     rows_of = {}
-    for index, (left, right) in enumerate(halves):
-        for net, _ in left.buses():
-            rows_of.setdefault(net, set()).add(index)
-        if right is not None:
-            for net, _ in right.buses():
+    for index, half in enumerate(halves):
+        for row in half:
+            for net, _ in row.buses():
                 rows_of.setdefault(net, set()).add(index)
+    left_nets, centre_nets = [], []
     for net, rows in rows_of.items():
         if net in ("VSS", "VDD") or len(rows) < 2:
             continue
         if swapped(net) == net:
             centre_nets.append(net)
-        elif net not in left_nets and any(net in left.top or net in left.bottom for left, right in halves[1:]):
+        elif net not in left_nets and any(net in half[0].top or net in half[0].bottom for half in halves[1:]):
             left_nets.append(net)
 
     # The outputs dip when AP and AN fall, and only the high one can, so an output trunk next to a latch
@@ -144,146 +139,112 @@ def comparator(params=ComparatorParams()):
         half = (len(centre_nets) + 1) // 2
         centre_nets = centre_nets[:half] + ["CLK"] + centre_nets[half:]
         centre_nets += [None] * (2 * half + 1 - len(centre_nets))
+    return left_nets, centre_nets
+
+
+def _positions(left_nets, centre_nets):
+    """Each trunk's x, keyed by side ('L', 'R' or 'C') and net, and the half width of the channel."""
     slots = len(left_nets) * 2 + len(centre_nets)
-    channel_half = (slots * TRUNK_PITCH) // 2 + ROW_GAP // 2
-    channel_half = _centred(channel_half)
     first = -(slots * TRUNK_PITCH) // 2 + TRUNK_PITCH // 2
     position = {}
-    for index, net in enumerate(left_nets):
-        x = _centred(first + index * TRUNK_PITCH)
+    for net, x in zip(left_nets, trunk_slots(first, len(left_nets))):
         position[("L", net)] = x
         position[("R", swapped(net))] = -x
-    for index, net in enumerate(centre_nets):
-        if net is None:
-            continue
-        position[("C", net)] = _centred(first + (len(left_nets) + index) * TRUNK_PITCH)
+    for net, x in zip(centre_nets, trunk_slots(first + len(left_nets) * TRUNK_PITCH, len(centre_nets))):
+        if net is not None:
+            position[("C", net)] = x
+    return position, snap((slots * TRUNK_PITCH) // 2 + ROW_GAP // 2)
 
-    # ROW PLACEMENT
-    placed, y = [], 0
-    for index, (left, right) in enumerate(halves):
-        box = left.layout.bbox()
-        if right is None:
-            box = Box(box.x0, box.y0, box.x1, box.y1)
-        if index in (pfet_index, pfet_index + 1):
-            y += ring_space
-        dy = y - box.y0
-        if right is None:
-            dx = _centred(-left.width // 2)
-            layout.place(left.layout, dx, dy)
-            placed.append([(left, dx, dy, False)])
-        else:
-            dx = -channel_half - left.width
-            layout.place(left.layout, dx, dy)
-            layout.place(right.layout, channel_half + right.width, dy, mirror_x=True)
-            placed.append([(left, dx, dy, False), (right, channel_half + right.width, dy, True)])
-        y = box.y1 + dy + ROW_GAP
 
-    def bus_box(row, bus, dx, dy, mirrored):
-        return (bus.mirrored_x() if mirrored else bus).moved(dx, dy)
-
-    # BUS EXTENSIONS, VIAS AND TRUNKS
-    ends = {}
-    for pieces in placed:
-        for row, dx, dy, mirrored in pieces:
-            side = "R" if mirrored else "L"
-            for net, bus in row.buses():
-                box = bus_box(row, bus, dx, dy, mirrored)
-                centre = _centred((box.y0 + box.y1) // 2)
-                if len(pieces) == 1:
-                    targets = [position[key] for key in (("L", net), ("R", net), ("C", net)) if key in position]
+def _connect(layout, placed, trunks, channel_half):
+    """Every bus to its trunks: the centred input row's buses already cross the channel; a half row's bus of a
+    net without a P/N twin crosses the channel on metal1 to the middle trunk, and the others run to their
+    side's trunk."""
+    for line in placed:
+        for piece in line:
+            side = "R" if piece.mirrored else "L"
+            for net, bus in piece.buses():
+                if len(line) == 1:
+                    keys, reach = [key for key in (("L", net), ("R", net), ("C", net)) if key in trunks.positions], None
                 elif swapped(net) == net:
-                    layout.paint("metal1", Box(-channel_half - 10, box.y0, channel_half + 10, box.y1))
-                    targets = [position[("C", net)]] if ("C", net) in position else []
+                    layout.paint("metal1", Box(-channel_half - BUS_OVERLAP, bus.y0, channel_half + BUS_OVERLAP, bus.y1))
+                    keys, reach = [key for key in [("C", net)] if key in trunks.positions], None
                 else:
-                    targets = [position[(side, net)]] if (side, net) in position else []
-                    if targets:
-                        x = targets[0]
-                        if side == "L":
-                            layout.paint("metal1", Box(box.x1 - 10, box.y0, x + TRUNK_WIDTH // 2 + 30, box.y1))
-                        else:
-                            layout.paint("metal1", Box(x - TRUNK_WIDTH // 2 - 30, box.y0, box.x0 + 10, box.y1))
-                for x in targets:
-                    layout.via("metal1", "metal2", x, centre)
-                    key = next(key for key in (("L", net), ("R", net), ("C", net)) if position.get(key) == x)
-                    ends.setdefault(key, []).append(centre)
-    top = layout.bbox().y1
-    strap_y = top + 600
+                    keys, reach = [key for key in [(side, net)] if key in trunks.positions], SIDE_REACH[side]
+                for key in keys:
+                    trunks.connect(layout, key, bus, reach)
 
-    # The output straps go lowest, and span only the inner slots. The latch-node trunks all run up to the
-    # last strap, so each one has its mirror image as a neighbour all the way up.
-    strapped = [net for net in left_nets if ("R", net) in position]
+
+def _straps(layout, trunks, left_nets):
+    """Metal3 straps over the rows joining each net's left and right trunks. The output straps go lowest, and
+    span only the inner slots. The latch-node trunks all run up to the last strap, so each one has its mirror
+    image as a neighbour all the way up."""
+    strapped = [net for net in left_nets if ("R", net) in trunks.positions]
     strapped.sort(key=lambda net: (net not in OUTPUT_NETS, left_nets.index(net)))
-    latch_top = strap_y + (len(strapped) - 1) * 700 + 185
-    trunks = {}
-    for key, ys in ends.items():
-        side, net = key
-        x = position[key]
-        high = max(ys) + 160
-        if side != "C" and net in strapped and net not in OUTPUT_NETS:
-            high = latch_top
-        trunks[key] = layout.paint("metal2", Box(x - TRUNK_WIDTH // 2, min(ys) - 160, x + TRUNK_WIDTH // 2, high))
+    strap_y = layout.bbox().y1 + STRAP_GAP
+    latch_top = strap_y + (len(strapped) - 1) * STRAP_PITCH + STRAP_REACH
+    metal2 = trunks.paint(layout, {(side, net): latch_top for net in strapped if net not in OUTPUT_NETS
+                                   for side in ("L", "R")})
+    for index, net in enumerate(strapped):
+        y = strap_y + index * STRAP_PITCH
+        for key in (("L", net), ("R", net)):
+            x = trunks.positions[key]
+            layout.via("metal2", "metal3", x, y)
+            layout.paint("metal2", Box(x - TRUNK_WIDTH // 2, metal2[key].y0, x + TRUNK_WIDTH // 2, y + STRAP_REACH))
+        x_left, x_right = sorted(trunks.positions[(side, net)] for side in ("L", "R"))
+        layout.paint("metal3", Box(x_left - STRAP_HALF, y - STRAP_HALF, x_right + STRAP_HALF, y + STRAP_HALF))
+    return metal2
 
-    # METAL3 STRAPS JOINING EACH NET'S LEFT AND RIGHT TRUNKS
-    for strap, net in enumerate(strapped):
-        y_strap = strap_y + strap * 700
-        x_left, x_right = sorted((position[("L", net)], position[("R", net)]))
-        for x in (x_left, x_right):
-            layout.via("metal2", "metal3", x, y_strap)
-            trunk = trunks[("L", net) if x == position[("L", net)] else ("R", net)]
-            trunks[("L", net) if x == position[("L", net)] else ("R", net)] = trunk
-            layout.paint("metal2", Box(x - TRUNK_WIDTH // 2, trunk.y0, x + TRUNK_WIDTH // 2, y_strap + 185))
-        layout.paint("metal3", Box(x_left - 165, y_strap - 165, x_right + 165, y_strap + 165))
 
-    # NWELL TAP RING AROUND THE PFETS
-    pfet_pieces = placed[pfet_index]
-    pbox = None
-    for row, dx, dy, mirrored in pfet_pieces:
-        box = row.layout.bbox()
-        box = (box.mirrored_x() if mirrored else box).moved(dx, dy)
-        pbox = box if pbox is None else pbox.union(box)
-    inner = pbox.grown(nm(CLEARANCE))
-    nring = GuardRingParams("n", tuple(v / 1000 for v in (inner.x0, inner.y0, inner.x1, inner.y1)), net="VDD")
-    draw_guard_ring(layout, nring, content=pbox, label=False)
-    vdd_bus = None
-    for row, dx, dy, mirrored in pfet_pieces:
-        box = bus_box(row, row.top["VDD"], dx, dy, mirrored)
-        vdd_bus = box
-        if mirrored:
-            layout.paint("metal1", Box(box.x0, box.y0, inner.x1 + 100, box.y1))
-        else:
-            layout.paint("metal1", Box(inner.x0 - 100, box.y0, box.x1, box.y1))
-
-    # SUBSTRATE TAP RING AROUND EVERYTHING
-    content = layout.bbox()
-    outer = content.grown(nm(CLEARANCE))
-    pring = GuardRingParams("p", tuple(v / 1000 for v in (outer.x0, outer.y0, outer.x1, outer.y1)), net="VSS")
-    draw_guard_ring(layout, pring, content=content, label=False)
-    vss_bus = None
-    for pieces in placed:
-        for row, dx, dy, mirrored in pieces:
-            for net, bus in row.buses():
+def _supplies(layout, placed, pfet_index):
+    """The nwell ring around the pfet rows and the substrate ring around everything, with the supply buses run
+    out onto them; returns a VDD and a VSS bus to label."""
+    pfets = placed[pfet_index]
+    inner = ring_around(layout, union(piece.box() for piece in pfets), "n", "VDD")
+    for piece in pfets:
+        run_out(layout, piece.bus("VDD"), inner.x1 + INTO_RING if piece.mirrored else inner.x0 - INTO_RING)
+    outer = ring_around(layout, layout.bbox(), "p", "VSS")
+    for line in placed:
+        for piece in line:
+            for net, bus in piece.buses():
                 if net != "VSS":
                     continue
-                box = bus_box(row, bus, dx, dy, mirrored)
-                vss_bus = box
-                if mirrored or len(pieces) == 1:
-                    layout.paint("metal1", Box(box.x0, box.y0, outer.x1 + 100, box.y1))
-                if not mirrored:
-                    layout.paint("metal1", Box(outer.x0 - 100, box.y0, box.x1, box.y1))
+                if piece.mirrored or len(line) == 1:
+                    run_out(layout, bus, outer.x1 + INTO_RING)
+                if not piece.mirrored:
+                    run_out(layout, bus, outer.x0 - INTO_RING)
+                vss = bus
+    return pfets[-1].bus("VDD"), vss
 
-    # PORT LABELS
-    input_row, input_dx, input_dy, _ = placed[0][0]
+
+def comparator(params=ComparatorParams()):
+    params.check()
+    layout = Layout(params.name)
+    specs = _rows(params)
+    pfet_index = 2
+    halves = [[_draw(specs[0])]] + [[_draw(spec), _draw(spec, mirrored=True)] for spec in specs[1:]]
+    left_nets, centre_nets = _trunk_nets(halves)
+    position, channel_half = _positions(left_nets, centre_nets)
+
+    # ROWS: THE INPUT ROW CENTRED, THE OTHERS EACH SIDE OF THE CHANNEL, THE PFETS IN THEIR NWELL RING
+    groups = [[(halves[0][0], snap(-halves[0][0].width // 2), False)]]
+    groups += [[(left, -channel_half - left.width, False), (right, channel_half + right.width, True)]
+               for left, right in halves[1:]]
+    placed = stack(layout, groups, well={pfet_index, pfet_index + 1})
+    trunks = Trunks(position)
+    _connect(layout, placed, trunks, channel_half)
+    metal2 = _straps(layout, trunks, left_nets)
+    vdd, vss = _supplies(layout, placed, pfet_index)
+
     for port in PORTS:
-        if port == "VDD":
-            layout.label(port, "metal1", vdd_bus, port=True)
-        elif port == "VSS":
-            layout.label(port, "metal1", vss_bus, port=True)
+        if port in ("VDD", "VSS"):
+            layout.label(port, "metal1", vdd if port == "VDD" else vss, port=True)
         elif port in ("INP", "INN"):
-            layout.label(port, "metal1", input_row.bus(port).moved(input_dx, input_dy), port=True)
+            layout.label(port, "metal1", placed[0][0].bus(port), port=True)
         else:
-            key = next(key for key in (("C", port), ("L", port), ("R", port)) if key in trunks)
-            layout.label(port, "metal2", trunks[key], port=True)
-    return Cell(params.name, PORTS, [], layout, params, schematic=comparator_netlist(params))
+            key = next(key for key in (("C", port), ("L", port), ("R", port)) if key in metal2)
+            layout.label(port, "metal2", metal2[key], port=True)
+    return Cell.from_layout(params.name, PORTS, [], layout, params, schematic=comparator_netlist(params))
 
 
 def comparator_netlist(params=ComparatorParams()):

@@ -5,9 +5,9 @@ import math
 import re
 
 from asaprim import analysis, measure, ngspice
-from asaprim.render import render
+from .render import render
 
-from .benches import COMPARATOR
+from .benches import DECKS
 from .comparator import ComparatorParams, comparator_netlist
 
 PROBE_PORTS = "INP INN CLK OUTP OUTN RDY VDD VSS AP AN"
@@ -33,7 +33,7 @@ print g_s c_f
 
 
 def transient_tau(folder, corner="tt", vdd=1.8, params=ComparatorParams()):
-    template, values = COMPARATOR["regen.sp"]
+    template, values = DECKS["regen.sp"]
     deck = render(template, **values)
     title, body = deck.split("\n", 1)
     deck = "\n".join([title, ngspice.header(corner), f".param vdd={vdd}", comparator_netlist(params), body])

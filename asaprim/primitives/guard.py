@@ -3,12 +3,16 @@
 from dataclasses import dataclass
 
 from .. import tech
-from ..magic import Box, Layout, nm
-from .row import LayoutError
+from ..cell import Cell, Device
+from ..checks import LayoutError, check_choice, check_least
+from ..magic import Box, nm, snap
+from .row import Segment, draw_row
 
-MIN_WIDTH = 0.41           # tap ring width that holds a contact with licon.7 on both sides
+# tap ring width that holds a contact with licon.7 on both sides
+MIN_WIDTH = round(tech.rule("licon") + 2 * tech.rule("tap_enc_licon_dir"), 3)
 CLEARANCE = 0.30           # from the enclosed drawing to the ring's inner edge
-NWELL_MARGIN = 0.18
+NWELL_MARGIN = tech.rule("nwell_enc_ntap")
+OPENING = tech.rule("nwell_width")     # the smallest opening
 
 
 @dataclass(frozen=True)
@@ -19,18 +23,17 @@ class GuardRingParams:
     net: str = "VSS"
 
     def check(self, content=None):
-        if self.kind not in ("p", "n"):
-            raise LayoutError(f"guard ring kind {self.kind!r} is neither 'p' nor 'n'")
-        if self.width < MIN_WIDTH - 1e-9:
-            raise LayoutError(f"guard ring width {self.width} um is under {MIN_WIDTH} um")
+        check_choice(self.kind, "kind", ("p", "n"))
+        check_least(self.width, "width", MIN_WIDTH, "a contact with licon.7 on both sides")
         x0, y0, x1, y1 = self.inner
-        if x1 - x0 < 0.84 or y1 - y0 < 0.84:
-            raise LayoutError(f"guard ring opening {x1 - x0:.3f} x {y1 - y0:.3f} um is too small")
+        if x1 - x0 < OPENING or y1 - y0 < OPENING:
+            raise LayoutError(f"inner = {self.inner}: opening {x1 - x0:.3f} x {y1 - y0:.3f} um is under "
+                              f"{OPENING} um, the nwell width of nwell.1")
         if content is not None:
             need = content.grown(nm(CLEARANCE))
             if not Box.um(*self.inner).contains(need):
                 raise LayoutError(
-                    f"guard ring opening {self.inner} is too small for what it encloses "
+                    f"inner = {self.inner}: opening too small for what it encloses "
                     f"({need.x0 / 1000:.3f}, {need.y0 / 1000:.3f}, {need.x1 / 1000:.3f}, {need.y1 / 1000:.3f} "
                     f"with {CLEARANCE} um clearance)")
 
@@ -50,8 +53,7 @@ def draw_guard_ring(layout, params, content=None, label=True):
     width = nm(params.width)
     tap, contact = tech.TAP[params.kind], tech.TAP_CONTACT[params.kind]
     contact_width = nm(tech.rule("licon"))
-    inset = (width - contact_width) // 2
-    inset -= inset % 5
+    inset = snap((width - contact_width) // 2)
     for side in ring_sides(inner, width):
         layout.paint(tap, side)
     contact_inner = inner.grown(inset)
@@ -72,3 +74,48 @@ def draw_guard_ring(layout, params, content=None, label=True):
     if label:
         layout.label(params.net, "metal1", strap[0], port=True)
     return outer
+
+
+# THE RING AS A PRIMITIVE OF ITS OWN: A SAMPLE AROUND ONE SMALL DEVICE
+@dataclass(frozen=True)
+class RingSampleParams:
+    """A guard ring of kind, width and clearance past the minimum, around one small device of the ring's well,
+    the ring being the device's body contact."""
+    kind: str
+    width: float = MIN_WIDTH
+    extra: float = 0.0
+
+    def check(self):
+        check_choice(self.kind, "kind", ("p", "n"))
+        check_least(self.width, "width", MIN_WIDTH, "a contact with licon.7 on both sides")
+        check_least(self.extra, "extra", 0.0, "clearance past the ring's own")
+
+    @property
+    def name(self):
+        return f"ring_{self.kind}_w{self.width:g}_c{self.extra:g}".replace(".", "p")
+
+    @property
+    def device(self):
+        return "nfet_01v8" if self.kind == "p" else "pfet_01v8"
+
+    @property
+    def net(self):
+        return "VSS" if self.kind == "p" else "VDD"
+
+    def ports(self):
+        return ["D", "G", "S", self.net]
+
+
+def ring_sample(params):
+    params.check()
+    row = draw_row(params.name, params.device, 0.42, 0.15, [Segment(["G"], ["S", "D"])])
+    layout = row.layout
+    content = layout.bbox()
+    inner = content.grown(nm(CLEARANCE + params.extra))
+    ring = GuardRingParams(params.kind, tuple(v / 1000 for v in (inner.x0, inner.y0, inner.x1, inner.y1)),
+                           params.width, params.net)
+    draw_guard_ring(layout, ring, content=content)
+    for port in ("D", "G", "S"):
+        layout.label(port, "metal1", row.bus(port), port=True)
+    devices = [Device("M0", params.device, "D", "G", "S", params.net, 0.42, 0.15)]
+    return Cell.from_layout(params.name, params.ports(), devices, layout, params)

@@ -4,32 +4,9 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..cell import Cell, Device
-from ..magic import Box, Layout, nm
-from .guard import CLEARANCE, GuardRingParams, draw_guard_ring
-from .row import LayoutError, Segment, draw_row
-
-
-def _check_device(device, w, l):
-    if device not in tech.DEVICE_TYPES:
-        raise LayoutError(f"unknown device {device!r}; known: {', '.join(tech.DEVICE_TYPES)}")
-    if w < tech.MIN_W[device] - 1e-9:
-        raise LayoutError(f"{device} width {w} um is under the kit's minimum {tech.MIN_W[device]} um")
-    if l < tech.MIN_L[device] - 1e-9:
-        raise LayoutError(f"{device} length {l} um is under the kit's minimum {tech.MIN_L[device]} um")
-    for value, what in ((w, "width"), (l, "length")):
-        if abs(value / tech.GRID - round(value / tech.GRID)) > 1e-6:
-            raise LayoutError(f"{device} {what} {value} um is off the {tech.GRID} um grid")
-
-
-def _check_count(value, what, least=0):
-    if not isinstance(value, int) or isinstance(value, bool):
-        raise LayoutError(f"{what} must be a whole number, not {value!r}")
-    if value < least:
-        raise LayoutError(f"{what} must be at least {least}, not {value}")
-
-
-def _name_part(value):
-    return f"{value:g}".replace(".", "p")
+from ..checks import LayoutError, check_count, check_device, check_choice, name_part
+from ..floorplan import ring_around
+from .row import Segment, draw_row
 
 
 @dataclass(frozen=True)
@@ -43,21 +20,24 @@ class MosStackParams:
     contacts: int = 1          # contact columns in each source/drain region
 
     def check(self):
-        _check_device(self.device, self.w, self.l)
-        _check_count(self.fingers, "fingers", 1)
-        _check_count(self.series, "series", 1)
-        _check_count(self.dummies, "dummies", 0)
-        _check_count(self.contacts, "contact columns", 1)
+        check_device(self.device, self.w, self.l)
+        check_count(self.fingers, "fingers", 1)
+        check_count(self.series, "series", 1)
+        check_count(self.dummies, "dummies", 0)
+        check_count(self.contacts, "contacts", 1)
 
     @property
     def name(self):
         stack = f"_s{self.series}" if self.series > 1 else ""
         contacts = f"_c{self.contacts}" if self.contacts > 1 else ""
-        return (f"stack_{self.device}_w{_name_part(self.w)}_l{_name_part(self.l)}"
+        return (f"stack_{self.device}_w{name_part(self.w)}_l{name_part(self.l)}"
                 f"_f{self.fingers}{stack}{contacts}_d{self.dummies}")
 
     def gate_nets(self):
         return ["G"] if self.series == 1 else [f"G{index + 1}" for index in range(self.series)]
+
+    def ports(self):
+        return ["D"] + self.gate_nets() + ["S", "B"]
 
 
 def stack_segment(params, prefix="", nets=None):
@@ -88,21 +68,16 @@ def _with_dummies(gates, sd, count):
     return [left] * count + gates + [right] * count, [left] * count + sd + [right] * count
 
 
-def _boxed(name, params, row, ports, body_net, devices):
-    """Put a row inside its tap ring, tie the body bus to the ring, label the ports."""
+def _boxed(params, row, devices, body_net="B"):
+    """Put a row inside its tap ring, which is the body port, and label the other ports on their buses."""
     layout = row.layout
-    layout.name = name
-    kind = tech.polarity(params.device)
-    content = layout.bbox()
-    inner = content.grown(nm(CLEARANCE))
-    ring = GuardRingParams("p" if kind == "n" else "n", (inner.x0 / 1000, inner.y0 / 1000,
-                                                       inner.x1 / 1000, inner.y1 / 1000), net=body_net)
-    draw_guard_ring(layout, ring, content=content)
-    for port in ports:
-        if port == body_net:
-            continue
-        layout.label(port, "metal1", row.bus(port), port=True)
-    return Cell(name, ports, devices, layout, params)
+    layout.name = params.name
+    ring_kind = "p" if tech.polarity(params.device) == "n" else "n"
+    ring_around(layout, layout.bbox(), ring_kind, body_net, label=True)
+    for port in params.ports():
+        if port != body_net:
+            layout.label(port, "metal1", row.bus(port), port=True)
+    return Cell.from_layout(params.name, params.ports(), devices, layout, params)
 
 
 def mos_stack(params):
@@ -116,8 +91,7 @@ def mos_stack(params):
                    top_nets=["D"], bottom_nets=params.gate_nets(), under_net="S")
     devices = [Device(f"M{index}", params.device, d, g, s, "B", params.w, params.l)
                for index, (g, d, s) in enumerate(chain)]
-    ports = ["D"] + params.gate_nets() + ["S", "B"]
-    return _boxed(params.name, params, row, ports, "B", devices)
+    return _boxed(params, row, devices)
 
 
 @dataclass(frozen=True)
@@ -130,20 +104,22 @@ class PairParams:
     dummies: int = 1
 
     def check(self):
-        _check_device(self.device, self.w, self.l)
-        _check_count(self.fingers, "fingers per side", 2)
-        _check_count(self.dummies, "dummies", 0)
-        if self.pattern != "ABBA":
-            raise LayoutError(f"pattern {self.pattern!r} is not supported; use ABBA")
+        check_device(self.device, self.w, self.l)
+        check_count(self.fingers, "fingers", 4)
+        check_count(self.dummies, "dummies", 0)
+        check_choice(self.pattern, "pattern", ("ABBA",))
         if self.fingers % 4:
-            raise LayoutError(f"an ABBA pair needs a multiple of 4 fingers per side, not {self.fingers}")
+            raise LayoutError(f"fingers = {self.fingers}: an ABBA pair needs a multiple of 4 fingers a side")
 
     @property
     def name(self):
-        return f"pair_{self.device}_w{_name_part(self.w)}_l{_name_part(self.l)}_f{self.fingers}_d{self.dummies}"
+        return f"pair_{self.device}_w{name_part(self.w)}_l{name_part(self.l)}_f{self.fingers}_d{self.dummies}"
 
     def units(self):
         return list("ABBA" * (self.fingers // 4))
+
+    def ports(self):
+        return ["DA", "DB", "GA", "GB", "S", "B"]
 
 
 def pair_segment(params, nets):
@@ -170,5 +146,4 @@ def cc_pair(params):
     gates, sd = pair_segment(params, nets)
     row = draw_row(params.name, params.device, params.w, params.l, [Segment(gates, sd)],
                    top_nets=["DA", "S", "DB"], bottom_nets=["GA", "GB"])
-    ports = ["DA", "DB", "GA", "GB", "S", "B"]
-    return _boxed(params.name, params, row, ports, "B", pair_devices(params, nets))
+    return _boxed(params, row, pair_devices(params, nets))

@@ -3,35 +3,16 @@
 from dataclasses import dataclass
 
 from .. import tech
-from ..cell import Cell
-from ..magic import Box, Layout, nm
-from ..render import render
-from .guard import CLEARANCE, MIN_WIDTH, GuardRingParams, draw_guard_ring
-from .mos import _check_count, _name_part
-from .row import LayoutError
+from ..cell import Cell, Resistor
+from ..checks import LayoutError, check_choice, check_count, check_least, check_size, name_part
+from ..floorplan import ring_around
+from ..magic import Box, Layout, nm, snap
+from .guard import CLEARANCE, MIN_WIDTH
 
 TRACK_HEIGHT = 290
 TRACK_PITCH = 460
 TRACK_GAP = 200          # end of the segments to the first jumper track
 BODY_NET = "B"
-
-
-@dataclass
-class Resistor:
-    name: str
-    model: str
-    a: str
-    b: str
-    body: str
-    w: float
-    l: float
-
-
-def _check_size(value, what):
-    if not isinstance(value, (int, float)) or isinstance(value, bool):
-        raise LayoutError(f"{what} must be a number in um, not {value!r}")
-    if abs(value / tech.GRID - round(value / tech.GRID)) > 1e-6:
-        raise LayoutError(f"{what} {value} um is off the {tech.GRID} um grid")
 
 
 @dataclass(frozen=True)
@@ -44,28 +25,22 @@ class ResistorArrayParams:
     dummies: int = 1         # at each end of the row
 
     def check(self):
-        if self.device not in tech.RESISTOR_TYPES:
-            raise LayoutError(f"unknown device {self.device!r}; known: {', '.join(tech.RESISTOR_TYPES)}")
-        _check_size(self.w, f"{self.device} width")
-        _check_size(self.l, f"{self.device} segment length")
-        if self.w < tech.RESISTOR_MIN_W[self.device] - 1e-9:
-            raise LayoutError(f"{self.device} width {self.w} um is under the kit's minimum "
-                              f"{tech.RESISTOR_MIN_W[self.device]} um")
+        check_choice(self.device, "device", tuple(tech.RESISTOR_TYPES))
+        check_least(self.w, f"w ({self.device} width)", tech.RESISTOR_MIN_W[self.device], "the kit's generator")
         if self.device == "res_xhigh_po" and not any(abs(self.w - w) < 1e-9 for w in tech.XHIGH_PO_WIDTHS):
-            raise LayoutError(f"res_xhigh_po width {self.w} um is not one of the kit's widths "
-                              f"{', '.join(f'{w:g}' for w in tech.XHIGH_PO_WIDTHS)} um")
-        if self.l < tech.RESISTOR_MIN_L[self.device] - 1e-9:
-            raise LayoutError(f"{self.device} segment length {self.l} um is under the kit's minimum "
-                              f"{tech.RESISTOR_MIN_L[self.device]} um")
-        _check_count(self.segments, "segments per resistor", 2)
-        _check_count(self.resistors, "resistors", 2)
-        _check_count(self.dummies, "dummies", 0)
+            raise LayoutError(f"w = {self.w}: res_xhigh_po comes only in the kit's widths "
+                              f"{', '.join(f'{w:g}' for w in tech.XHIGH_PO_WIDTHS)} um, each with its own model")
+        check_least(self.l, f"l ({self.device} segment length)", tech.RESISTOR_MIN_L[self.device],
+                    "the kit's generator")
+        check_count(self.segments, "segments", 2)
+        check_count(self.resistors, "resistors", 2)
+        check_count(self.dummies, "dummies", 0)
         if self.segments % 2:
-            raise LayoutError(f"segments per resistor must be even for a common centroid, not {self.segments}")
+            raise LayoutError(f"segments = {self.segments}: must be even for a common centroid")
 
     @property
     def name(self):
-        return (f"resarray_{self.device.removeprefix('res_')}_w{_name_part(self.w)}_l{_name_part(self.l)}"
+        return (f"resarray_{self.device.removeprefix('res_')}_w{name_part(self.w)}_l{name_part(self.l)}"
                 f"_s{self.segments}_r{self.resistors}_d{self.dummies}")
 
     @property
@@ -184,9 +159,9 @@ def resistor_array(params):
     width, length = nm(params.w), _drawn_length(params)
     pitch = width + style.space
     count = len(params.order()) + 2 * params.dummies
-    centre = lambda column: column * pitch + (width // 2) // 5 * 5
+    centre = lambda column: column * pitch + snap(width // 2)
     landing = nm(tech.rule("mcon")) // 2 + nm(tech.rule("m1_enc_mcon"))
-    half = max(((pitch - nm(tech.rule("m1_space"))) // 2) // 5 * 5, landing)
+    half = max(snap((pitch - nm(tech.rule("m1_space"))) // 2), landing)
 
     # segments
     terminals = {}
@@ -225,21 +200,17 @@ def resistor_array(params):
 
     # tap ring, clear of the resistive layers by their own spacing
     inner = layout.bbox().grown(nm(CLEARANCE)).union(drawn.grown(style.tap_space))
-    ring = GuardRingParams("p", tuple(value / 1000 for value in (inner.x0, inner.y0, inner.x1, inner.y1)),
-                           net=BODY_NET)
-    draw_guard_ring(layout, ring, content=layout.bbox())
+    ring_around(layout, layout.bbox(), "p", BODY_NET, inner=inner, label=True)
 
     # dummies tied to the ring at both ends
-    into_ring = nm(MIN_WIDTH) // 2 // 5 * 5
+    into_ring = snap(nm(MIN_WIDTH) // 2)
     dummies = list(range(params.dummies)) + list(range(count - params.dummies, count))
     for column in dummies:
         top_end, bottom_end = terminals[(column, "top")], terminals[(column, "bottom")]
         layout.paint("locali", Box(top_end.x0, top_end.y0, top_end.x1, inner.y1 + into_ring))
         layout.paint("locali", Box(bottom_end.x0, inner.y0 - into_ring, bottom_end.x1, bottom_end.y1))
 
-    ports = params.ports()
-    for port in ports:
+    for port in params.ports():
         if port != BODY_NET:
             layout.label(port, "metal1", pads[port], port=True)
-    netlist = render("resistor_array.spice.j2", name=params.name, ports=ports, devices=devices)
-    return Cell(params.name, ports, devices, layout, params, schematic=netlist)
+    return Cell.from_layout(params.name, params.ports(), devices, layout, params)

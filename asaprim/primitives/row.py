@@ -3,7 +3,8 @@
 from dataclasses import dataclass, field
 
 from .. import tech
-from ..magic import Box, Layout, nm
+from ..checks import LayoutError, check_device, check_least
+from ..magic import Box, Layout, nm, snap
 
 SD_LENGTH = 360          # source or drain region between two gates, with one contact column
 CONTACT_INSET = 60       # diffusion contact inside the diffusion edge
@@ -13,10 +14,6 @@ TOP_BUS_GAP = 150        # diffusion top to the first source/drain bus
 GATE_PAD_TOP = -230      # poly pad spans GATE_PAD_TOP - 330 to GATE_PAD_TOP
 BOTTOM_BUS_TOP = -700
 SEGMENT_GAP = 480        # diffusion to diffusion between segments of one row
-
-
-class LayoutError(ValueError):
-    pass
 
 
 @dataclass
@@ -90,8 +87,7 @@ def _edge_tie(segment, first, last):
 def _spread(start, stop, size, space):
     """The lower edges of the most cuts of one size and spacing that fit from start to stop, centred there."""
     count = max(1, (stop - start + space) // (size + space))
-    first = start + (stop - start - count * size - (count - 1) * space) // 2
-    first -= first % 5
+    first = snap(start + (stop - start - count * size - (count - 1) * space) // 2)
     return [first + index * (size + space) for index in range(count)]
 
 
@@ -154,17 +150,12 @@ def _sd_contact(layout, contact, region, bus_y0, on_metal1):
 def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None, under_net=None):
     """Draw segments of fingers left to right from x = 0, diffusion from y = 0 to w. The source/drain net
     under_net, if given, has its bus under the diffusion, across the gate poly."""
-    if device not in tech.DEVICE_TYPES:
-        raise LayoutError(f"unknown device {device!r}; known: {', '.join(tech.DEVICE_TYPES)}")
-    if w < tech.MIN_W[device] - 1e-9:
-        raise LayoutError(f"{device} width {w} um is under the kit's minimum {tech.MIN_W[device]} um")
-    if l < tech.MIN_L[device] - 1e-9:
-        raise LayoutError(f"{device} length {l} um is under the kit's minimum {tech.MIN_L[device]} um")
+    check_device(device, w, l)
     for segment in segments:
-        seg_w = segment.w if segment.w is not None else w
-        seg_l = segment.l if segment.l is not None else l
-        if seg_w < tech.MIN_W[device] - 1e-9 or seg_l < tech.MIN_L[device] - 1e-9:
-            raise LayoutError(f"{device} segment {seg_w} / {seg_l} um is under the kit's minimum size")
+        if segment.w is not None:
+            check_least(segment.w, f"segment w ({device} width)", tech.MIN_W[device], "smallest model bin")
+        if segment.l is not None:
+            check_least(segment.l, f"segment l ({device} length)", tech.MIN_L[device], "smallest model bin")
     kind = tech.polarity(device)
     gate_type = tech.DEVICE_TYPES[device]
     diff, contact = tech.DIFF[kind], tech.DIFF_CONTACT[kind]
@@ -222,8 +213,7 @@ def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None, unde
         for net, first, last in _gate_groups(segment.gates):
             left, right = gate_x[first][0], gate_x[last][1]
             tie = _edge_tie(segment, first, last)
-            centre = (left + right) // 2
-            centre -= centre % 5
+            centre = snap((left + right) // 2)
             pad_half = contact_size // 2 + 50
             pad = Box(min(left, centre - pad_half), GATE_PAD_TOP - 330, max(right, centre + pad_half), GATE_PAD_TOP)
             layout.paint("poly", pad)

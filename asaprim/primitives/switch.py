@@ -2,19 +2,14 @@
 
 from dataclasses import dataclass
 
-from .. import tech
 from ..cell import Cell, Device
-from ..magic import Box, Layout, nm
-from .guard import CLEARANCE, GuardRingParams, draw_guard_ring
-from .mos import _check_count, _check_device, _name_part
-from .row import LayoutError, Segment, draw_row
+from ..checks import LayoutError, check_choice, check_count, check_device, check_flag, name_part
+from ..floorplan import INTO_RING, ROW_GAP, TRUNK_PITCH, Trunks, ring_around, run_out, stack, trunk_slots, union
+from ..magic import Box, Layout
+from .row import Segment, draw_row
 
 LOGIC_N = "nfet_01v8"
 LOGIC_P = "pfet_01v8_hvt"
-ROW_GAP = 500
-TRUNK_PITCH = 460
-TRUNK_WIDTH = 260
-RING_SPACE = nm(CLEARANCE) + nm(0.41) + nm(0.18) + nm(0.34) + ROW_GAP
 
 
 @dataclass(frozen=True)
@@ -32,26 +27,22 @@ class TristateParams:
     p_device: str = "pfet_01v8"
 
     def check(self):
-        if self.p_device not in ("pfet_01v8", "pfet_01v8_hvt"):
-            raise LayoutError(f"switch pfet {self.p_device!r} is neither pfet_01v8 nor pfet_01v8_hvt")
-        _check_device(self.p_device, self.p_w, self.l)
-        _check_device("nfet_01v8", self.n_w, self.l)
-        _check_device(LOGIC_N, self.logic_w, self.l)
-        _check_device(LOGIC_P, self.logic_w, self.l)
-        _check_count(self.p_fingers, "pfet fingers", 1)
-        _check_count(self.n_fingers, "nfet fingers", 1)
-        if self.enable not in ("high", "low"):
-            raise LayoutError(f"enable polarity {self.enable!r} is neither 'high' nor 'low'")
-        if not isinstance(self.invert, bool):
-            raise LayoutError(f"invert must be True or False, not {self.invert!r}")
+        check_choice(self.p_device, "p_device", ("pfet_01v8", "pfet_01v8_hvt"))
+        check_device(self.p_device, self.p_w, self.l, ("p_device", "p_w", "l"))
+        check_device("nfet_01v8", self.n_w, self.l, ("n_device", "n_w", "l"))
+        check_device(LOGIC_N, self.logic_w, self.l, ("logic n device", "logic_w", "l"))
+        check_device(LOGIC_P, self.logic_w, self.l, ("logic p device", "logic_w", "l"))
+        check_count(self.p_fingers, "p_fingers", 1)
+        check_count(self.n_fingers, "n_fingers", 1)
+        check_choice(self.enable, "enable", ("high", "low"))
+        check_flag(self.invert, "invert")
 
     @property
     def name(self):
         hvt = "hvt" if self.p_device == "pfet_01v8_hvt" else ""
-        return (f"tristate_p{hvt}{_name_part(self.p_w)}x{self.p_fingers}_n{_name_part(self.n_w)}x{self.n_fingers}"
+        return (f"tristate_p{hvt}{name_part(self.p_w)}x{self.p_fingers}_n{name_part(self.n_w)}x{self.n_fingers}"
                 f"_en{self.enable[0]}{'_inv' if self.invert else ''}")
 
-    @property
     def ports(self):
         return ["IN", "EN" if self.enable == "high" else "ENB", "OUT", "VDD", "VSS"]
 
@@ -129,81 +120,47 @@ def _rows(p):
     return [logic_n, logic_p, switch_p]
 
 
-def tristate_switch(params):
-    params.check()
-    layout = Layout(params.name)
-    rows = _rows(params)
-
-    # ROWS BOTTOM TO TOP, THE PFET ROWS INSIDE THEIR NWELL RING
-    placed, y = [], 0
-    for index, row in enumerate(rows):
-        box = row.layout.bbox()
-        if index == 1:
-            y += RING_SPACE
-        dy = y - box.y0
-        layout.place(row.layout, 0, dy)
-        placed.append((row, dy))
-        y = box.y1 + dy + ROW_GAP
-
-    # TRUNKS RIGHT OF THE ROWS
+def _trunk_nets(params, placed):
+    """The nets that need a trunk: those with buses in more than one row, and the ports."""
     nets = []
-    for row, _ in placed:
+    for row in placed:
         for net, _ in row.buses():
             if net not in ("VDD", "VSS") and net not in nets:
                 nets.append(net)
-    shared = [net for net in nets if sum(net in dict(row.buses()) for row, _ in placed) > 1 or net in params.ports]
-    right = max(row.layout.bbox().x1 for row, _ in placed)
-    position = {net: right + ROW_GAP + TRUNK_PITCH // 2 + index * TRUNK_PITCH for index, net in enumerate(shared)}
-    position = {net: x - x % 5 for net, x in position.items()}
-    ends = {}
-    for row, dy in placed:
+    return [net for net in nets
+            if sum(net in dict(row.buses()) for row in placed) > 1 or net in params.ports()]
+
+
+def tristate_switch(params):
+    params.check()
+    layout = Layout(params.name)
+
+    # ROWS BOTTOM TO TOP, THE PFET ROWS INSIDE THEIR NWELL RING, TRUNKS ON THE RIGHT
+    placed = [line[0] for line in stack(layout, [[(row, 0, False)] for row in _rows(params)], well={1})]
+    nets = _trunk_nets(params, placed)
+    right = max(row.box().x1 for row in placed)
+    trunks = Trunks(zip(nets, trunk_slots(right + ROW_GAP + TRUNK_PITCH // 2, len(nets))))
+    for row in placed:
         for net, bus in row.buses():
-            if net not in position:
-                continue
-            box = bus.moved(0, dy)
-            centre = (box.y0 + box.y1) // 2
-            centre -= centre % 5
-            x = position[net]
-            layout.paint("metal1", Box(box.x1 - 10, box.y0, x + TRUNK_WIDTH // 2 + 30, box.y1))
-            layout.via("metal1", "metal2", x, centre)
-            ends.setdefault(net, []).append(centre)
-    trunks = {net: layout.paint("metal2", Box(position[net] - TRUNK_WIDTH // 2, min(ys) - 160,
-                                              position[net] + TRUNK_WIDTH // 2, max(ys) + 160))
-              for net, ys in ends.items()}
+            if net in trunks.positions:
+                trunks.connect(layout, net, bus, reach="right")
+    metal2 = trunks.paint(layout)
     for net in ("IN", "OUT", params.enable_nets[0]):
-        if net not in trunks:
+        if net not in metal2:
             raise LayoutError(f"{params.name}: port {net} has no trunk")
 
-    # NWELL RING AROUND THE PFET ROWS AND THE TRUNKS BESIDE THEM
-    pbox = None
-    for row, dy in placed[1:]:
-        box = row.layout.bbox().moved(0, dy)
-        pbox = box if pbox is None else pbox.union(box)
-    channel = max(trunk.x1 for trunk in trunks.values())
-    pbox = Box(pbox.x0, pbox.y0, channel, pbox.y1)
-    inner = pbox.grown(nm(CLEARANCE))
-    nring = GuardRingParams("n", tuple(v / 1000 for v in (inner.x0, inner.y0, inner.x1, inner.y1)), net="VDD")
-    draw_guard_ring(layout, nring, content=pbox, label=False)
-    vdd_bus = None
-    for row, dy in placed[1:]:
-        box = row.bus("VDD").moved(0, dy)
-        vdd_bus = layout.paint("metal1", Box(inner.x0 - 100, box.y0, box.x1, box.y1))
+    # NWELL RING AROUND THE PFET ROWS AND THE TRUNKS BESIDE THEM, SUBSTRATE RING AROUND EVERYTHING
+    pbox = union(row.box() for row in placed[1:])
+    pbox = Box(pbox.x0, pbox.y0, max(trunk.x1 for trunk in metal2.values()), pbox.y1)
+    inner = ring_around(layout, pbox, "n", "VDD")
+    supplies = {"VDD": [run_out(layout, row.bus("VDD"), inner.x0 - INTO_RING) for row in placed[1:]][-1]}
+    outer = ring_around(layout, layout.bbox(), "p", "VSS")
+    supplies["VSS"] = run_out(layout, placed[0].bus("VSS"), outer.x0 - INTO_RING)
 
-    # SUBSTRATE RING AROUND EVERYTHING
-    content = layout.bbox()
-    outer = content.grown(nm(CLEARANCE))
-    pring = GuardRingParams("p", tuple(v / 1000 for v in (outer.x0, outer.y0, outer.x1, outer.y1)), net="VSS")
-    draw_guard_ring(layout, pring, content=content, label=False)
-    row, dy = placed[0]
-    box = row.bus("VSS").moved(0, dy)
-    vss_bus = layout.paint("metal1", Box(outer.x0 - 100, box.y0, box.x1, box.y1))
-
-    # PORTS
-    for port in params.ports:
-        if port == "VDD":
-            layout.label(port, "metal1", vdd_bus, port=True)
-        elif port == "VSS":
-            layout.label(port, "metal1", vss_bus, port=True)
+    for port in params.ports():
+        if port in supplies:
+            layout.label(port, "metal1", supplies[port], port=True)
         else:
-            layout.label(port, "metal2", trunks[port], port=True)
-    return Cell(params.name, params.ports, _devices(params), layout, params)
+            layout.label(port, "metal2", metal2[port], port=True)
+    return Cell.from_layout(params.name, params.ports(), _devices(params), layout, params,
+                            probes={"PG": "PG", "NG": "NG"})
