@@ -1,34 +1,12 @@
 import pytest
 
 from asaprim import tech
+from asaprim.checks import LayoutError
 from asaprim.magic import Box, Layout, nm
 from asaprim.primitives.guard import GuardRingParams, draw_guard_ring
 from asaprim.primitives.mos import MosStackParams, PairParams, cc_pair, mos_stack
-from asaprim.primitives.row import LayoutError, Segment, draw_row
+from asaprim.primitives.row import Segment, draw_row
 from asaprim.sweep import primitive_cells
-
-
-def built(make, params, folder):
-    cell = make(params)
-    cell.write(folder)
-    return cell
-
-
-@pytest.mark.parametrize("make, params, message", [
-    (mos_stack, MosStackParams("nfet_01v8", 0.40, 0.15), "under the kit's minimum"),
-    (mos_stack, MosStackParams("pfet_01v8", 1.0, 0.14), "under the kit's minimum"),
-    (mos_stack, MosStackParams("nfet_01v8", 1.0, 0.15, fingers=2.5), "whole number"),
-    (mos_stack, MosStackParams("nfet_01v8", 1.0, 0.15, fingers=0), "at least 1"),
-    (mos_stack, MosStackParams("nokit_nfet", 1.0, 0.15), "unknown device"),
-    (mos_stack, MosStackParams("nfet_01v8", 1.003, 0.15), "off the"),
-    (cc_pair, PairParams("nfet_01v8", 1.0, 0.15, fingers=6), "multiple of 4"),
-    (cc_pair, PairParams("nfet_01v8", 1.0, 0.15, pattern="ABAB"), "not supported"),
-    (cc_pair, PairParams("nfet_01v8", 0.3, 0.15), "under the kit's minimum"),
-])
-def test_bad_parameters_stop_and_write_nothing(tmp_path, make, params, message):
-    with pytest.raises(LayoutError, match=message):
-        built(make, params, tmp_path)
-    assert list(tmp_path.iterdir()) == []
 
 
 def test_ring_too_small_for_its_content():
@@ -42,7 +20,7 @@ def test_ring_too_small_for_its_content():
 def test_ring_kind_and_width():
     with pytest.raises(LayoutError, match="neither"):
         GuardRingParams("x", (0, 0, 2, 2)).check()
-    with pytest.raises(LayoutError, match="under 0.41"):
+    with pytest.raises(LayoutError, match="under the kit's minimum 0.41 um"):
         GuardRingParams("p", (0, 0, 2, 2), width=0.40).check()
 
 

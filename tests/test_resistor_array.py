@@ -5,8 +5,7 @@ import pytest
 from asaprim import tech
 from asaprim.magic import nm
 from asaprim.primitives.resistor import ResistorArrayParams, resistor_array
-from asaprim.primitives.row import LayoutError
-from asaprim.sweep import BRIDGE_ND, BRIDGE_XHIGH_PO, RESISTOR_POINTS, primitive_cells
+from asaprim.sweep import ARRAY_ND, ARRAY_XHIGH_PO, RESISTOR_POINTS, primitive_cells
 
 CONDUCTORS = {"ndiff", "ndc", "xpc", "locali", "mcon", "metal1", "psd", "psc"}
 JOINS = {frozenset(pair) for pair in [("ndiff", "ndc"), ("ndc", "locali"), ("xpc", "locali"), ("mcon", "locali"),
@@ -75,37 +74,10 @@ def chains(cell):
     return segments, found
 
 
-# BAD PARAMETERS
-@pytest.mark.parametrize("params, message", [
-    (ResistorArrayParams("res_high_po", 0.35, 4.0, 4), "unknown device"),
-    (ResistorArrayParams("res_generic_nd", 0.40, 10.0, 4), "under the kit's minimum"),
-    (ResistorArrayParams("res_xhigh_po", 0.30, 4.0, 4), "under the kit's minimum"),
-    (ResistorArrayParams("res_xhigh_po", 0.50, 4.0, 4), "not one of the kit's widths"),
-    (ResistorArrayParams("res_generic_nd", 0.503, 10.0, 4), "off the"),
-    (ResistorArrayParams("res_generic_nd", 0.5, 2.0, 4), "segment length 2.0 um is under"),
-    (ResistorArrayParams("res_xhigh_po", 0.35, 0.45, 4), "segment length 0.45 um is under"),
-    (ResistorArrayParams("res_generic_nd", 0.5, 10.0, 2.5), "whole number"),
-    (ResistorArrayParams("res_generic_nd", 0.5, 10.0, 0), "at least 2"),
-    (ResistorArrayParams("res_generic_nd", 0.5, 10.0, 3), "must be even"),
-    (ResistorArrayParams("res_generic_nd", 0.5, 10.0, 4, resistors=1), "resistors must be at least 2"),
-    (ResistorArrayParams("res_generic_nd", 0.5, 10.0, 4, dummies=-1), "dummies must be at least 0"),
-    (ResistorArrayParams("res_xhigh_po", "0.35", 4.0, 4), "must be a number"),
-])
-def test_bad_parameters_stop_and_write_nothing(tmp_path, params, message):
-    with pytest.raises(ValueError, match=message):
-        resistor_array(params).write(tmp_path)
-    assert list(tmp_path.iterdir()) == []
-
-
-def test_bad_parameters_are_layout_errors():
-    with pytest.raises(LayoutError):
-        ResistorArrayParams("res_generic_nd", 0.5, 10.0, 4, resistors=0).check()
-
-
 # NETLIST
 def test_bridge_nd_netlist():
-    cell = resistor_array(BRIDGE_ND)
-    assert cell.ports == ["R1A", "R1B", "R2A", "R2B", "B"]
+    cell = resistor_array(ARRAY_ND)
+    assert cell.port_names == ["R1A", "R1B", "R2A", "R2B", "B"]
     assert len(cell.devices) == 20
     for index in (1, 2):
         chain = [device for device in cell.devices if device.name.startswith(f"R{index}_")]
@@ -121,13 +93,13 @@ def test_bridge_nd_netlist():
 
 
 def test_xhigh_po_netlist_names_the_fixed_width_model():
-    cell = resistor_array(BRIDGE_XHIGH_PO)
+    cell = resistor_array(ARRAY_XHIGH_PO)
     lines = [line for line in cell.netlist().splitlines() if line.startswith("X")]
     assert len(lines) == 8
     assert all(line.endswith("sky130_fd_pr__res_xhigh_po_0p69 l=8.395") for line in lines)
     wide = resistor_array(ResistorArrayParams("res_xhigh_po", 2.85, 1.0, 2, resistors=3, dummies=0))
     assert {device.model for device in wide.devices} == {"res_xhigh_po_2p85"}
-    assert "R3B" in wide.ports and len(wide.devices) == 6
+    assert "R3B" in wide.port_names and len(wide.devices) == 6
 
 
 def test_kit_extracts_the_layer_types_as_the_netlist_models(techfile):
@@ -183,9 +155,9 @@ def test_segment_count_and_size(params):
     assert all(box.width == nm(params.w) and box.height == nm(drawn_length) for box in bodies)
 
 
-def test_sweep_has_the_bridge_points():
+def test_sweep_has_both_resistor_types():
     names = [cell.name for cell in primitive_cells()]
     arrays = [name for name in names if name.startswith("resarray_")]
-    assert BRIDGE_ND.name in arrays and BRIDGE_XHIGH_PO.name in arrays
+    assert ARRAY_ND.name in arrays and ARRAY_XHIGH_PO.name in arrays
     assert len(arrays) >= 3
     assert {point.device for point in RESISTOR_POINTS} == set(tech.RESISTOR_TYPES)

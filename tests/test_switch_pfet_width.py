@@ -4,7 +4,8 @@ switch first had 4.5 um fingers, and at ff with 1.62 V it read 1076 Ohm against 
 import pytest
 
 from asaprim import ngspice
-from asaprim.sweep import SWITCH_POINTS, TRISTATE_POINTS
+from asaprim.sweep import SWITCH_P
+from tsense.sizing import RAIL_A, RAIL_B
 
 DECK = """high-Vt pfet finger at {corner}
 {header}
@@ -28,9 +29,8 @@ def ron_um(folder, corner, temp, w):
 
 
 def test_bridge_switches_use_one_finger_width():
-    widths = {point.w for point in SWITCH_POINTS if point.device == "pfet_01v8_hvt"}
-    widths |= {point.p_w for point in TRISTATE_POINTS if point.p_device == "pfet_01v8_hvt"}
-    assert widths == {7.5}
+    assert {SWITCH_P.w, RAIL_A.p_w, RAIL_B.p_w} == {7.5}
+    assert {SWITCH_P.device, RAIL_A.p_device, RAIL_B.p_device} == {"pfet_01v8_hvt"}
 
 
 @pytest.mark.parametrize("temp", [-20, 120])

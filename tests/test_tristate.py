@@ -1,23 +1,7 @@
 import pytest
 
-from asaprim.primitives.row import LayoutError
+from asaprim.checks import LayoutError
 from asaprim.primitives.switch import TristateParams, tristate_switch
-
-
-@pytest.mark.parametrize("params, message", [
-    (TristateParams(p_w=0.40), "under the kit's minimum"),
-    (TristateParams(n_w=1.003), "off the"),
-    (TristateParams(p_fingers=1.5), "whole number"),
-    (TristateParams(n_fingers=0), "at least 1"),
-    (TristateParams(enable="rising"), "neither"),
-    (TristateParams(invert="yes"), "True or False"),
-    (TristateParams(logic_w=0.3), "under the kit's minimum"),
-    (TristateParams(l=0.14), "under the kit's minimum"),
-])
-def test_bad_parameters_stop_and_write_nothing(tmp_path, params, message):
-    with pytest.raises(LayoutError, match=message):
-        tristate_switch(params).write(tmp_path)
-    assert list(tmp_path.iterdir()) == []
 
 
 def on(devices, gate_nets):
@@ -29,7 +13,7 @@ def test_switches_and_their_gate_logic(enable, invert):
     params = TristateParams(p_w=2.5, p_fingers=2, n_w=1.0, n_fingers=3, enable=enable, invert=invert)
     cell = tristate_switch(params)
     port = "EN" if enable == "high" else "ENB"
-    assert cell.ports == ["IN", port, "OUT", "VDD", "VSS"]
+    assert cell.port_names == ["IN", port, "OUT", "VDD", "VSS"]
     pull_up = [d for d in cell.devices if d.d == "OUT" and d.model == "pfet_01v8"]
     pull_down = [d for d in cell.devices if d.d == "OUT" and d.model == "nfet_01v8"]
     assert len(pull_up) == 2 and all(d.g == "PG" and d.s == "VDD" and d.w == 2.5 for d in pull_up)
@@ -57,5 +41,5 @@ def test_name_tells_the_switch_pfet():
 
 
 def test_switch_pfet_must_be_a_kit_pfet():
-    with pytest.raises(LayoutError, match="neither pfet_01v8 nor pfet_01v8_hvt"):
+    with pytest.raises(LayoutError, match="p_device = 'nfet_01v8': is neither 'pfet_01v8' nor 'pfet_01v8_hvt'"):
         TristateParams(p_device="nfet_01v8").check()

@@ -9,6 +9,7 @@ from asaprim.floorplan import (BUS_OVERLAP, INTO_RING, ROW_GAP, TRUNK_PITCH, TRU
 from asaprim.magic import Box, Layout
 from asaprim.primitives.mos import PairParams, pair_segment
 from asaprim.primitives.row import Segment, draw_row
+
 from .render import render
 
 PORTS = ["INP", "INN", "CLK", "OUTP", "OUTN", "RDY", "VDD", "VSS"]

@@ -5,10 +5,10 @@ import math
 import re
 
 from asaprim import analysis, measure, ngspice
-from .render import render
 
 from .benches import DECKS
 from .comparator import ComparatorParams, comparator_netlist
+from .render import render
 
 PROBE_PORTS = "INP INN CLK OUTP OUTN RDY VDD VSS AP AN"
 

@@ -13,12 +13,12 @@ ends `SIGNOFF OPEN`.
 
 | Path | Contents |
 |---|---|
-| `asaprim/` | technology rules, Magic Tcl writer, primitives, netlist templates, ngspice runner, own measurements, hand analysis |
-| `tsense/` | the sensor's cells, their templates and bench settings |
-| `benches/` | bench templates and the scripts that signoff runs after them |
+| `asaprim/` | technology rules, Magic Tcl writer, cells and ports, the primitive registry and sweep, floorplan and routing, netlist and library bench templates, ngspice runner, own measurements, hand analysis |
+| `tsense/` | the sensor's sizing, cells, templates, bench settings and build entry; it uses asaprim, and asaprim never imports it |
+| `benches/` | the sensor's bench templates and the scripts that signoff runs after them |
 | `signoff/` | `tsense.toml`, `primitives.toml`, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases` for own inputs, `tests/fixtures` for files from elsewhere, `tests/faults` for fault patches |
-| `doc/` | block notes, studies, the design review table |
+| `doc/` | the library note, block notes, studies, the design review table |
 
 ## Set-up and use
 
@@ -34,7 +34,8 @@ Run the tests:
 
     make test
 
-`make` alone builds without signing off. Magic runs one process a core for the layouts; set `JOBS=N`
+`make` alone builds without signing off: `python -m asaprim.build` writes the library's sweep and its
+benches, and `python -m tsense.build` the sensor's cells and benches, both into `build/`. Magic runs one process a core for the layouts; set `JOBS=N`
 to change that. `make check-layout` runs the guard-ring check (`asaprim.layout_check`, KLayout's
 Python module from PyPI) on the comparator's GDS. `.ci/run` does all of these and prints the open
 items.
