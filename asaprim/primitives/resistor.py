@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..cell import Cell, Resistor
-from ..checks import LayoutError, check_choice, check_count, check_least, check_size, name_part
+from ..checks import LayoutError, check_choice, check_count, check_least, name_part
 from ..floorplan import ring_around
 from ..magic import Box, Layout, nm, snap
 from .guard import CLEARANCE, MIN_WIDTH
@@ -150,67 +150,94 @@ def _assign_tracks(wires, centre, half):
     return placed
 
 
-def resistor_array(params):
-    params.check()
-    style = _style(params)
-    devices = array_devices(params)
-    layout = Layout(params.name)
+@dataclass(frozen=True)
+class _Columns:
+    """The segment columns, dummies included, left to right from x = 0."""
+    count: int
+    width: int
+    pitch: int
+    length: int            # drawn body, from y = 0
 
-    width, length = nm(params.w), _drawn_length(params)
-    pitch = width + style.space
-    count = len(params.order()) + 2 * params.dummies
-    centre = lambda column: column * pitch + snap(width // 2)
-    landing = nm(tech.rule("mcon")) // 2 + nm(tech.rule("m1_enc_mcon"))
-    half = max(snap((pitch - nm(tech.rule("m1_space"))) // 2), landing)
+    def x0(self, column):
+        return column * self.pitch
 
-    # segments
+    def centre(self, column):
+        return column * self.pitch + snap(self.width // 2)
+
+
+def _draw_segments(layout, style, columns):
+    """Every segment with its two ends; returns the box a wire reaches at each end, by (column, side)."""
+    reach = nm(tech.rule("li_enc_dir"))
     terminals = {}
-    for column in range(count):
-        x0 = column * pitch
-        layout.paint(style.body, Box(x0, 0, x0 + width, length))
-        for side, y0 in (("top", length), ("bottom", -style.end_length)):
-            end = layout.paint(style.end, Box(x0, y0, x0 + width, y0 + style.end_length))
+    for column in range(columns.count):
+        x0 = columns.x0(column)
+        layout.paint(style.body, Box(x0, 0, x0 + columns.width, columns.length))
+        for side, y0 in (("top", columns.length), ("bottom", -style.end_length)):
+            end = layout.paint(style.end, Box(x0, y0, x0 + columns.width, y0 + style.end_length))
             if style.contact != style.end:
                 contact = layout.paint(style.contact, end.grown(-style.contact_inset))
-                reach = nm(tech.rule("li_enc_dir"))
                 terminals[(column, side)] = Box(contact.x0, contact.y0 - reach, contact.x1, contact.y1 + reach)
             else:
                 terminals[(column, side)] = end
-    drawn = layout.bbox()
+    return terminals
 
-    # jumpers and port pads
+
+def _track_y0(style, columns, side, track):
+    if side == "top":
+        return columns.length + style.end_length + TRACK_GAP + track * TRACK_PITCH
+    return -style.end_length - TRACK_GAP - TRACK_HEIGHT - track * TRACK_PITCH
+
+
+def _draw_wires(layout, params, style, columns, terminals):
+    """Jumpers and port pads on metal1 tracks past both ends, each end reached by a local-interconnect stub
+    and a via; returns the pad of each port."""
+    landing = nm(tech.rule("mcon")) // 2 + nm(tech.rule("m1_enc_mcon"))
+    half = max(snap((columns.pitch - nm(tech.rule("m1_space"))) // 2), landing)
     top, bottom = _wires(params)
     pads = {}
     for side, wires in (("top", top), ("bottom", bottom)):
-        for net, columns, track, left, right in _assign_tracks(wires, centre, half):
-            if side == "top":
-                y0 = length + style.end_length + TRACK_GAP + track * TRACK_PITCH
-            else:
-                y0 = -style.end_length - TRACK_GAP - TRACK_HEIGHT - track * TRACK_PITCH
+        for net, places, track, left, right in _assign_tracks(wires, columns.centre, half):
+            y0 = _track_y0(style, columns, side, track)
             wire = layout.paint("metal1", Box(left, y0, right, y0 + TRACK_HEIGHT))
             middle = y0 + TRACK_HEIGHT // 2
-            for column in columns:
+            for column in places:
                 terminal = terminals[(column, side)]
                 stub = (Box(terminal.x0, terminal.y0, terminal.x1, middle) if side == "top"
                         else Box(terminal.x0, middle, terminal.x1, terminal.y1))
                 layout.paint("locali", stub)
-                layout.via("locali", "metal1", centre(column), middle)
-            if len(columns) == 1:
+                layout.via("locali", "metal1", columns.centre(column), middle)
+            if len(places) == 1:
                 pads[net] = wire
+    return pads
 
-    # tap ring, clear of the resistive layers by their own spacing
-    inner = layout.bbox().grown(nm(CLEARANCE)).union(drawn.grown(style.tap_space))
-    ring_around(layout, layout.bbox(), "p", BODY_NET, inner=inner, label=True)
 
-    # dummies tied to the ring at both ends
+def _tie_dummies(layout, params, columns, terminals, inner):
+    """Both ends of every dummy run on local interconnect onto the tap ring."""
     into_ring = snap(nm(MIN_WIDTH) // 2)
-    dummies = list(range(params.dummies)) + list(range(count - params.dummies, count))
+    dummies = list(range(params.dummies)) + list(range(columns.count - params.dummies, columns.count))
     for column in dummies:
         top_end, bottom_end = terminals[(column, "top")], terminals[(column, "bottom")]
         layout.paint("locali", Box(top_end.x0, top_end.y0, top_end.x1, inner.y1 + into_ring))
         layout.paint("locali", Box(bottom_end.x0, inner.y0 - into_ring, bottom_end.x1, bottom_end.y1))
 
+
+def resistor_array(params):
+    params.check()
+    style = _style(params)
+    width = nm(params.w)
+    columns = _Columns(len(params.order()) + 2 * params.dummies, width, width + style.space, _drawn_length(params))
+    layout = Layout(params.name)
+
+    terminals = _draw_segments(layout, style, columns)
+    drawn = layout.bbox()
+    pads = _draw_wires(layout, params, style, columns, terminals)
+
+    # tap ring, clear of the resistive layers by their own spacing
+    inner = layout.bbox().grown(nm(CLEARANCE)).union(drawn.grown(style.tap_space))
+    ring_around(layout, layout.bbox(), "p", BODY_NET, inner=inner, label=True)
+    _tie_dummies(layout, params, columns, terminals, inner)
+
     for port in params.ports():
         if port != BODY_NET:
             layout.label(port, "metal1", pads[port], port=True)
-    return Cell.from_layout(params.name, params.ports(), devices, layout, params)
+    return Cell.from_layout(params.name, params.ports(), array_devices(params), layout, params)

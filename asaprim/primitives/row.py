@@ -147,21 +147,22 @@ def _sd_contact(layout, contact, region, bus_y0, on_metal1):
         layout.via("locali", "metal1", x0 + mcon // 2, centre_y)
 
 
-def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None, under_net=None):
-    """Draw segments of fingers left to right from x = 0, diffusion from y = 0 to w. The source/drain net
-    under_net, if given, has its bus under the diffusion, across the gate poly."""
+def _size(value, default):
+    return nm(value if value is not None else default)
+
+
+def _check_sizes(device, w, l, segments):
     check_device(device, w, l)
     for segment in segments:
         if segment.w is not None:
             check_least(segment.w, f"segment w ({device} width)", tech.MIN_W[device], "smallest model bin")
         if segment.l is not None:
             check_least(segment.l, f"segment l ({device} length)", tech.MIN_L[device], "smallest model bin")
-    kind = tech.polarity(device)
-    gate_type = tech.DEVICE_TYPES[device]
-    diff, contact = tech.DIFF[kind], tech.DIFF_CONTACT[kind]
-    widest = max(nm(segment.w if segment.w is not None else w) for segment in segments)
-    layout = Layout(name)
 
+
+def _bus_nets(name, segments, top_nets, bottom_nets, under_net):
+    """The nets of the buses above the diffusion and below the gate pads, in order from the diffusion out.
+    Either list defaults to the nets in the order the segments meet them; a dummy gate needs no bus."""
     sd_nets = [net for segment in segments for net in segment.sd if net is not None]
     gate_nets = [net for segment in segments for net, first, last in _gate_groups(segment.gates)
                  if _edge_tie(segment, first, last) is None]
@@ -172,75 +173,114 @@ def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None, unde
         raise LayoutError(f"{name}: no bus for {', '.join(sorted(missing))}")
     if under_net is not None and under_net in top_nets:
         raise LayoutError(f"{name}: {under_net} has a bus both above and under the diffusion")
+    return top_nets, bottom_nets
+
+
+@dataclass
+class _BusPlan:
+    """The lower edge of every bus, known before the row's width is."""
+    top: dict              # net -> y0 of its first bus above the diffusion
+    spare: list            # (net, y0) of second buses
+    bottom: dict           # gate net -> y0
+    under_net: str
+    under: int             # y0 of the bus under the diffusion
+    nearest: int           # y0 of the bus above the diffusion nearest to it
+
+
+def _plan_buses(top_nets, bottom_nets, under_net, widest):
     # a net may be listed twice: the first bus takes the contacts, the second only balances a neighbour
-    top_y, spare_y = {}, []
+    top, spare = {}, []
     for index, net in enumerate(top_nets):
         y = widest + TOP_BUS_GAP + index * BUS_PITCH
-        if net in top_y:
-            spare_y.append((net, y))
+        if net in top:
+            spare.append((net, y))
         else:
-            top_y[net] = y
-    bottom_y = {net: BOTTOM_BUS_TOP - BUS_HEIGHT - index * BUS_PITCH for index, net in enumerate(bottom_nets)}
-    nearest = widest + TOP_BUS_GAP
-    under_y = -nm(tech.rule("m1_space")) - BUS_HEIGHT
+            top[net] = y
+    bottom = {net: BOTTOM_BUS_TOP - BUS_HEIGHT - index * BUS_PITCH for index, net in enumerate(bottom_nets)}
+    under = -nm(tech.rule("m1_space")) - BUS_HEIGHT
+    return _BusPlan(top, spare, bottom, under_net, under, widest + TOP_BUS_GAP)
 
-    row = Row(layout, device)
+
+def _draw_fingers(layout, device, segment, x, width, length, plan):
+    """One segment's source/drain regions and gates from x, each region contacted to its bus; returns the
+    gates' (x0, x1) and the regions."""
+    kind = tech.polarity(device)
+    diff, contact = tech.DIFF[kind], tech.DIFF_CONTACT[kind]
+    gate_type = tech.DEVICE_TYPES[device]
+    gate_x, regions = [], []
+    for index, (net, contacts) in enumerate(zip(segment.sd, segment.region_contacts())):
+        region = layout.paint(diff, Box(x, 0, x + _region_length(contacts), width))
+        regions.append(region)
+        if net == plan.under_net:
+            _sd_contact(layout, contact, region, plan.under, True)
+        elif net is not None:
+            _sd_contact(layout, contact, region, plan.top[net], plan.top[net] == plan.nearest)
+        x = region.x1
+        if index < len(segment.gates):
+            layout.paint(gate_type, Box(x, 0, x + length, width))
+            layout.paint("poly", Box(x, width, x + length, width + nm(tech.rule("poly_ext_gate"))))
+            layout.paint("poly", Box(x, GATE_PAD_TOP, x + length, 0))
+            gate_x.append((x, x + length))
+            x += length
+    return gate_x, regions
+
+
+def _draw_gate_pads(layout, segment, gate_x, regions, bottom):
+    """A poly pad and contact under each run of gates on one net, joined down to its gate bus."""
     contact_size = nm(tech.rule("licon"))
+    pad_half = contact_size // 2 + 50
+    for net, first, last in _gate_groups(segment.gates):
+        left, right = gate_x[first][0], gate_x[last][1]
+        centre = snap((left + right) // 2)
+        layout.paint("poly", Box(min(left, centre - pad_half), GATE_PAD_TOP - 330, max(right, centre + pad_half),
+                                 GATE_PAD_TOP))
+        pc = layout.paint("pc", Box(centre - contact_size // 2, GATE_PAD_TOP - 80 - contact_size,
+                                    centre + contact_size // 2, GATE_PAD_TOP - 80))
+        tie = _edge_tie(segment, first, last)
+        if tie is not None:
+            # dummy gate tied to its outer source/drain through local interconnect
+            column = _contact_columns(regions[0])[-1] if tie == "left" else _contact_columns(regions[-1])[0]
+            strap_x0, strap_x1 = min(column, pc.x0), max(column + contact_size, pc.x1)
+            layout.paint("locali", Box(column, pc.y0 - 80, column + contact_size, CONTACT_INSET))
+            layout.paint("locali", Box(strap_x0, pc.y0 - 80, strap_x1, pc.y1 + 80))
+            continue
+        centre_y = bottom[net] + BUS_HEIGHT // 2
+        layout.paint("locali", Box(pc.x0, centre_y, pc.x1, GATE_PAD_TOP))
+        layout.via("locali", "metal1", centre, centre_y)
+
+
+def _draw_buses(row, plan):
+    """Every bus as a metal1 strip across the whole row."""
+    def bus(y0):
+        return row.layout.paint("metal1", Box(0, y0, row.width, y0 + BUS_HEIGHT))
+
+    for net, y0 in plan.top.items():
+        row.top[net] = bus(y0)
+    for net, y0 in plan.spare:
+        row.spare.append((net, bus(y0)))
+    if plan.under_net is not None:
+        row.under[plan.under_net] = bus(plan.under)
+    for net, y0 in plan.bottom.items():
+        row.bottom[net] = bus(y0)
+
+
+def draw_row(name, device, w, l, segments, top_nets=None, bottom_nets=None, under_net=None):
+    """Draw segments of fingers left to right from x = 0, diffusion from y = 0 to w. The source/drain net
+    under_net, if given, has its bus under the diffusion, across the gate poly."""
+    _check_sizes(device, w, l, segments)
+    top_nets, bottom_nets = _bus_nets(name, segments, top_nets, bottom_nets, under_net)
+    widest = max(_size(segment.w, w) for segment in segments)
+    plan = _plan_buses(top_nets, bottom_nets, under_net, widest)
+    row = Row(Layout(name), device)
+
     x = 0
     for segment in segments:
-        width = nm(segment.w if segment.w is not None else w)
-        length = nm(segment.l if segment.l is not None else l)
-        start = x
-        gate_x = []
-        regions = []
-        for index, (net, contacts) in enumerate(zip(segment.sd, segment.region_contacts())):
-            region = layout.paint(diff, Box(x, 0, x + _region_length(contacts), width))
-            regions.append(region)
-            if net == under_net:
-                _sd_contact(layout, contact, region, under_y, True)
-            elif net is not None:
-                _sd_contact(layout, contact, region, top_y[net], top_y[net] == nearest)
-            x = region.x1
-            if index < len(segment.gates):
-                layout.paint(gate_type, Box(x, 0, x + length, width))
-                layout.paint("poly", Box(x, width, x + length, width + nm(tech.rule("poly_ext_gate"))))
-                layout.paint("poly", Box(x, GATE_PAD_TOP, x + length, 0))
-                gate_x.append((x, x + length))
-                x += length
-        row.diffusion.append(Box(start, 0, x, width))
+        width = _size(segment.w, w)
+        gate_x, regions = _draw_fingers(row.layout, device, segment, x, width, _size(segment.l, l), plan)
+        row.diffusion.append(Box(x, 0, regions[-1].x1, width))
+        _draw_gate_pads(row.layout, segment, gate_x, regions, plan.bottom)
+        x = regions[-1].x1 + SEGMENT_GAP
+    row.width = x - SEGMENT_GAP
 
-        # gate pads and straps
-        for net, first, last in _gate_groups(segment.gates):
-            left, right = gate_x[first][0], gate_x[last][1]
-            tie = _edge_tie(segment, first, last)
-            centre = snap((left + right) // 2)
-            pad_half = contact_size // 2 + 50
-            pad = Box(min(left, centre - pad_half), GATE_PAD_TOP - 330, max(right, centre + pad_half), GATE_PAD_TOP)
-            layout.paint("poly", pad)
-            pc = Box(centre - contact_size // 2, GATE_PAD_TOP - 80 - contact_size, centre + contact_size // 2,
-                     GATE_PAD_TOP - 80)
-            layout.paint("pc", pc)
-            if tie is not None:
-                # dummy gate tied to its outer source/drain through local interconnect
-                column = _contact_columns(regions[0])[-1] if tie == "left" else _contact_columns(regions[-1])[0]
-                strap_x0, strap_x1 = min(column, pc.x0), max(column + contact_size, pc.x1)
-                layout.paint("locali", Box(column, pc.y0 - 80, column + contact_size, CONTACT_INSET))
-                layout.paint("locali", Box(strap_x0, pc.y0 - 80, strap_x1, pc.y1 + 80))
-                continue
-            bus_y0 = bottom_y[net]
-            centre_y = bus_y0 + BUS_HEIGHT // 2
-            layout.paint("locali", Box(pc.x0, centre_y, pc.x1, GATE_PAD_TOP))
-            layout.via("locali", "metal1", centre, centre_y)
-        x += SEGMENT_GAP
-    x -= SEGMENT_GAP
-    row.width = x
-
-    for net, y0 in top_y.items():
-        row.top[net] = layout.paint("metal1", Box(0, y0, x, y0 + BUS_HEIGHT))
-    for net, y0 in spare_y:
-        row.spare.append((net, layout.paint("metal1", Box(0, y0, x, y0 + BUS_HEIGHT))))
-    if under_net is not None:
-        row.under[under_net] = layout.paint("metal1", Box(0, under_y, x, under_y + BUS_HEIGHT))
-    for net, y0 in bottom_y.items():
-        row.bottom[net] = layout.paint("metal1", Box(0, y0, x, y0 + BUS_HEIGHT))
+    _draw_buses(row, plan)
     return row
