@@ -1,6 +1,8 @@
 """Parameter checks shared by every primitive. Each refuses a value with a message that names the parameter,
 the value and the rule it breaks, before anything is drawn or written."""
 
+import math
+
 from . import tech
 
 
@@ -36,8 +38,14 @@ def check_size(value, what):
     """A length in um: a number on the manufacturing grid."""
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise LayoutError(f"{what} = {value!r}: must be a number in um")
-    if abs(value / tech.GRID - round(value / tech.GRID)) > 1e-6:
+    if not math.isfinite(value):
+        raise LayoutError(f"{what} = {value!r}: must be a number in um, not NaN or infinite")
+    if not on_grid(value):
         raise LayoutError(f"{what} = {value}: off the {tech.GRID} um grid")
+
+
+def on_grid(value):
+    return abs(value / tech.GRID - round(value / tech.GRID)) <= 1e-6
 
 
 def check_least(value, what, least, rule):
@@ -45,6 +53,14 @@ def check_least(value, what, least, rule):
     check_size(value, what)
     if value < least - 1e-9:
         raise LayoutError(f"{what} = {value}: under the kit's minimum {least} um ({rule})")
+
+
+def check_part(part, what):
+    """Check a part's own parameters, naming the part in a refusal."""
+    try:
+        part.check()
+    except LayoutError as error:
+        raise LayoutError(f"{what}.{error}") from None
 
 
 def check_device(device, w, l, names=("device", "w", "l")):

@@ -40,8 +40,9 @@ def primitive_of(params):
 
 def draw(params):
     """The cell of one primitive point, checked before it is drawn and held to its own name and ports after."""
+    primitive = primitive_of(params)
     params.check()
-    cell = primitive_of(params).draw(params)
+    cell = primitive.draw(params)
     if cell.name != params.name or cell.port_names != params.ports():
         raise LayoutError(f"{params.name}: the drawn cell {cell.name} has ports {cell.port_names}, "
                           f"its parameters give {params.ports()}")

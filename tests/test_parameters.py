@@ -21,10 +21,6 @@ def refused(draw, params, message, folder):
     assert list(folder.iterdir()) == []
 
 
-def product_fault(reason):
-    return pytest.mark.xfail(strict=True, reason=reason)
-
-
 # MOS STACK
 @pytest.mark.parametrize("params, message", [
     pytest.param(MosStackParams("nokit_nfet", 1.0, 0.15),
@@ -40,9 +36,7 @@ def product_fault(reason):
     pytest.param(MosStackParams("nfet_01v8", "1.0", 0.15),
                  r"^w \(nfet_01v8 width\) = '1\.0': must be a number in um", id="not a number"),
     pytest.param(MosStackParams("nfet_01v8", float("nan"), 0.15),
-                 r"^w \(nfet_01v8 width\) = nan: must be a number", id="nan",
-                 marks=product_fault("asaprim/checks.py:39 check_size rounds NaN and raises a bare ValueError "
-                                     "that names neither the parameter nor the rule")),
+                 r"^w \(nfet_01v8 width\) = nan: must be a number", id="nan"),
     pytest.param(MosStackParams("nfet_01v8", 1.0, 0.15, fingers=2.5),
                  r"^fingers = 2\.5: must be a whole number", id="fingers not whole"),
     pytest.param(MosStackParams("nfet_01v8", 1.0, 0.15, fingers=0),
@@ -108,9 +102,7 @@ CONTENT = Box.um(0, 0, 2, 2)
                  r"^inner = \(-0\.295, -0\.3, 2\.3, 2\.3\): opening too small for what it encloses .* "
                  r"with 0\.3 um clearance", id="opening under clearance"),
     pytest.param(GuardRingParams("p", (0, 0, 1.003, 1.0)), None,
-                 r"^inner = \(0, 0, 1\.003, 1\.0\): off the 0\.005 um grid", id="inner off grid",
-                 marks=product_fault("asaprim/primitives/guard.py:28 GuardRingParams.check unpacks inner without "
-                                     "check_size; the off-grid edge passes check and fails later in nm()")),
+                 r"^inner = \(0, 0, 1\.003, 1\.0\): off the 0\.005 um grid", id="inner off grid"),
 ])
 def test_guard_ring_refuses(params, content, message):
     layout = Layout("ring")
@@ -122,10 +114,7 @@ def test_guard_ring_refuses(params, content, message):
 @pytest.mark.parametrize("params, content", [
     pytest.param(GuardRingParams("p", (0, 0, 2, 2), width=0.41), None, id="width"),
     pytest.param(GuardRingParams("p", (0, 0, 0.84, 0.84)), None, id="opening"),
-    pytest.param(GuardRingParams("p", (0.3, 0, 1.14, 0.84)), None, id="opening off the origin",
-                 marks=product_fault("asaprim/primitives/guard.py:29 compares x1 - x0 with OPENING without a "
-                                     "tolerance; 1.14 - 0.3 is 0.8399999 and an opening of exactly 0.84 um is "
-                                     "refused")),
+    pytest.param(GuardRingParams("p", (0.3, 0, 1.14, 0.84)), None, id="opening off the origin"),
     pytest.param(GuardRingParams("p", (-0.3, -0.3, 2.3, 2.3)), CONTENT, id="clearance"),
 ])
 def test_guard_ring_at_its_limits(params, content):
@@ -251,13 +240,9 @@ COMPARATOR_WIDTHS = {"tail_w": "nfet_01v8", "latch_n_w": "nfet_01v8", "logic_n_w
     pytest.param(ComparatorParams(nor_p_w="2"), r"^nor_p_w \(pfet_01v8 width\) = '2': must be a number in um",
                  id="not a number"),
     pytest.param(ComparatorParams(pair=PairParams("nfet_01v8", 4.0, 0.3, fingers=6)),
-                 r"^pair\b.*fingers = 6: .*multiple of 4", id="pair refused under its own name",
-                 marks=product_fault("tsense/comparator.py:41 passes the pair's own message through, which "
-                                     "starts 'fingers = 6' and does not name the comparator's pair")),
+                 r"^pair\b.*fingers = 6: .*multiple of 4", id="pair refused under its own name"),
     pytest.param(ComparatorParams(pair=PairParams("pfet_01v8", 4.0, 0.3)),
-                 r"^pair\b.*'pfet_01v8'.*nfet_01v8", id="pfet input pair",
-                 marks=product_fault("tsense/comparator.py:41 accepts any pair device, while tsense/comparator.py:79 "
-                                     "draws the input row as nfet_01v8 and the netlist takes pair.device")),
+                 r"^pair\b.*'pfet_01v8'.*nfet_01v8", id="pfet input pair"),
 ])
 def test_comparator_refuses(tmp_path, params, message):
     refused(comparator, params, message, tmp_path)
@@ -280,9 +265,7 @@ def test_comparator_refuses(tmp_path, params, message):
     pytest.param(BridgeParams(rail_b=replace(RAIL_B, enable="high")),
                  r"^rail_a, rail_b: .*both off while OFF is high", id="rail B enabled high"),
     pytest.param(BridgeParams(rail_b=replace(RAIL_B, p_w=0.415)),
-                 r"^rail_b\b.*p_w .*= 0\.415: under the kit's minimum", id="part refused under its own name",
-                 marks=product_fault("tsense/bridge.py:40 passes each part's own message through, so a bad "
-                                     "rail_b reads the same as a bad rail_a and names neither")),
+                 r"^rail_b\b.*p_w .*= 0\.415: under the kit's minimum", id="part refused under its own name"),
 ])
 def test_bridge_refuses(tmp_path, params, message):
     refused(bridge, params, message, tmp_path)

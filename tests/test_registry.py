@@ -13,10 +13,7 @@ PRIMITIVE_CLASSES = "MosStackParams, PairParams, RingSampleParams, TristateParam
 @pytest.mark.parametrize("params", [
     pytest.param(ComparatorParams(), id="comparator"),
     pytest.param(GuardRingParams("p", (0, 0, 1, 1)), id="guard ring"),
-    pytest.param(SWITCH_N.name, id="a cell name",
-                 marks=pytest.mark.xfail(strict=True, reason="asaprim/registry.py:43 calls params.check() before "
-                                                             "primitive_of(), so an object without check() fails "
-                                                             "with an AttributeError that names no class")),
+    pytest.param(SWITCH_N.name, id="a cell name"),
 ])
 def test_draw_refuses_what_is_not_a_primitive(params):
     with pytest.raises(LayoutError, match=rf"^\w+ is not the parameter class of a primitive; "

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from asaprim import registry
 from asaprim.cell import Cell
-from asaprim.checks import LayoutError
+from asaprim.checks import LayoutError, check_part
 from asaprim.floorplan import Channel, drop, snap
 from asaprim.magic import Box, Layout
 from asaprim.primitives.resistor import ResistorArrayParams
@@ -36,8 +36,8 @@ class BridgeParams:
     name: str = "bridge"
 
     def check(self):
-        for part in (self.nd, self.po, self.rail_a, self.rail_b):
-            part.check()
+        for what in ("nd", "po", "rail_a", "rail_b"):
+            check_part(getattr(self, what), what)
         if self.nd.device != "res_generic_nd" or self.po.device != "res_xhigh_po":
             raise LayoutError(f"nd = {self.nd.device}, po = {self.po.device}: R1 and R3 are res_generic_nd, "
                               f"R2 and R4 res_xhigh_po")

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from asaprim.cell import Cell
-from asaprim.checks import LayoutError, check_count, check_device
+from asaprim.checks import LayoutError, check_choice, check_count, check_device, check_part
 from asaprim.floorplan import (BUS_OVERLAP, INTO_RING, ROW_GAP, TRUNK_PITCH, TRUNK_WIDTH, Trunks, ring_around, run_out,
                                snap, stack, trunk_slots, union)
 from asaprim.magic import Box, Layout
@@ -39,7 +39,8 @@ class ComparatorParams:
     name: str = "comparator"
 
     def check(self):
-        self.pair.check()
+        check_part(self.pair, "pair")
+        check_choice(self.pair.device, "pair.device", ("nfet_01v8",))
         for what in ("tail_fingers", "latch_fingers"):
             value = getattr(self, what)
             check_count(value, what, 2)

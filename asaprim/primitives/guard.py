@@ -1,10 +1,11 @@
 """Guard ring: a closed tap ring with contacts, local interconnect and a metal1 strap."""
 
+import math
 from dataclasses import dataclass
 
 from .. import tech
 from ..cell import Cell, Device
-from ..checks import LayoutError, check_choice, check_least
+from ..checks import LayoutError, check_choice, check_least, on_grid
 from ..magic import Box, nm, snap
 from .row import Segment, draw_row
 
@@ -25,8 +26,13 @@ class GuardRingParams:
     def check(self, content=None):
         check_choice(self.kind, "kind", ("p", "n"))
         check_least(self.width, "width", MIN_WIDTH, "a contact with licon.7 on both sides")
+        if (not isinstance(self.inner, tuple) or len(self.inner) != 4
+                or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in self.inner)):
+            raise LayoutError(f"inner = {self.inner!r}: must be a box (x0, y0, x1, y1) in um")
+        if not all(on_grid(value) for value in self.inner):
+            raise LayoutError(f"inner = {self.inner}: off the {tech.GRID} um grid")
         x0, y0, x1, y1 = self.inner
-        if x1 - x0 < OPENING or y1 - y0 < OPENING:
+        if x1 - x0 < OPENING - 1e-9 or y1 - y0 < OPENING - 1e-9:
             raise LayoutError(f"inner = {self.inner}: opening {x1 - x0:.3f} x {y1 - y0:.3f} um is under "
                               f"{OPENING} um, the nwell width of nwell.1")
         if content is not None:
