@@ -163,9 +163,6 @@ class Layout:
     def layer_boxes(self, layer):
         return [box for kind, box in self.shapes if kind == layer]
 
-    def ports(self):
-        return [label.text for label in self.labels if label.port]
-
     # TCL
     def tcl_body(self):
         # a .mag left by an earlier run would be loaded and painted over

@@ -72,9 +72,15 @@ Floorplan and routing
 * ``snap`` rounds a length down to the 5 nm grid.
 
 The comparator, the tri-state switch and the bridge are drawn on these. Their geometry is the same
-as before the restructuring: every Magic script of both configurations paints the same boxes and
-labels (build at ef81bcd against 15349be, compared box by box), and only the bridge's netlist changed
-from flat to hierarchical.
+as before the restructuring. Every Magic script of both configurations paints the same boxes and
+labels, compared box by box between builds of ef81bcd and 53b3a8f, and only the bridge's netlist
+changed, from flat to hierarchical, with the same 58 devices. ``signoff run`` of both configurations
+at ef81bcd and at 15349be gave the same figures in every row (68 figures of the primitives, 39 of the
+sensor), so no figure moved.
+
+Note that a source or drain region between two series gates (a row net of ``None``) is still contacted,
+with a metal1 strap that reaches towards an under-diffusion bus that is not drawn. It only loads the
+inner node of the stack. It was kept so that this step changes no geometry.
 
 The library and its user
 ------------------------

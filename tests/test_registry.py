@@ -58,4 +58,4 @@ def test_sweep_point_draws_with_its_name_and_ports(point):
     cell = registry.draw(point)
     assert cell.name == point.name
     assert cell.port_names == point.ports()
-    assert sorted(cell.layout.ports()) == sorted(point.ports())
+    assert sorted(label.text for label in cell.layout.labels if label.port) == sorted(point.ports())
