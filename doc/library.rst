@@ -74,9 +74,9 @@ Floorplan and routing
 The comparator, the tri-state switch and the bridge are drawn on these. Their geometry is the same
 as before the restructuring. Every Magic script of both configurations paints the same boxes and
 labels, compared box by box between builds of ef81bcd and 53b3a8f, and only the bridge's netlist
-changed, from flat to hierarchical, with the same 58 devices. ``signoff run`` of both configurations
-at ef81bcd and at 15349be gave the same figures in every row (68 figures of the primitives, 39 of the
-sensor), so no figure moved.
+changed, from flat to hierarchical, with the same 58 devices. ``signoff run`` of both configurations at
+ef81bcd and in ``.ci/run`` at 53b3a8f gave the same figures (68 of the primitives and 56 of the
+sensor, among them the wiring capacitance of both sensor cells), so no figure moved.
 
 Note that a source or drain region between two series gates (a row net of ``None``) is still contacted,
 with a metal1 strap that reaches towards an under-diffusion bus that is not drawn. It only loads the
