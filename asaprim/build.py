@@ -7,7 +7,9 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from .benches import bench_decks, write_decks
 from .magic import run_magic
+from .sweep import primitive_cells
 
 
 def write_cells(cells, build):
@@ -60,8 +62,6 @@ def build(cells, write_benches, args):
 
 
 def main(argv=None):
-    from .benches import bench_decks, write_decks
-    from .sweep import primitive_cells
     args = arguments(argv, "Build the primitive sweep of signoff/primitives.toml and its benches.")
     return build(primitive_cells(), lambda folder: write_decks(folder, bench_decks()), args)
 

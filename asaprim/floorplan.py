@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from . import tech
 from .checks import LayoutError
-from .magic import Box, nm, snap
+from .magic import Box, nm, snap, union
 from .primitives.guard import CLEARANCE, MIN_WIDTH, GuardRingParams, draw_guard_ring
 
 ROW_GAP = 500              # between two rows, and from the rows to the first trunk
@@ -63,14 +63,6 @@ def stack(layout, groups, well=()):
         placed.append(line)
         y = box.y1 + dy + ROW_GAP
     return placed
-
-
-def union(boxes):
-    boxes = list(boxes)
-    total = boxes[0]
-    for box in boxes[1:]:
-        total = total.union(box)
-    return total
 
 
 # TRUNKS

@@ -68,6 +68,15 @@ class Box:
         return " ".join(str(v // 5) for v in (self.x0, self.y0, self.x1, self.y1))
 
 
+def union(boxes):
+    """The bounding box of one or more boxes."""
+    boxes = list(boxes)
+    total = boxes[0]
+    for box in boxes[1:]:
+        total = total.union(box)
+    return total
+
+
 @dataclass
 class Label:
     text: str
@@ -155,10 +164,7 @@ class Layout:
             boxes.append(instance.cell.bbox().moved(instance.dx, instance.dy))
         if not boxes:
             raise ValueError(f"{self.name} has nothing drawn")
-        total = boxes[0]
-        for box in boxes[1:]:
-            total = total.union(box)
-        return total
+        return union(boxes)
 
     def layer_boxes(self, layer):
         return [box for kind, box in self.shapes if kind == layer]

@@ -30,7 +30,7 @@ DECKS = {
 
 def bench_decks(cells):
     """The decks, with the nets that the bridge bench reads taken from the names that the bridge exports."""
-    bridge = next(cell for cell in cells if cell.name == "bridge")
+    bridge = {cell.name: cell for cell in cells}["bridge"]
     decks = dict(DECKS)
     template, values = decks["bridge.sp"]
     probes = {net: bridge.probe(net) for net in ("RA", "RB", "PGA", "PGB", "NGA", "NGB")}

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from asaprim import registry
 from asaprim.cell import Cell
 from asaprim.checks import LayoutError, check_part
-from asaprim.floorplan import Channel, drop, snap
+from asaprim.floorplan import DROP_END, DROP_WIDTH, Channel, drop, snap
 from asaprim.magic import Box, Layout
 from asaprim.primitives.resistor import ResistorArrayParams
 from asaprim.primitives.switch import TristateParams
@@ -15,7 +15,6 @@ from .sizing import BRIDGE_ND, BRIDGE_XHIGH_PO, RAIL_A, RAIL_B
 
 PORTS = ["DIR", "OFF", "VP", "VN", "VDD", "VSS"]
 GAP = 2000                 # between blocks and from a block to a channel
-DROP_WIDTH = 260
 
 # ARMS
 # P hangs from rail A through R2 (po) and sits on rail B through R1 (nd); N the other way round, so
@@ -103,8 +102,8 @@ def bridge(params=BridgeParams()):
     left = snap(layout.bbox().x0 - GAP)
     for channel in channels:
         channel.via(layout, "VSS", left)
-    layout.paint("metal2", Box(left - DROP_WIDTH // 2, lower.y("VSS") - 150, left + DROP_WIDTH // 2,
-                               upper.y("VSS") + 150))
+    layout.paint("metal2", Box(left - DROP_WIDTH // 2, lower.y("VSS") - DROP_END, left + DROP_WIDTH // 2,
+                               upper.y("VSS") + DROP_END))
     tracks = {**lower.tracks(layout), **{net: box for net, box in upper.tracks(layout).items() if net != "VSS"}}
     for port in PORTS:
         layout.label(port, "metal3", tracks[port], port=True)

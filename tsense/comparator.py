@@ -167,14 +167,15 @@ def _connect(layout, placed, trunks, channel_half):
             side = "R" if piece.mirrored else "L"
             for net, bus in piece.buses():
                 if len(line) == 1:
-                    keys, reach = [key for key in (("L", net), ("R", net), ("C", net)) if key in trunks.positions], None
+                    keys, reach = [("L", net), ("R", net), ("C", net)], None
                 elif swapped(net) == net:
                     layout.paint("metal1", Box(-channel_half - BUS_OVERLAP, bus.y0, channel_half + BUS_OVERLAP, bus.y1))
-                    keys, reach = [key for key in [("C", net)] if key in trunks.positions], None
+                    keys, reach = [("C", net)], None
                 else:
-                    keys, reach = [key for key in [(side, net)] if key in trunks.positions], SIDE_REACH[side]
+                    keys, reach = [(side, net)], SIDE_REACH[side]
                 for key in keys:
-                    trunks.connect(layout, key, bus, reach)
+                    if key in trunks.positions:
+                        trunks.connect(layout, key, bus, reach)
 
 
 def _straps(layout, trunks, left_nets):

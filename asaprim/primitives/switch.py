@@ -153,7 +153,9 @@ def tristate_switch(params):
     pbox = union(row.box() for row in placed[1:])
     pbox = Box(pbox.x0, pbox.y0, max(trunk.x1 for trunk in metal2.values()), pbox.y1)
     inner = ring_around(layout, pbox, "n", "VDD")
-    supplies = {"VDD": [run_out(layout, row.bus("VDD"), inner.x0 - INTO_RING) for row in placed[1:]][-1]}
+    supplies = {}
+    for row in placed[1:]:
+        supplies["VDD"] = run_out(layout, row.bus("VDD"), inner.x0 - INTO_RING)
     outer = ring_around(layout, layout.bbox(), "p", "VSS")
     supplies["VSS"] = run_out(layout, placed[0].bus("VSS"), outer.x0 - INTO_RING)
 
