@@ -41,6 +41,20 @@ class Resistor:
         return [self.a, self.b, self.body]
 
 
+@dataclass
+class Capacitor:
+    """A MIM of the kit, top plate first as the kit's subcircuit has it."""
+    name: str
+    model: str
+    top: str
+    bottom: str
+    w: float
+    l: float
+
+    def nets(self):
+        return [self.top, self.bottom]
+
+
 @dataclass(frozen=True)
 class Port:
     """A port of a cell: its net, and the labelled box on metal where the level above connects."""

@@ -8,6 +8,7 @@ its points in asaprim.sweep."""
 from dataclasses import dataclass
 
 from .checks import LayoutError
+from .primitives.capacitor import CapArrayParams, capacitor_array
 from .primitives.guard import RingSampleParams, ring_sample
 from .primitives.mos import MosStackParams, PairParams, cc_pair, mos_stack
 from .primitives.resistor import ResistorArrayParams, resistor_array
@@ -27,6 +28,7 @@ PRIMITIVES = [
     Primitive("ring", RingSampleParams, ring_sample),
     Primitive("tristate", TristateParams, tristate_switch),
     Primitive("resarray", ResistorArrayParams, resistor_array),
+    Primitive("caparray", CapArrayParams, capacitor_array),
 ]
 
 

@@ -2,6 +2,7 @@
 characterisation benches are taken at."""
 
 from . import registry
+from .primitives.capacitor import CapArrayParams, split_columns, split_groups
 from .primitives.guard import RingSampleParams
 from .primitives.mos import MosStackParams, PairParams
 from .primitives.resistor import ResistorArrayParams
@@ -57,7 +58,22 @@ RESISTOR_POINTS = [
     ResistorArrayParams("res_xhigh_po", 1.41, 2.0, segments=2, resistors=3, dummies=0),
 ]
 
-POINTS = STACK_POINTS + PAIR_POINTS + RING_POINTS + TRISTATE_POINTS + RESISTOR_POINTS
+# The DAC's arrays: bits 7 to 3 split in halves about the centre of 16 rows, the rest tied to the shield as
+# the attenuation, and bits 2 to 0 in two rows with no unit on the shield. Then a small array of 1.5 um units
+# over a metal1 shield with two dummy rows.
+DAC_MAIN_COLUMNS = split_columns([("B3", 1, 1), ("B4", 2, 2), ("B5", 4, 2), ("B6", 8, 2), ("B7", 16, 2)],
+                                 rows=16, columns=17)
+DAC_MAIN = CapArrayParams("dacmain", split_groups(DAC_MAIN_COLUMNS), DAC_MAIN_COLUMNS)
+DAC_SUB_COLUMNS = split_columns([("B0", 1, 1), ("B1", 2, 2), ("B2", 4, 4)], rows=2, columns=7)
+DAC_SUB = CapArrayParams("dacsub", split_groups(DAC_SUB_COLUMNS), DAC_SUB_COLUMNS)
+SMALL_COLUMNS = split_columns([("A", 1, 1), ("B", 2, 2)], rows=4, columns=5, empty=2)
+CAPACITOR_POINTS = [
+    DAC_MAIN,
+    DAC_SUB,
+    CapArrayParams("small", split_groups(SMALL_COLUMNS), SMALL_COLUMNS, unit=1.5, dummies=2, shield_layer="metal1"),
+]
+
+POINTS = STACK_POINTS + PAIR_POINTS + RING_POINTS + TRISTATE_POINTS + RESISTOR_POINTS + CAPACITOR_POINTS
 
 
 def primitive_cells():

@@ -3,6 +3,8 @@
 {% for device in cell.devices %}
 {% if device.model == "res_generic_nd" %}
 X{{ device.name }} {{ device.a }} {{ device.b }} {{ device.body }} sky130_fd_pr__{{ device.model }} w={{ device.w | um }} l={{ device.l | um }}
+{% elif device.model.startswith("cap_") %}
+X{{ device.name }} {{ device.top }} {{ device.bottom }} sky130_fd_pr__{{ device.model }} W={{ device.w | um }} L={{ device.l | um }}
 {% elif device.model.startswith("res_") %}
 X{{ device.name }} {{ device.a }} {{ device.b }} {{ device.body }} sky130_fd_pr__{{ device.model }} l={{ device.l | um }}
 {% else %}
