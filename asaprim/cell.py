@@ -76,9 +76,10 @@ class Instance:
     nets: dict
     dx: int = 0
     dy: int = 0
+    mirrored: bool = False
 
     def port(self, net):
-        return self.cell.port(net).moved(self.dx, self.dy)
+        return self.cell.port(net).moved(self.dx, self.dy, self.mirrored)
 
 
 @dataclass
@@ -128,15 +129,16 @@ class Cell:
         return self.probes[net]
 
     # INSTANCES
-    def add(self, child, name, nets, dx=0, dy=0):
-        """Place child flat in this layout, with each of its ports on the net that nets names."""
+    def add(self, child, name, nets, dx=0, dy=0, mirror_x=False):
+        """Place child flat in this layout, with each of its ports on the net that nets names; mirror_x mirrors
+        it about x = 0 before the move."""
         missing = [port for port in child.port_names if port not in nets]
         unknown = [port for port in nets if port not in child.port_names]
         if missing or unknown:
             raise LayoutError(f"{self.name}: instance {name} of {child.name} maps ports {sorted(nets)}, "
                               f"the cell has {child.port_names}")
-        self.layout.place(child.layout, dx, dy)
-        instance = Instance(child, name, dict(nets), dx, dy)
+        self.layout.place(child.layout, dx, dy, mirror_x=mirror_x)
+        instance = Instance(child, name, dict(nets), dx, dy, mirror_x)
         self.instances.append(instance)
         return instance
 

@@ -62,7 +62,7 @@ RESISTOR_POINTS = [
 # the attenuation, and bits 2 to 0 in two rows with no unit on the shield. Then a small array of 1.5 um units
 # over a metal1 shield with two dummy rows.
 DAC_MAIN_COLUMNS = split_columns([("B3", 1, 1), ("B4", 2, 2), ("B5", 4, 2), ("B6", 8, 2), ("B7", 16, 2)],
-                                 rows=16, columns=17)
+                                 rows=16, columns=17, empty=12)
 DAC_MAIN = CapArrayParams("dacmain", split_groups(DAC_MAIN_COLUMNS), DAC_MAIN_COLUMNS)
 DAC_SUB_COLUMNS = split_columns([("B0", 1, 1), ("B1", 2, 2), ("B2", 4, 4)], rows=2, columns=7)
 DAC_SUB = CapArrayParams("dacsub", split_groups(DAC_SUB_COLUMNS), DAC_SUB_COLUMNS)

@@ -2,7 +2,8 @@
 
 from .bridge import bridge
 from .comparator import comparator
+from .dac import dac
 
 
 def sensor_cells():
-    return [comparator(), bridge()]
+    return [comparator(), bridge(), dac()]

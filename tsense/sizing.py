@@ -1,6 +1,7 @@
 """The sensor's sizes of the library's primitives. Each is also a point of the library's sweep
 (asaprim.sweep), so that signoff/primitives.toml signs it off on its own; tests/test_sizing.py holds that."""
 
+from asaprim.primitives.capacitor import CapArrayParams, split_columns, split_groups
 from asaprim.primitives.resistor import ResistorArrayParams
 from asaprim.primitives.switch import TristateParams
 
@@ -24,3 +25,16 @@ RAIL_A = TristateParams(p_w=7.5, p_fingers=2, n_w=1.0, n_fingers=2, enable="low"
 RAIL_B = TristateParams(p_w=7.5, p_fingers=2, n_w=1.0, n_fingers=2, enable="low", p_device="pfet_01v8_hvt")
 
 PRIMITIVE_POINTS = [BRIDGE_ND, BRIDGE_XHIGH_PO, RAIL_A, RAIL_B]
+
+# DAC
+# Bits 7 to 3 split in halves about the centre of a 17 x 16 array, upper halves reaching the top edge and lower
+# halves the bottom edge, the other 210 units on VSS as the attenuation. Bits 2 to 0 in a 7 x 2 sub-array behind
+# a bridge of two MIMs a little over one unit each, whose metal3 plates are on the main top plate.
+DAC_MAIN_COLUMNS = split_columns([("B3", 1, 1), ("B4", 2, 2), ("B5", 4, 2), ("B6", 8, 2), ("B7", 16, 2)],
+                                 rows=16, columns=17, empty=12)
+DAC_MAIN = CapArrayParams("dacmain", split_groups(DAC_MAIN_COLUMNS), DAC_MAIN_COLUMNS)
+DAC_SUB_COLUMNS = split_columns([("B0", 1, 1), ("B1", 2, 2), ("B2", 4, 4)], rows=2, columns=7)
+DAC_SUB = CapArrayParams("dacsub", split_groups(DAC_SUB_COLUMNS), DAC_SUB_COLUMNS)
+BRIDGE_SIDE = 1.05
+
+PRIMITIVE_POINTS += [DAC_MAIN, DAC_SUB]

@@ -21,7 +21,7 @@ VIA2_TO_MIM = 300          # via2 from a MIM's edge (capm.8 wants 100 drawn)
 METAL4_ENCLOSURE = 65
 ROW_WIDTH = 600            # metal4 row over each row of top contacts
 SPINE_WIDTH = 1000         # metal4 spine joining the rows at each side
-SPINE_GAP = 600            # from the outer strips to the spines
+SPINE_GAP = 1500           # from the outer strips to the spines
 STUB_WIDTH = 450           # metal4 from a dummy's top contact to its own strip
 TRACK_WIDTH = 500          # metal2 track of a group in a channel
 TRACK_PITCH = 1000
@@ -94,8 +94,8 @@ class CapArrayParams:
             for net, low, high in segments(column, self.shield):
                 if net == self.shield:
                     if high - low < 1 and not self._reaches_dummy(column, low, high):
-                        raise LayoutError(f"columns: column {index} has a single {net} unit at row {low} between other "
-                                          f"groups, with no room for its via to the shield")
+                        raise LayoutError(f"columns: column {index} has a single {net} unit at row {low} with no "
+                                          f"strip gap of its own, so no room for its via to the shield")
                     continue
                 if low == 0 and high == len(column) - 1:
                     raise LayoutError(f"columns: column {index} is all {net}; a group's strip ends at one edge")
@@ -312,18 +312,25 @@ def _draw_dummies(layout, params, grid, index):
             layout.paint("metal4", Box(cx - STUB_WIDTH // 2, low, cx + STUB_WIDTH // 2, high))
 
 
-def _draw_top(layout, params, grid):
-    """Metal4 rows over the active rows' contacts, joined by a spine at each side; returns the left spine."""
+def spines(params):
+    """The metal4 spines that join the top-plate rows, left and right, in the cell's nm."""
+    grid = Grid(nm(params.unit), len(params.columns), params.rows, params.dummies)
     left = grid.x0(0) - SPINE_GAP - SPINE_WIDTH
     right = grid.right + SPINE_GAP
     low = grid.centre_y(0) - ROW_WIDTH // 2
     high = grid.centre_y(params.rows - 1) + ROW_WIDTH // 2
+    return Box(left, low, left + SPINE_WIDTH, high), Box(right, low, right + SPINE_WIDTH, high)
+
+
+def _draw_top(layout, params, grid):
+    """Metal4 rows over the active rows' contacts, joined by a spine at each side; returns the left spine."""
+    left, right = spines(params)
     for row in range(params.rows):
         y = grid.centre_y(row)
-        layout.paint("metal4", Box(left, y - ROW_WIDTH // 2, right + SPINE_WIDTH, y + ROW_WIDTH // 2))
-    spine = layout.paint("metal4", Box(left, low, left + SPINE_WIDTH, high))
-    layout.paint("metal4", Box(right, low, right + SPINE_WIDTH, high))
-    return spine
+        layout.paint("metal4", Box(left.x0, y - ROW_WIDTH // 2, right.x1, y + ROW_WIDTH // 2))
+    layout.paint("metal4", left)
+    layout.paint("metal4", right)
+    return left
 
 
 def _draw_channels(layout, params, grid, exits, shield):
