@@ -37,6 +37,10 @@ checks are in ``asaprim/checks.py``.
      - ``ResistorArrayParams``
      - ``resistor_array``
      - R1A, R1B, ... and B
+   * - caparray
+     - ``CapArrayParams``
+     - ``capacitor_array``
+     - the groups other than the shield (B0H, B0L, ...), then T and the shield net
 
 Adding a primitive takes a module with the two, one line in the registry and its points in
 ``asaprim/sweep.py``. ``signoff/primitives.toml`` lists the sweep's cells by name, and
@@ -81,6 +85,45 @@ sensor, among them the wiring capacitance of both sensor cells), so no figure mo
 Note that a source or drain region between two series gates (a row net of ``None``) is still contacted,
 with a metal1 strap that reaches towards an under-diffusion bus that is not drawn. It only loads the
 inner node of the stack. It was kept so that this step changes no geometry.
+
+Unit-capacitor array
+--------------------
+
+``capacitor_array`` draws a grid of unit MIMs of ``cap_mim_m3_1``. ``CapArrayParams.columns`` gives
+each column's units from bottom to top by the net of their bottom plate, and ``groups`` gives each net
+with its unit count. Every top plate is on T.
+
+* The bottom plates are metal3 strips, one for each run of one net in a column, over a shield box on
+  metal2 or metal1 that covers the array. An empty slot is drawn as shield-net metal3 without a MIM.
+* The tiles have one pitch both ways, the plate plus a 1.2 um gap. The plate is the unit with
+  0.14 um of metal3 on each side (capm.3), so every MIM is 1.34 um from the next strip, as capm.11
+  needs. Because the pitch does not depend on the nets, every unit sees the same surroundings. For
+  1 um units the pitch is 2.48 um.
+* The strips of a group leave by the top or the bottom edge, all of them by the same one. Each runs
+  out on metal3 past the shield to the group's metal2 track in a channel at that edge, and the port
+  is labelled on the track.
+* A strip on the shield net is tied to the shield in place, with a via in every gap between its
+  units and, at an edge it reaches, its dummy rows. A single shield unit between other groups has no
+  gap for its via and is refused, as is one at an edge with no dummy row.
+* The dummy rows are drawn at both ends of every column, on the strips that reach that edge. The top
+  plate of each dummy runs outwards on a metal4 stub to a via3 on its own strip, so the dummy is
+  shorted and is not in the netlist.
+* The top plate of each active unit goes through the MIM contact to a metal4 row over its row of
+  units, and the rows are joined by a metal4 spine at each side. T is labelled on the left spine.
+* A p+ tap ring on the shield net surrounds the array and its channels. The shield runs out over the
+  left and right sides of the ring, with vias down to the ring's metal1 when the shield is on metal2.
+
+The netlist has one ``cap_mim_m3_1`` line a unit, top plate first, with the unit as W and L and no
+``m=``.
+
+We place split-half bits with ``split_columns``. Its bits run from the centre out, each as its name,
+its units a half and its columns. The first bit takes the centre column, and each other bit an even
+number of columns in mirrored pairs. In each of a bit's columns the upper half (H) is placed from the
+top edge and the lower half (L) from the bottom edge, and the shield net fills the rest. Empty slots
+may take the place of shield units in the middle rows of the outer shield columns, in mirrored pairs.
+``split_groups`` gives the groups of such a placement, upper halves first and the shield last. The
+two halves of a bit then have equal counts, and their centroids lie on the array's vertical centre
+line and mirror each other about its horizontal one.
 
 The library and its user
 ------------------------
