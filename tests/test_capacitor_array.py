@@ -116,7 +116,7 @@ def refused(params, message, folder):
     pytest.param(replace(BASE, groups=(("AL", 2),), columns=(("AL", "AL"),)),
                  r"^columns: column 0 is all AL; a group's strip ends at one edge", id="column wholly one group"),
     pytest.param(replace(BASE, groups=(("AH", 1), ("AL", 1), ("VSS", 1)), columns=(("AL", "VSS", "AH"),)),
-                 r"^columns: column 0 has a single VSS unit at row 1 between other groups",
+                 r"^columns: column 0 has a single VSS unit at row 1 with no strip gap of its own",
                  id="single shield unit between groups"),
     pytest.param(replace(BASE, groups=(("AL", 2), ("VSS", 1)), columns=(("VSS", "AL", "AL"),), dummies=0),
                  r"^columns: column 0 has a single VSS unit at row 0", id="single shield unit at an edge, no dummy"),
