@@ -4,7 +4,9 @@ that signoff/primitives.toml names."""
 from pathlib import Path
 
 from .render import render
-from .sweep import ARRAY_ND, ARRAY_XHIGH_PO, SWITCH_N, SWITCH_P, TRISTATE_INVERTING
+from .sweep import ARRAY_ND, ARRAY_XHIGH_PO, DAC_MAIN, SWITCH_N, SWITCH_P, TRISTATE_INVERTING
+
+RATIO_GROUPS = ("B7", "B3")   # 32 units over 2
 
 
 def bench_decks():
@@ -15,6 +17,12 @@ def bench_decks():
                                                    invert=TRISTATE_INVERTING.invert, vds=0.01))
     for kind, point in (("nd", ARRAY_ND), ("po", ARRAY_XHIGH_PO)):
         decks[f"rratio_{kind}.sp"] = ("rratio.sp.j2", dict(cell=point.name, ports=point.ports()))
+    big, small = RATIO_GROUPS
+    groups = dict(DAC_MAIN.groups)
+    bigs, smalls = [big + "H", big + "L"], [small + "H", small + "L"]
+    nominal = sum(groups[net] for net in bigs) / sum(groups[net] for net in smalls)
+    decks["capratio.sp"] = ("capratio.sp.j2", dict(cell=DAC_MAIN.name, ports=DAC_MAIN.ports(), top=DAC_MAIN.top,
+                                                   big=big, small=small, bigs=bigs, smalls=smalls, nominal=nominal))
     return decks
 
 
