@@ -1,4 +1,5 @@
-"""Check a GDS cell for a closed p+ tap ring on VSS around every device."""
+"""Check a GDS cell for a closed p+ tap ring on VSS around every device, or for a metal2 shield on VSS under
+every MIM's bottom plate."""
 
 import argparse
 import sys
@@ -16,7 +17,10 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA = (68, 44)
 MET2 = (69, 20)
+MET3 = (70, 20)
+CAPM = (89, 44)
 LABEL_PURPOSE = 5
+PLATE_ENCLOSURE = 0.14      # um of metal3 past a MIM, capm.3
 
 GDS_HEADER = b"\x00\x06\x00\x02"   # first record of a GDSII stream: six bytes long, HEADER, two-byte integer
 GROUND = "VSS"
@@ -76,7 +80,7 @@ def where(layout, box):
 
 
 def extract(db, layout, cell):
-    """The p+ tap region and its connectivity up to metal2, with the labels of li1, met1 and met2."""
+    """The conductors from p+ tap up to metal2 and their connectivity, with the labels of li1, met1 and met2."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
     def drawn(pair):
@@ -99,7 +103,7 @@ def extract(db, layout, cell):
             l2n.connect(conductor, texts)
 
     l2n.extract_netlist()
-    return l2n, ptap
+    return l2n, stack
 
 
 def ring_nets(l2n, ptap, cell_name, polygon_region):
@@ -139,7 +143,8 @@ def check(path, cell_name):
     print(f"devices (gates of diff and poly): {len(devices)}")
 
     # P+ TAP RINGS
-    l2n, ptap = extract(db, layout, cell)
+    l2n, stack = extract(db, layout, cell)
+    ptap = stack[0]
     tap_polygons = list(ptap.merged().each())
     rings = [polygon for polygon in tap_polygons if polygon.holes() > 0]
     print(f"p+ tap shapes after merging: {len(tap_polygons)}")
@@ -183,16 +188,88 @@ def check(path, cell_name):
     return True
 
 
+def metal2_nets(l2n, metal2, cell_name):
+    """The metal2 of every net that has some, as (name, region)."""
+    circuit = l2n.netlist().circuit_by_name(cell_name)
+    # KLayout makes no circuit for a cell with nothing on the extracted layers.
+    if circuit is None:
+        return []
+    nets = []
+    for net in circuit.each_net():
+        shapes = l2n.shapes_of_net(net, metal2, True)
+        if not shapes.is_empty():
+            nets.append((net.name or "", shapes))
+    return nets
+
+
+def square_um(layout, area):
+    return f"{area * layout.dbu ** 2:.3f}"
+
+
+def shield_check(path, cell_name):
+    """Print the findings; returns True when every MIM's bottom plate lies wholly over metal2 on VSS."""
+    db = _import_klayout()
+    layout, cell = read_cell(db, path, cell_name)
+    print(f"shield check of cell {cell_name} in {path}")
+
+    # BOTTOM PLATES
+    capm = db.Region(cell.begin_shapes_rec(layer_index(layout, CAPM))).merged()
+    mims = sorted(capm.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+    if not mims:
+        raise CheckError(f"cell {cell_name} has no MIM (no capm {CAPM[0]}/{CAPM[1]})")
+    metal3 = db.Region(cell.begin_shapes_rec(layer_index(layout, MET3)))
+    enclosure = round(PLATE_ENCLOSURE / layout.dbu)
+    # A plate is the metal3 within capm.3 of its MIM, not the whole metal3 shape, which runs on to a channel.
+    plates = [((db.Region(mim).sized(enclosure) & metal3) + db.Region(mim)).merged() for mim in mims]
+    print(f"MIMs (capm {CAPM[0]}/{CAPM[1]}): {len(mims)}")
+
+    # METAL2 ON VSS
+    # Via2 is left out: a plate on VSS through via2 must not ground the shield it sits on.
+    l2n, stack = extract(db, layout, cell)
+    nets = metal2_nets(l2n, stack[-1], cell_name)
+    ground = db.Region()
+    for name, shapes in nets:
+        if on_ground({name}):
+            ground += shapes
+    ground.merge()
+    print(f"metal2 nets: {len(nets)}, on {GROUND}: {sum(1 for name, _ in nets if on_ground({name}))}")
+    print(f"metal2 on {GROUND}: {ground.count()} shapes, {square_um(layout, ground.area())} um2")
+
+    # VERDICT
+    missing = []
+    for mim, plate in zip(mims, plates):
+        bare = plate - ground
+        if not bare.is_empty():
+            missing.append((mim, plate, bare))
+    for mim, plate, bare in missing[:LISTED]:
+        centre = mim.bbox().center()
+        there = {name for name, shapes in nets if not (shapes & bare).is_empty()}
+        metal = f"metal2 there on net {net_text(there)}" if there else "no metal2 there"
+        print(f"MIM at ({um(layout, centre.x)}, {um(layout, centre.y)}) um: bottom plate without a metal2 shield "
+              f"on {GROUND} ({square_um(layout, bare.area())} of {square_um(layout, plate.area())} um2 bare, {metal})")
+    if len(missing) > LISTED:
+        print(f"... and {len(missing) - LISTED} more MIMs with a bottom plate without a metal2 shield on {GROUND}")
+    if missing:
+        print(f"LAYOUT CHECK FAIL: {len(missing)} of {len(mims)} bottom plates of {cell_name} "
+              f"do not lie wholly over a metal2 shield on {GROUND}")
+        return False
+    print(f"LAYOUT CHECK PASS: all {len(mims)} bottom plates of {cell_name} lie over a metal2 shield on {GROUND}")
+    return True
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m asaprim.layout_check", description=__doc__)
     parser.add_argument("gds", help="layout file (GDS)")
     parser.add_argument("cell", help="cell to check")
+    parser.add_argument("--shield", action="store_true",
+                        help="check the metal2 shield under the MIM bottom plates instead of the p+ rings")
     args = parser.parse_args(argv)
     try:
-        return 0 if check(args.gds, args.cell) else 1
+        passed = shield_check(args.gds, args.cell) if args.shield else check(args.gds, args.cell)
     except CheckError as error:
         print(f"LAYOUT CHECK ERROR: {error}")
         return 2
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":
