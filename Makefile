@@ -23,9 +23,10 @@ signoff: all
 		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
 	done; exit $$status
 
-# the guard-ring check of the comparator layout (KLayout Python, from the venv)
+# the comparator's guard ring and the DAC's shield (KLayout Python, from the venv)
 check-layout: all
 	$(PYTHON) -m asaprim.layout_check build/gds/comparator.gds comparator
+	$(PYTHON) -m asaprim.layout_check --shield build/gds/dac.gds dac
 
 test: venv
 	$(PYTHON) -m pytest -q

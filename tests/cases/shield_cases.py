@@ -6,16 +6,15 @@ from pathlib import Path
 
 import klayout.db as db
 
-from asaprim import registry
 from asaprim.magic import Box, Label, run_magic
 from asaprim.primitives.capacitor import PLATE_ENCLOSURE
-from asaprim.sweep import DAC_MAIN
+from tsense.dac import dac
 
 OTHER_NET = "VDD"
 
 
 def drawn_cell():
-    return registry.draw(DAC_MAIN)
+    return dac()
 
 
 def shield_boxes(layout):
