@@ -164,7 +164,7 @@ def ideal_changes(halves, parasitic=(210.0, 213.0)):
     return changes
 
 
-def write_wave(path, changes, stop=130e-9, sample=0.1e-9):
+def write_wave(path, changes, stop=DNL_STEPS[-1][2] + 0.1e-9, sample=0.02e-9):
     """A wrdata file of TP and TN from VDD/2, each half's change on a linear edge at its step in DNL_STEPS."""
     lines = []
     for index in range(round(stop / sample) + 1):
@@ -213,8 +213,10 @@ def overlap(path, schedule):
 
 
 def past_the_end(path, schedule):
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:1291]) + "\n")
+    # the file ends between the last step and its settled time
+    last = schedule[-1][2] - 0.05e-9
+    lines = [line for line in path.read_text().splitlines() if float(line.split()[0]) < last]
+    path.write_text("\n".join(lines) + "\n")
     return path, schedule
 
 
@@ -241,9 +243,9 @@ def missing_file(path, schedule):
 @pytest.mark.parametrize("fault, message", [
     (missing_file, "no such waveform file"),
     (garbled, "not a number"),
-    (past_the_end, "the N0L step is read at 129.8 ns, outside the waveform"),
+    (past_the_end, f"the N0L step is read at {DNL_STEPS[-1][2] * 1e9:g} ns, outside the waveform"),
     (not_finite, "not finite"),
-    (overlap, "the P7H step is read settled at 6.1 ns, after the P7L step"),
+    (overlap, f"the P7H step is read settled at {(DNL_STEPS[1][1] + 1e-10) * 1e9:g} ns, after the P7L step"),
     (drop_last_half, "no step for N0L"),
     (twice, "steps P7H 2 times"),
 ], ids=["missing_file", "garbled", "past_the_end", "not_finite", "overlap", "missing_half", "duplicated_half"])

@@ -2,6 +2,7 @@
 
 from asaprim.benches import write_decks
 
+from .dnl_bench import dnl_deck
 from .render import render
 
 DELAY_INPUTS = [2, 1, 0.3, 0.1, 0.01, 0.001]    # LSB from the threshold
@@ -35,6 +36,7 @@ def bench_decks(cells):
     template, values = decks["bridge.sp"]
     probes = {net: bridge.probe(net) for net in ("RA", "RB", "PGA", "PGB", "NGA", "NGB")}
     decks["bridge.sp"] = (template, dict(values, probes=probes))
+    decks["dnl.sp"] = dnl_deck()
     return decks
 
 

@@ -3,10 +3,10 @@
 from asaprim.dnl import BITS, HALVES
 
 START = 2                         # ns, first step
-SPACING = 4                       # ns between steps
-SETTLED = 3.8                     # ns after its step that each half is read settled
-EDGE = 0.2e-9
-MAX_STEP = 20e-12
+SPACING = 1                       # ns between steps
+SETTLED = 0.9                     # ns after its step that each half is read settled
+EDGE = 0.1e-9
+MAX_STEP = 50e-12
 
 ORDER = [f"{side}{bit}{level}" for bit in BITS for side, level in (("P", "H"), ("P", "L"), ("N", "H"), ("N", "L"))]
 

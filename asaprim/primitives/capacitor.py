@@ -15,6 +15,7 @@ MIN_UNIT = 1.0             # capm.1
 # RULES IN NM
 PLATE_ENCLOSURE = 140      # metal3 past the MIM, capm.3
 STRIP_GAP = 1200           # metal3 of one strip to the next; with capm.3 this is capm.11's 1.34 um from a MIM
+NECK = 800                 # metal3 between two plates of a strip
 CONTACT = 320              # mimcc and via3 as Magic draws them, with their enclosure
 VIA3_TO_MIM = 300          # a plain via3 from a MIM's edge (capm.5 wants 80 drawn)
 VIA2_TO_MIM = 300          # via2 from a MIM's edge (capm.8 wants 100 drawn)
@@ -257,14 +258,21 @@ def contact(layout, kind, x, y):
     layout.paint("metal4", Box(x - cover, y - cover, x + cover, y + cover))
 
 
-def _strip_extent(grid, params, low, high):
-    """The y span of a strip of rows low to high, taking in the dummy rows and stub vias at an edge it reaches."""
-    y0, y1 = grid.y0(low), grid.y0(high) + grid.plate
+def _paint_strip(layout, params, grid, index, low, high):
+    """The plates of a strip's tiles, dummies at an edge included, joined by narrow necks, and its run past the
+    edge that it reaches."""
+    x0, x1 = grid.x0(index), grid.x0(index) + grid.plate
+    cx = grid.centre_x(index)
+    first = low - params.dummies if low == 0 else low
+    last = high + params.dummies if high == params.rows - 1 else high
+    for row in range(first, last + 1):
+        layout.paint("metal3", Box(x0, grid.y0(row), x1, grid.y0(row) + grid.plate))
+        if row < last:
+            layout.paint("metal3", Box(cx - NECK // 2, grid.y0(row) + grid.plate, cx + NECK // 2, grid.y0(row + 1)))
     if low == 0:
-        y0 = grid.bottom
+        layout.paint("metal3", Box(x0, grid.bottom, x1, grid.y0(first)))
     if high == params.rows - 1:
-        y1 = grid.top
-    return y0, y1
+        layout.paint("metal3", Box(x0, grid.y0(last) + grid.plate, x1, grid.top))
 
 
 def _draw_strips(layout, params, grid):
@@ -276,8 +284,7 @@ def _draw_strips(layout, params, grid):
         x0, x1 = grid.x0(index), grid.x0(index) + grid.plate
         cx = grid.centre_x(index)
         for net, low, high in segments(column, params.shield):
-            y0, y1 = _strip_extent(grid, params, low, high)
-            layout.paint("metal3", Box(x0, y0, x1, y1))
+            _paint_strip(layout, params, grid, index, low, high)
             if net != params.shield:
                 exits.setdefault(net, []).append(cx)
             for row in range(low, high + 1):
