@@ -2,6 +2,7 @@
 extracted netlist, at the kit's nominal, high and low MIM parameters, by charge sharing summed net by net."""
 
 import argparse
+import csv
 import re
 import sys
 from pathlib import Path
@@ -36,14 +37,15 @@ def kit_mim(corner, root=None):
 
 
 def weights(capacitances, vdd):
-    """For each side and bit, the differential step of a decision that moves its upper half on this side and
-    its lower half on the other, in volts."""
+    """For each side and bit, the size of the step of TP less TN when a decision
+    takes its upper half on this side from VDD to VSS and its lower half on the other from VSS to VDD, in
+    volts."""
     result = {}
     for side, other in (("P", "N"), ("N", "P")):
         for bit in MAIN_BITS + SUB_BITS:
             down = floating_steps(capacitances, FLOATING, f"{side}{bit}H")
             up = floating_steps(capacitances, FLOATING, f"{other}{bit}L")
-            result[(side, bit)] = vdd * ((down["TP"] - down["TN"]) - (up["TP"] - up["TN"]))
+            result[(side, bit)] = abs(vdd * ((down["TP"] - down["TN"]) - (up["TP"] - up["TN"])))
     return result
 
 
@@ -74,13 +76,46 @@ def report(netlist, vdd=1.8, kit_folder=None, params=DacParams()):
     return lines
 
 
+def compare(netlist, weights_csv, vdd, tolerance=0.01, kit_folder=None):
+    """Each bit's weight from the DNL bench against the hand sum at the nominal MIM; a bit off by more than
+    tolerance, or missing from either, fails."""
+    path = Path(weights_csv)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such weights file")
+    rows = list(csv.DictReader(path.open()))
+    measured = {}
+    for row in rows:
+        try:
+            measured[int(row["bit"])] = (float(row["high_mv"]) * 1e-3, float(row["low_mv"]) * 1e-3)
+        except (KeyError, TypeError, ValueError):
+            raise NetlistError(f"{path}: unreadable row {row}") from None
+    area_cap, growth = kit_mim("nominal", kit_folder)
+    steps = weights(read_capacitances(netlist, area_cap, growth), vdd)
+    lines, worst = [], 0.0
+    for bit in MAIN_BITS + SUB_BITS:
+        if bit not in measured:
+            raise NetlistError(f"{path}: no weight of bit {bit}")
+        for index, side in enumerate(SIDES):
+            hand = abs(steps[(side, bit)])
+            error = measured[bit][index] / hand - 1
+            worst = max(worst, abs(error))
+            lines.append(f"bit {bit} {side} high: bench {measured[bit][index] * 1e3:.4f} mV, hand {hand * 1e3:.4f} mV, "
+                         f"{100 * error:+.4f}%")
+    if worst > tolerance:
+        raise NetlistError(f"a bench weight differs from the hand sum by {100 * worst:.3f}%")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tsense.dac_report", description=__doc__)
     parser.add_argument("netlist", help="the extracted dac, as signoff extract writes it")
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--weights", help="dnl_weights.csv of a nominal DNL run, compared bit by bit")
     args = parser.parse_args(argv)
     try:
         print("\n".join(report(Path(args.netlist), args.vdd)))
+        if args.weights:
+            print("\n".join(compare(Path(args.netlist), args.weights, args.vdd)))
     except NetlistError as error:
         sys.exit(f"dac_report: {error}")
     return 0
