@@ -1,4 +1,6 @@
 bridge: differential at -20 C, 50 C and 120 C for both DIR, rail drive when on, and the switches in sleep with the outputs open, loaded and held at VSS
+* leakage is read with gmin at 1e-15: the default 1e-12 adds about a third to the sleeping bridge (review C3)
+.option gmin=1e-15
 Vdd vdd 0 {vdd}
 Vlow low 0 0
 Vhigh high 0 {vdd}

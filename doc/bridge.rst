@@ -211,7 +211,10 @@ with R and C extracted (``parasitics = "rc"``):
      -
 
 The range and switch rows cover -20 C, 50 C and 120 C at each corner's process and supply. The
-leakage row is judged at tt only, and the bench reads 23.9 pA at ss and 62.1 pA at ff. The fault
+leakage row is judged at tt only, and the bench reads 23.9 pA at ss and 62.1 pA at ff. These leakage
+figures were read with ngspice's default gmin. The bench now sets gmin to 1e-15 (review C3), and
+``signoff sim signoff/tsense.toml bridge --corner tt`` at the commit of the DAC note (``doc/dac.rst``)
+reads 13.4 pA for the row. The fault
 ``bridge_tied_to_vdd`` (both pfets on in sleep) is caught by ``bridge_sleep_conducting``.
 
 Crossings

@@ -3,7 +3,9 @@ Design review table
 
 The findings R0 to R12 come from *Design review of the sensor plan*, and S1 to
 S4 from a second reading of the plan and specification. B1 to B6 come from the review of the built
-comparator and bridge, and A1 to A4 from the review of the plan's ADC part, both in the same record.
+comparator and bridge, A1 to A4 from the review of the plan's ADC part, C1 to C4 from the review of the
+repaired comparator and bridge, and D1 to D3 from the review of the power gate and memory part, all in
+the same record.
 Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that checks it so far, or the part it waits for.
 Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
@@ -31,7 +33,10 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - Split-half DAC bits of one unit would need half-unit MIMs under the capm.1 width.
      - high
      - Bits 7 to 3 of 32 to 2 units, bits 2 to 0 of 8, 4 and 2 units behind a 2-unit bridge capacitor.
-     - Waits for the capacitor-array primitive and the DAC (unit-size test, DRC sweep, carry bench).
+     - ``tests/test_capacitor_array.py`` holds every drawn MIM and netlist unit at 1.0 um and every half
+       of the DAC's bits at a whole number of units with equal H and L counts. The three sweep points
+       of the capacitor array and the ``dac`` are clean in Magic and KLayout DRC (``.ci/run`` at
+       bb241e2). The carry bench at the bit-3 to sub-array boundary waits for the ``adc``.
    * - R2
      - Ready taken from the SR latch outputs never falls, so the loop stalls.
      - high
@@ -89,7 +94,11 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - A short MSB cannot fail ``dnl_max``.
      - medium
      - The fault is aimed at ``dnl_min`` and ``carry_dnl_min``.
-     - Waits for the DAC and the DNL loop.
+     - ``tests/test_dnl.py`` runs the loop at 30 units (dnl_min -1.00 LSB, dnl_max +0.032 LSB) and at
+       34 units (dnl_max +7.73 LSB, since a long MSB widens codes 255 and 256 by its whole excess; the
+       case as first written expected about +1 LSB and stays in as a listed miss). The fault
+       ``msb_short_two_units`` is caught by ``dnl_min`` (-1 LSB at tt, a one-off run of the patched tree
+       at bb241e2, ``doc/dac.rst``). Its ``_carry`` twin waits for the carry bench.
    * - R10
      - Equal resistor types make the trim divide by zero.
      - medium
@@ -216,10 +225,58 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - medium
      - One unsplit bridge capacitor sized from the extracted sub-array node, and a test of the
        extracted attenuation within 1% of 1/8.
-     - Waits for the DAC (``plan:cell:dac``).
+     - Fixed in ``tsense/dac.py``. The bridge is two MIMs of 1.05 um (two near-unit MIMs follow the
+       unit over the MIM corners, where one larger MIM would not), metal3 plate on the main top plate,
+       sized from the extracted sub-array node (7.0 fF besides its units). The own row
+       ``dac_attenuation`` holds the extracted attenuation within 1% of 1/8 at tt: +0.31%
+       (``signoff sim signoff/tsense.toml dnl`` at bb241e2). At the MIM corners it moves to +1.32%
+       and -1.12%, about 0.09 LSB on codes ending in 0111, within the dnl rows (``doc/dac.rst``).
    * - A4
      - The sampling gate is slowest cold, and the 20 ns top-plate short leaves 4.75 tau at SS, 0 C.
      - medium
      - Sampling gates sized at SS from 0 C to 120 C and at the cold crossing, and CLK low of at least
        420 ns.
      - Waits for the SAR and the sampling switches (``plan:cell:sar``).
+   * - C1
+     - The first comparator layout took 3.0 times the schematic's energy per decision (910 fJ against
+       307 fJ at tt) and left no margin to the 30 pJ row.
+     - high
+     - A compact, mirror-symmetric redraw with own rows on energy (550 fJ a decision at tt) and noise.
+     - Waits for the comparator redraw (issue 19); not taken in this part.
+   * - C2
+     - The comparator benches took 55 to 69 core-minutes against their 20-minute CI line.
+     - high
+     - Each comparator bench made cheaper at the same accuracy until the five fit their line.
+     - Waits for the comparator redraw. The DAC's dnl bench runs 45 runs in 1.4 core-minutes
+       (``signoff sim`` at bb241e2, 84 s of CPU), inside its share of the 8-minute line.
+   * - C3
+     - ngspice's default gmin of 1e-12 inflates every leakage figure by about a nanoampere over the
+       sensor's nodes.
+     - medium
+     - Leakage and standby benches run with gmin at 1e-15 or below.
+     - The bridge bench and the library's tri-state bench set gmin to 1e-15, and the bridge's row reads
+       13.4 pA at tt where it read 35.9 pA (``doc/bridge.rst``). The test that the figure moves under 2%
+       from 1e-15 to 1e-18 is not written yet, and the standby bench waits for the whole sensor.
+   * - C4
+     - Asymmetric wiring gave the comparator -6.4 to -18.5 mV of nominal offset on the R+C extraction.
+     - medium
+     - Mirror-symmetric gate, drain and tail paths and an own row within +-2 mV at every corner.
+     - Waits for the comparator redraw.
+   * - D1
+     - The memory write raced its own isolation: the isolated data fell 118 ps before a 0.52 ns enable
+       closed and the memory read back the old code.
+     - high
+     - A sequencer on VDD that opens, confirms and closes the write before it isolates, turns the header
+       off and the clamp on, and only then resets the power latch.
+     - Waits for the power gate and memory (``plan:cell:powergate``, ``plan:cell:memory``).
+   * - D2
+     - The DONE port and the memory enable cannot be one isolated signal.
+     - medium
+     - The DONE port is the sequencer's sleep state, the write enable a separate pulse.
+     - Waits for the power gate and memory.
+   * - D3
+     - The conversion-time budget was mis-added (445 ns where its lines give 465 ns before wake and
+       sleep entry).
+     - medium
+     - Budget corrected to 475 ns, with the extracted bridge-node tau at ss, 0 C held under 85 ns.
+     - Waits for the convert bench.

@@ -1,4 +1,6 @@
 tristate: on-resistance of each switch of {{ cell }} with {{ (vds * 1000) | round(1) }} mV across it, and its leakage when off
+* leakage is read with gmin at 1e-15: the default 1e-12 adds about a third to the sleeping bridge (review C3)
+.option gmin=1e-15
 .param von={{ '{vdd}' if enable == 'high' else '0' }} voff={{ '0' if enable == 'high' else '{vdd}' }}
 Vdd vdd 0 {vdd}
 Vlow low 0 0
