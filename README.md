@@ -7,9 +7,9 @@ a GDS), so the two views cannot drift apart. Benches run in batch ngspice on the
 
 The first user of the library is a duty-cycled resistive-bridge temperature sensor with a 9-bit
 asynchronous SAR ADC at 1.8 V, built only from these primitives. Its first blocks, the StrongARM
-comparator and the resistive bridge with its rail drivers, are drawn and meet their rows in
-`signoff run`. The DAC, SAR logic, power gate and memory follow, so the sensor's configuration still
-ends `SIGNOFF OPEN`.
+comparator, the resistive bridge with its rail drivers and the differential unit-capacitor DAC, are
+drawn and meet their rows in `signoff run`. The SAR logic, power gate and memory follow, so the
+sensor's configuration still ends `SIGNOFF OPEN`.
 
 | Path | Contents |
 |---|---|
@@ -36,13 +36,15 @@ Run the tests:
 
 `make` alone builds without signing off: `python -m asaprim.build` writes the library's sweep and its
 benches, and `python -m tsense.build` the sensor's cells and benches, both into `build/`. Magic runs one process a core for the layouts; set `JOBS=N`
-to change that. `make check-layout` runs the guard-ring check (`asaprim.layout_check`, KLayout's
-Python module from PyPI) on the comparator's GDS. `.ci/run` does all of these and prints the open
+to change that. `make check-layout` runs the layout check (`asaprim.layout_check`, KLayout's
+Python module from PyPI): the guard ring on the comparator's GDS and the shield under the DAC's bottom
+plates. `.ci/run` does all of these and prints the open
 items.
 
-Two studies run outside CI: the comparator's duty cycle (`python -m tsense.duty_cycle --help`, and
+Three studies run outside CI: the comparator's duty cycle (`python -m tsense.duty_cycle --help`, and
 `doc/duty_cycle.rst` for the commands; its plot needs matplotlib, from `pip install -e '.[plot]'`)
-and the bridge with the documented xhigh_po coefficients (`python -m tsense.xhigh_po_study --out DIR`,
+the DAC's capacitances and weights by hand from its extraction (`python -m tsense.dac_report`,
+`doc/dac.rst`), and the bridge with the documented xhigh_po coefficients (`python -m tsense.xhigh_po_study --out DIR`,
 `doc/bridge.rst`).
 
 ## Sign-off
