@@ -42,7 +42,7 @@ plates. `.ci/run` does all of these and prints the open
 items.
 
 Three studies run outside CI: the comparator's duty cycle (`python -m tsense.duty_cycle --help`, and
-`doc/duty_cycle.rst` for the commands; its plot needs matplotlib, from `pip install -e '.[plot]'`)
+`doc/duty_cycle.rst` for the commands; its plot needs matplotlib, from `pip install -e '.[plot]'`),
 the DAC's capacitances and weights by hand from its extraction (`python -m tsense.dac_report`,
 `doc/dac.rst`), and the bridge with the documented xhigh_po coefficients (`python -m tsense.xhigh_po_study --out DIR`,
 `doc/bridge.rst`).
