@@ -90,6 +90,11 @@ def write(variant, folder):
     folder.mkdir(parents=True, exist_ok=True)
     layout = comparator().layout
     VARIANTS[variant](layout)
+    return write_layout(layout, variant, folder)
+
+
+def write_layout(layout, variant, folder):
+    """A layout through Magic as folder/NAME_VARIANT.gds."""
     gds = folder / f"{layout.name}_{variant}.gds"
     script = folder / f"{layout.name}_{variant}.tcl"
     script.write_text(layout.tcl(gds=str(gds.resolve())))

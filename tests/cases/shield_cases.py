@@ -1,4 +1,4 @@
-"""The capacitor array with its metal2 shield as drawn, deleted, holed under one plate, relabelled or cut off from
+"""The DAC with its metal2 shield as drawn, deleted, holed under one plate, relabelled or cut off from
 its ring, and small cells drawn with KLayout around one MIM."""
 
 import sys
@@ -6,8 +6,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from asaprim.magic import Box, Label, run_magic
+from asaprim.magic import Box, Label
 from asaprim.primitives.capacitor import PLATE_ENCLOSURE
+from ring_cases import write_layout
 from tsense.dac import dac
 
 OTHER_NET = "VDD"
@@ -98,11 +99,7 @@ def write(variant, folder):
     folder.mkdir(parents=True, exist_ok=True)
     layout = drawn_cell().layout
     VARIANTS[variant](layout)
-    gds = folder / f"{layout.name}_{variant}.gds"
-    script = folder / f"{layout.name}_{variant}.tcl"
-    script.write_text(layout.tcl(gds=str(gds.resolve())))
-    run_magic(script, folder, log_path=folder / f"{layout.name}_{variant}.log")
-    return gds, layout.name
+    return write_layout(layout, variant, folder), layout.name
 
 
 # SMALL CELLS
