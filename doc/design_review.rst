@@ -255,8 +255,9 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - medium
      - Leakage and standby benches run with gmin at 1e-15 or below.
      - The bridge bench and the library's tri-state bench set gmin to 1e-15, and the bridge's row reads
-       13.4 pA at tt where it read 35.9 pA (``doc/bridge.rst``). The test that the figure moves under 2%
-       from 1e-15 to 1e-18 is not written yet, and the standby bench waits for the whole sensor.
+       13.4 pA at tt where it read 35.9 pA (``doc/bridge.rst``). ``tests/test_gmin.py`` holds the
+       sleeping bridge's schematic within 2% from 1e-15 to 1e-18 (11.32 pA against 11.30 pA, 33.86 pA at
+       1e-12) and both decks to the setting. The standby bench waits for the whole sensor.
    * - C4
      - Asymmetric wiring gave the comparator -6.4 to -18.5 mV of nominal offset on the R+C extraction.
      - medium
