@@ -47,7 +47,9 @@ have their centroids on the centre line, mirrored about the middle row. A decisi
 one side and an L half on the other, so a linear gradient along either axis cancels in the differential
 step. The 210 attenuation units fill the rest of the main array on VSS and form its outer columns. A
 dummy row at the top and at the bottom of every column has its top plate shorted to its own strip by a
-metal4 stub, and 12 slots of the outer columns are left without a MIM to trim the full scale.
+metal4 stub, and 12 slots of the outer columns are left without a MIM to trim the full scale. The bits
+are thus ringed by the dummy rows above and below and by attenuation units at the sides, which see the
+same tiles as a dummy would. The sub-array has its dummy rows only, and its outer columns are bit 2.
 
 Every strip of a bit leaves its array by one edge to a metal2 track in a channel. The top plates are
 joined by metal4 rows over the MIM contacts and a spine at each side. A metal2 shield on VSS lies under
