@@ -94,7 +94,9 @@ each column's units from bottom to top by the net of their bottom plate, and ``g
 with its unit count. Every top plate is on T.
 
 * The bottom plates are metal3 strips, one for each run of one net in a column, over a shield box on
-  metal2 or metal1 that covers the array. An empty slot is drawn as shield-net metal3 without a MIM.
+  metal2 or metal1 that covers the array. Two plates of a strip are joined by an 800 nm neck, which
+  keeps the coupling of the metal4 rows to a strip the same per unit for long and short strips
+  (``doc/dac.rst``). An empty slot is drawn as shield-net metal3 without a MIM.
 * The tiles have one pitch both ways, the plate plus a 1.2 um gap. The plate is the unit with
   0.14 um of metal3 on each side (capm.3), so every MIM is 1.34 um from the next strip, as capm.11
   needs. Because the pitch does not depend on the nets, every unit sees the same surroundings. For
