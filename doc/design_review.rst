@@ -78,8 +78,12 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - ``.ci/run`` on a clean clone of 3241ba4 with 2 cores (``taskset -c 0,1``) and an empty HOME,
        with R and C extraction: 1837 s in all. Spec check of ``tsense`` 1643 s, its faults 106 s;
        ``primitives`` spec 13 s. The noise bench was shortened to about 330 s a corner and the
-       comparator decks use the KLU solver to get there. The temperature and DNL benches are not
-       built yet.
+       comparator decks use the KLU solver to get there. With the DAC, ``.ci/run`` on a clean clone
+       of d72fa61 pinned to 2 cores (``taskset -c 0,1``) with an empty HOME took 2201 s: spec check
+       of ``tsense`` 1851 s, its five faults 136 s, ``primitives`` spec 28 s. Alone on the same two
+       cores the ``dnl`` bench (5 corners and 40 samples) took 40.5 s, 1.35 core-minutes, and the
+       ``bridge`` bench 18.9 s, inside their 8-minute line; the comparator benches still take most of
+       the spec check (review C2). The temperature bench is not built yet.
    * - R7
      - Bridge settling at SS is only about 4 tau in 320 ns.
      - medium
