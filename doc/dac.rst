@@ -38,8 +38,10 @@ and plates of different strips are 1.2 um apart, which keeps every MIM 1.34 um f
 (capm.11). The pitch is 2.48 um both ways. The units of a group lie in column strips. Two plates of one
 strip are joined by an 800 nm neck, narrower than the plate. With full-width joins the metal4 rows
 coupled more to long strips than to short ones, and bit 7 came out 0.45% heavier per unit than bit 3,
-which gave 0.18 LSB of DNL at the major carry on the R+C extraction. With 400 nm necks the error
-reversed (-0.38%), and 800 nm leaves the five main bits within 0.07% of each other per unit.
+which gave 0.18 LSB of DNL at the major carry on the R+C extraction (``signoff sim signoff/tsense.toml
+dnl --corner tt`` on the layout of 9060b5c). A trial build with 400 nm necks, not committed, reversed
+the error (-0.38%), and 800 nm (bb241e2) leaves the five main bits within 0.07% of each other per
+unit.
 
 Bits 7 to 3 are placed about the array's centre column, H halves from the top edge and L halves from
 the bottom edge (``asaprim.primitives.capacitor.split_columns``), so the H and L halves of every bit
@@ -64,8 +66,10 @@ kit's MIM corners better than one larger MIM, whose edge term moves differently 
 plate sits 2 um from the main array's spine, away from the sub-array's outer bit-2 strips. Placed
 midway, its extracted coupling to bit 2 (37 aF) reached the top plate without the attenuation and was
 2.6% of the charge that bit 2 sends through the bridge. Its size was set from the extracted sub-array
-node. 1.08 um gave +7.0% of attenuation error and 1.035 um -0.38%, then -2.35% once the bridge had
-moved. 1.05 um gave -0.29%, and +0.31% once the strips had their necks.
+node, each trial read by a one-off transient of its extracted ``dac`` that steps every half in turn, as
+the ``dnl`` bench now does. 1.08 um gave +7.0% of attenuation error and 1.035 um -0.38%, then -2.35%
+once the bridge had moved. 1.05 um gave -0.29% (9060b5c), and +0.31% once the strips had their necks
+(``dac_attenuation`` at bb241e2).
 
 The cell is 8718 um2. It is clean in Magic and KLayout DRC, LVS and R+C extraction in ``signoff run``
 (``.ci/run`` at bb241e2).
@@ -183,17 +187,19 @@ Primitive row
 (32 units) to bit 3 (2 units) over 40 mismatch samples of the extracted main array, at most 0.35%.
 The limit follows from the DNL budget: +-0.5 LSB at three sigma needs 0.167 LSB of DNL sigma at the
 major carry, which with about 56 switched units a side allows a unit sigma of 0.49%, and the 32 to 2
-ratio then has a sigma of 0.49% x sqrt(1/32 + 1/2) = 0.35%. The kit gives 0.27%. The stretch row
-``dac_ratio_systematic`` prints the nominal ratio error (0.45% with full-width joins, from the
-unequal coupling of long and short strips that the necks removed).
+ratio then has a sigma of 0.49% x sqrt(1/32 + 1/2) = 0.35%. The extraction with the kit's mismatch
+gives 0.265% (``.ci/run`` at 591a6e7). The stretch row ``dac_ratio_systematic`` prints the nominal
+ratio error, -0.002% with the necks (``signoff sim signoff/primitives.toml capratio --corner tt`` at
+591a6e7). With full-width joins it was +0.45%, from the unequal coupling of long and short strips.
 
 Faults
 ------
 
 ``msb_short_two_units`` moves two units of one bit-7 column onto VSS, one from each half, in the
 netlist and in the layout, so bit 7 has 30 units. ``dnl_min`` catches it. A one-off run of the patched
-tree at bb241e2 at tt gave -1 LSB, with the 16 codes 248 to 263 missing, and a dnl_max of +0.074 LSB. ``deleted_dac_shield`` draws the arrays without their shield, and ``make check-layout``
-catches it (``bottom plate without a metal2 shield on VSS``).
+tree at bb241e2 at tt gave -1 LSB, with the 16 codes 248 to 263 missing, and a dnl_max of +0.074 LSB.
+``deleted_dac_shield`` draws the arrays without their shield, and ``make check-layout`` catches it
+(``bottom plate without a metal2 shield on VSS``).
 
 Crossings
 ---------

@@ -6,17 +6,18 @@ from dataclasses import dataclass
 from asaprim import registry
 from asaprim.cell import Capacitor, Cell
 from asaprim.checks import LayoutError, check_least, check_part
+from asaprim.dnl import HALVES, MAIN_UNITS, SUB_UNITS
 from asaprim.magic import Box, Layout, nm, snap
 from asaprim.primitives.capacitor import (CONTACT, MIN_UNIT, MODEL, PLATE_ENCLOSURE, VIA3_TO_MIM, CapArrayParams,
                                           contact, spines)
 
 from .sizing import BRIDGE_SIDE, DAC_MAIN, DAC_SUB
 
-MAIN_BITS = [7, 6, 5, 4, 3]
-SUB_BITS = [2, 1, 0]
+UNITS = {**MAIN_UNITS, **SUB_UNITS}
+MAIN_BITS = list(MAIN_UNITS)
+SUB_BITS = list(SUB_UNITS)
 SIDES = ["P", "N"]
-PORTS = [f"{side}{bit}{half}" for side in SIDES for bit in MAIN_BITS + SUB_BITS for half in "HL"] + ["TP", "TN", "VSS"]
-UNITS = {7: 32, 6: 16, 5: 8, 4: 4, 3: 2, 2: 8, 1: 4, 0: 2}
+PORTS = HALVES + ["TP", "TN", "VSS"]
 
 CENTRE_GAP = 2000          # between the two main arrays' rings
 BRIDGE_GAP = 6000          # between a sub-array's ring and its main array's ring, where the bridge sits

@@ -7,6 +7,7 @@ from .. import tech
 from ..cell import Capacitor, Cell
 from ..checks import LayoutError, check_choice, check_count, check_least, name_part
 from ..floorplan import ring_around
+from .guard import MIN_WIDTH, strap_sides
 from ..magic import Box, Layout, nm, snap
 
 MODEL = "cap_mim_m3_1"
@@ -18,7 +19,6 @@ STRIP_GAP = 1200           # metal3 of one strip to the next; with capm.3 this i
 NECK = 800                 # metal3 between two plates of a strip
 CONTACT = 320              # mimcc and via3 as Magic draws them, with their enclosure
 VIA3_TO_MIM = 300          # a plain via3 from a MIM's edge (capm.5 wants 80 drawn)
-VIA2_TO_MIM = 300          # via2 from a MIM's edge (capm.8 wants 100 drawn)
 METAL4_ENCLOSURE = 65
 ROW_WIDTH = 600            # metal4 row over each row of top contacts
 SPINE_WIDTH = 1000         # metal4 spine joining the rows at each side
@@ -28,6 +28,8 @@ TRACK_WIDTH = 500          # metal2 track of a group in a channel
 TRACK_PITCH = 1000
 CHANNEL_GAP = 600          # from the shield to the first track
 TRACK_END = 400            # a track past its outer exit
+TIE_HEIGHT = 1200          # shield run out to the ring
+TIE_VIA_PITCH = 500
 CUTS = {"mimcc", "via3", "via2", "via1", "mcon", "psc", "nsc"}
 
 
@@ -188,7 +190,7 @@ def split_columns(bits, rows, columns, shield="VSS", empty=0):
 
 
 def split_groups(columns, shield="VSS"):
-    """The groups of a placement in the order the nets first appear, upper halves first, then the shield."""
+    """The groups of a placement by name, the upper half of a bit before its lower half, then the shield."""
     counts = {}
     for column in columns:
         for net in column:
@@ -243,7 +245,9 @@ class Grid:
 
     @property
     def outer_reach(self):
-        return VIA3_TO_MIM - PLATE_ENCLOSURE + CONTACT + PLATE_ENCLOSURE
+        """Metal3 past a dummy's plate: the via3 of its stub, VIA3_TO_MIM past the MIM, and the via's enclosure,
+        which equals the plate's."""
+        return VIA3_TO_MIM + CONTACT
 
     @property
     def right(self):
@@ -281,7 +285,6 @@ def _draw_strips(layout, params, grid):
     devices, exits = [], {}
     count = 0
     for index, column in enumerate(params.columns):
-        x0, x1 = grid.x0(index), grid.x0(index) + grid.plate
         cx = grid.centre_x(index)
         for net, low, high in segments(column, params.shield):
             _paint_strip(layout, params, grid, index, low, high)
@@ -369,14 +372,14 @@ def _draw_channels(layout, params, grid, exits, shield):
 
 
 def _tie_shield(layout, params, shield, inner):
-    """The shield runs out over both sides of the tap ring, with vias down to its metal1 strap."""
-    strap_x = (inner.x0 - 205, inner.x1 + 205)
+    """The shield runs out over the left and right sides of the tap ring, with vias down to its metal1 strap."""
     y_mid = snap((shield.y0 + shield.y1) // 2)
-    for x in strap_x:
-        low, high = sorted((x, shield.x0 if x < shield.x0 else shield.x1))
-        layout.paint(params.shield_layer, Box(low - 200, y_mid - 600, high + 200, y_mid + 600))
+    for strap in strap_sides(inner, nm(MIN_WIDTH))[2:]:
+        x = snap((strap.x0 + strap.x1) // 2)
+        low, high = (strap.x0, shield.x0) if x < shield.x0 else (shield.x1, strap.x1)
+        layout.paint(params.shield_layer, Box(low, y_mid - TIE_HEIGHT // 2, high, y_mid + TIE_HEIGHT // 2))
         if params.shield_layer != "metal1":
-            for dy in (-500, 0, 500):
+            for dy in (-TIE_VIA_PITCH, 0, TIE_VIA_PITCH):
                 layout.via("metal1", params.shield_layer, x, y_mid + dy)
 
 

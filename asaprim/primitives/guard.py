@@ -52,6 +52,13 @@ def ring_sides(inner, width):
             Box(inner.x1, inner.y0, inner.x1 + width, inner.y1)]
 
 
+def strap_sides(inner, width):
+    """The metal1 strap over a ring of the given width around inner (nm): bottom, top, left and right."""
+    contact_width = nm(tech.rule("licon"))
+    contact_inner = inner.grown(snap((width - contact_width) // 2))
+    return ring_sides(contact_inner.grown(-60), contact_width + 120)
+
+
 def draw_guard_ring(layout, params, content=None, label=True):
     """Paint the ring into layout; returns its outer box."""
     params.check(content)
@@ -70,10 +77,7 @@ def draw_guard_ring(layout, params, content=None, label=True):
         layout.paint("locali", side)
     for side in ring_sides(contact_inner, contact_width):
         layout.paint("mcon", side)
-    metal_inner = contact_inner.grown(-60)
-    strap = []
-    for side in ring_sides(metal_inner, contact_width + 120):
-        strap.append(layout.paint("metal1", side))
+    strap = [layout.paint("metal1", side) for side in strap_sides(inner, width)]
     outer = inner.grown(width)
     if params.kind == "n":
         layout.paint(tech.NWELL, outer.grown(nm(NWELL_MARGIN)))
