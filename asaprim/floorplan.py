@@ -92,15 +92,17 @@ class Trunks:
         layout.via("metal1", "metal2", x, centre)
         self.ends.setdefault(key, []).append(centre)
 
-    def paint(self, layout, tops=None):
-        """Paint every trunk from its lowest via to its highest, or up to tops[key] where given."""
+    def paint(self, layout, tops=None, span=None):
+        """Paint every trunk from its lowest via to its highest, or up to tops[key] where given; span (y0, y1)
+        widens every trunk to reach at least from y0 to y1."""
         tops = tops or {}
         trunks = {}
         for key, ys in self.ends.items():
             x = self.positions[key]
-            top = tops.get(key, max(ys) + TRUNK_END)
-            trunks[key] = layout.paint("metal2", Box(x - TRUNK_WIDTH // 2, min(ys) - TRUNK_END,
-                                                     x + TRUNK_WIDTH // 2, top))
+            bottom, top = min(ys) - TRUNK_END, tops.get(key, max(ys) + TRUNK_END)
+            if span is not None:
+                bottom, top = min(bottom, span[0]), max(top, span[1])
+            trunks[key] = layout.paint("metal2", Box(x - TRUNK_WIDTH // 2, bottom, x + TRUNK_WIDTH // 2, top))
         return trunks
 
 
