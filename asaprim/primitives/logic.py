@@ -26,6 +26,7 @@ LINE_PITCH = 800
 LINE_END = 300             # a line past its last via
 LINE_GAP = 800             # the supply rail's centre to the first line
 DROP_WIDTH = 140
+TAP_PITCH = 2000           # contacts along a tap strip: each adds nodes to the R+C extraction of the rail
 
 
 @dataclass(frozen=True)
@@ -229,15 +230,14 @@ def _tap_strip(layout, kind, x0, x1, y):
     """A tap strip centred on y from x0 to x1 with contacts, li and mcons to the rail over it."""
     layout.paint(tech.TAP[kind], Box(x0, y - TAP_HALF, x1, y + TAP_HALF))
     size = nm(tech.rule("licon"))
-    pitch = size + nm(tech.rule("mcon_space")) + 20
+    pitch = TAP_PITCH
     count = (x1 - x0 - 2 * 100 + pitch - size) // pitch
     first = snap(x0 + (x1 - x0 - count * pitch + pitch - size) // 2)
     for index in range(count):
         cx = first + index * pitch
         layout.paint(tech.TAP_CONTACT[kind], Box(cx, y - size // 2, cx + size, y + size // 2))
         layout.paint("mcon", Box(cx, y - size // 2, cx + size, y + size // 2))
-    layout.paint("locali", Box(first - 80, y - size // 2 - 20, first + (count - 1) * pitch + size + 80,
-                               y + size // 2 + 20))
+    layout.paint("locali", Box(x0, y - size // 2 - 20, x1, y + size // 2 + 20))
     return layout.paint("metal1", Box(x0, y - RAIL_HALF, x1, y + RAIL_HALF))
 
 
