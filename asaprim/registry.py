@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from .checks import LayoutError
 from .primitives.capacitor import CapArrayParams, capacitor_array
 from .primitives.guard import RingSampleParams, ring_sample
+from .primitives.logic import LogicParams, logic_block
 from .primitives.mos import MosStackParams, PairParams, cc_pair, mos_stack
 from .primitives.resistor import ResistorArrayParams, resistor_array
 from .primitives.switch import TristateParams, tristate_switch
@@ -29,6 +30,7 @@ PRIMITIVES = [
     Primitive("tristate", TristateParams, tristate_switch),
     Primitive("resarray", ResistorArrayParams, resistor_array),
     Primitive("caparray", CapArrayParams, capacitor_array),
+    Primitive("logic", LogicParams, logic_block),
 ]
 
 

@@ -4,6 +4,7 @@ characterisation benches are taken at."""
 from . import registry
 from .primitives.capacitor import CapArrayParams, split_columns, split_groups
 from .primitives.guard import RingSampleParams
+from .primitives.logic import Domain, Gate, LogicParams
 from .primitives.mos import MosStackParams, PairParams
 from .primitives.resistor import ResistorArrayParams
 from .primitives.switch import TristateParams
@@ -73,7 +74,30 @@ CAPACITOR_POINTS = [
     CapArrayParams("small", split_groups(SMALL_COLUMNS), SMALL_COLUMNS, unit=1.5, dummies=2, shield_layer="metal1"),
 ]
 
-POINTS = STACK_POINTS + PAIR_POINTS + RING_POINTS + TRISTATE_POINTS + RESISTOR_POINTS + CAPACITOR_POINTS
+# A set-reset latch with its select, as in a SAR slice, and a row of two supplies with every kind of gate, a
+# long-channel inverter, an inverter of three fingers and an nfet load.
+LATCH = (
+    Gate("nor", "select", ("A", "B"), "S"),
+    Gate("aoi21", "set", ("S", "D", "Q"), "QB"),
+    Gate("nor", "hold", ("R", "QB"), "Q"),
+    Gate("inv", "out", ("QB",), "Y", wn=1.0, wp=2.0),
+)
+MIXED_VDD = (
+    Gate("inv", "a", ("IN",), "X1", l=1.0),
+    Gate("nand", "b", ("X1", "E", "F"), "X2"),
+    Gate("ncap", "c", ("X2",), wn=1.0, l=2.0),
+)
+MIXED_VDDG = (
+    Gate("nor", "d", ("X2", "E", "F"), "X3"),
+    Gate("inv", "e", ("X3",), "OUT", wn=1.0, wp=2.0, fingers=3),
+)
+LOGIC_POINTS = [
+    LogicParams("logic_latch", (Domain("VDD", LATCH),), ("A", "B", "D", "R", "Y", "VDD", "VSS")),
+    LogicParams("logic_domains", (Domain("VDD", MIXED_VDD, "pfet_01v8_hvt"), Domain("VDDG", MIXED_VDDG)),
+                ("IN", "E", "F", "OUT", "VDD", "VDDG", "VSS")),
+]
+
+POINTS = STACK_POINTS + PAIR_POINTS + RING_POINTS + TRISTATE_POINTS + RESISTOR_POINTS + CAPACITOR_POINTS + LOGIC_POINTS
 
 
 def primitive_cells():
