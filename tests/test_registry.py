@@ -7,7 +7,8 @@ from asaprim.primitives.mos import MosStackParams, mos_stack
 from asaprim.sweep import POINTS, SWITCH_N
 from tsense.comparator import ComparatorParams
 
-PRIMITIVE_CLASSES = "MosStackParams, PairParams, RingSampleParams, TristateParams, ResistorArrayParams, CapArrayParams"
+PRIMITIVE_CLASSES = ("MosStackParams, PairParams, RingSampleParams, TristateParams, ResistorArrayParams, CapArrayParams, "
+                     "LogicParams")
 
 
 @pytest.mark.parametrize("params", [
