@@ -45,5 +45,7 @@ def test_gmin_of_1e_15_reads_the_leakage(leakage):
 def test_leakage_benches_set_gmin():
     template, values = bench_decks([bridge()])["bridge.sp"]
     assert ".option gmin=1e-15" in render(template, **values)
+    template, values = bench_decks([bridge()])["sar_leak.sp"]
+    assert ".option gmin=1e-15" in render(template, **values)
     template, values = library_decks()["tristate.sp"]
     assert ".option gmin=1e-15" in library_render(template, **values)

@@ -3,6 +3,7 @@
 from asaprim.benches import write_decks
 
 from .dnl_bench import dnl_deck
+from .sar_loop import leak_deck, loop_deck
 from .render import render
 
 DELAY_INPUTS = [2, 1, 0.3, 0.1, 0.01, 0.001]    # LSB from the threshold
@@ -37,6 +38,8 @@ def bench_decks(cells):
     probes = {net: bridge.probe(net) for net in ("RA", "RB", "PGA", "PGB", "NGA", "NGB")}
     decks["bridge.sp"] = (template, dict(values, probes=probes))
     decks["dnl.sp"] = dnl_deck()
+    decks["sar_loop.sp"] = loop_deck()
+    decks["sar_leak.sp"] = leak_deck()
     return decks
 
 

@@ -1,0 +1,106 @@
+SAR logic
+=========
+
+The ``sar`` cell holds the asynchronous successive-approximation logic of the sensor's ADC, the drivers of
+the 32 DAC bottom-plate halves, the comparator clock loop, the on-chip reset pulse, the drivers of the
+sampling and top-plate short gates, and the DONE gate. Nine identical bit slices and the loop run on
+VDDG, the gated supply. The reset pulse, the gate drivers and the DONE gate run on VDD, so they hold
+their outputs in sleep and while VDDG comes up.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 60
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - CLK
+     - in
+     - VDD
+     - low: reset, then sampling; rising edge: convert
+   * - ISO
+     - in
+     - VDD
+     - high holds DONE low (isolation from the power-gating sequencer)
+   * - RDY, OUTP, OUTN
+     - in
+     - VDDG
+     - the comparator's completion signal and its held decision
+   * - CMPCLK
+     - out
+     - VDDG
+     - the comparator's clock
+   * - SAMPLE, SAMPLEB
+     - out
+     - VDD
+     - sampling gates, on from the end of the reset pulse until CLK rises
+   * - SHORT, SHORTB
+     - out
+     - VDD
+     - top-plate short during the reset pulse; SHORT also resets the slices
+   * - DONE
+     - out
+     - VDD
+     - high once the ninth decision is in, only while CLK is high and ISO low
+   * - D8 to D0
+     - out
+     - VDDG
+     - the code, D8 being the first decision
+   * - P7H to N0L
+     - out
+     - VDDG
+     - the DAC halves, in the DAC's port order
+   * - VDD, VDDG, VSS
+     - supply
+     -
+     -
+
+Operation
+---------
+
+CLK falling starts the reset pulse. An inverter with a long nfet (8 um) discharges a node loaded by an
+nfet of 1 x 6.8 um, and the pulse lasts until that node crosses the threshold of a NAND with CLK low.
+During the pulse SHORT shorts the two top plates and clears every flag and token of the slices, which
+presets each DAC half (every H half at VDDG, every L half at VSS). After the pulse SAMPLE closes the
+sampling gates until CLK rises.
+
+CLK rising, once SAMPLEB has opened the sampling gates, raises CMPCLK. Each slice takes one decision:
+
+* its select G is high while the previous slice's token is set, its own token is clear and RDY is high;
+* on G the flag DP takes OUTP and the flag DN takes OUTN, each a set-reset latch with its set gate folded
+  into an AOI;
+* once RDY has fallen the slice's token T sets, which hands the select to the next slice.
+
+A flag moves one half on each side of the DAC bit that its decision sets. DP pulls the P side's H half
+to VSS and raises the N side's L half, DN raises the P side's L half and pulls the N side's H half down,
+so the top plates keep their common mode. Decision j sets DAC bit 7 - j and code bit D(8 - j). The
+ninth decision sets no DAC bit.
+
+The comparator is reset by CMPCLK falling once the buffered RDYB has fallen, so RDY stays high while the
+selected slice sets its flag. OUTP and OUTN reach the slices through two inverters and RDY through
+three, so RDYB arrives after the decision it selects. CMPCLK rises again two gates after RDYB has
+risen. After the ninth decision the last slice's DEC holds CMPCLK low and raises the raw done.
+
+DONE is a NOR of the inverted raw done, CLK inverted and ISO, on VDD. While CLK is low it cannot rise,
+whatever the VDDG logic does while VDDG comes up (review S2). ISO is for the sequencer of the power gate,
+which isolates the VDDG domain before the header opens (review A1). The code bits go to the memory
+without a gate of their own, since the memory's write enable held low isolates them there.
+
+Layout
+------
+
+The cell is one row of static CMOS gates (``asaprim/primitives/logic.py``): the VDD part at the left
+with high-Vt pfets and its own nwell, then the loop and the nine slices on VDDG. Each gate's nfets and
+pfets share their poly. A substrate tap runs under the VSS rail and an nwell tap under each supply rail.
+Every net between gates runs on a metal3 line over the row, reached by metal2 drops from the poly
+contacts and the output straps, and lines whose spans do not overlap share a height.
+
+We first drew the SAR with the rows of the MOS-stack primitive, where every net of a row has a metal1 bus
+across the whole row and a metal2 trunk over the block. Extracted with R and C, a net of that layout
+carried about 40 fF, and a decision took 6 to 12 times longer than on the schematic. The gate row
+brings a local net to 3 to 15 fF. The lines across all nine slices (RDYB, OUTPX, OUTNX, SHORT) carry 77
+to 94 fF and have drivers of two to four fingers.

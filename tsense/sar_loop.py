@@ -1,0 +1,96 @@
+"""The loop-time bench: its schedule, and the figures read from its table."""
+
+from pathlib import Path
+
+from asaprim.dnl import HALVES
+from asaprim.measure import MeasureError
+
+from .sar import BITS
+
+CODES = [f"d{bit}" for bit in range(BITS - 1, -1, -1)]
+COLUMNS = ["clk", "done", "cmpclk", "rdy", "vddg", "outp"] + CODES
+
+# The header stands in as 228 Ohm, a 22 um high-Vt pfet at ss, 1.62 V and -20 C (review R8), with 0.5 pF
+# on VDDG besides the domain's own. The switches are at the sampler's and the short's limits.
+LOOP = dict(vin_lsb=100.3, header_ohm=228, vddg_cap="0.5p", sample_ohm=3000, short_ohm=1000,
+            t_fall="2n", t_fall_end="2.05n", t_rise="42n", t_rise_end="42.05n", step="50p", stop="160n")
+T_RISE = 42.05e-9
+
+
+def leak_deck(gmin="1e-15"):
+    """The entry of the sleep-leakage deck for tsense.benches.DECKS."""
+    return "sar_leak.sp.j2", dict(gmin=gmin, codes=CODES, halves=HALVES)
+
+
+def loop_deck():
+    """The entry of the loop deck for tsense.benches.DECKS: (template, values)."""
+    saved = " ".join(f"v({net})" for net in CODES)
+    return "sar_loop.sp.j2", dict(LOOP, codes=CODES, halves=HALVES, saved=saved)
+
+
+def crossings(times, values, level):
+    """The times at which values cross level, each as (time, rising), interpolated."""
+    found = []
+    for index in range(1, len(values)):
+        low, high = values[index - 1], values[index]
+        if (low < level) != (high < level):
+            fraction = (level - low) / (high - low)
+            found.append((times[index - 1] + fraction * (times[index] - times[index - 1]), high > low))
+    return found
+
+
+def rising(times, values, level, after=0.0):
+    return [time for time, up in crossings(times, values, level) if up and time > after]
+
+
+def loop_figures(table, vdd):
+    """CLK rising to DONE rising, the mean decision time, and the spread of VDDG over the comparator clocks
+    that follow a DAC step (the second to the ninth), from the bench's columns (name -> list; the time column
+    is 'time'). The spread leaves out VDDG's steady drop across the header while the loop runs, which is
+    common to both sides of the DAC."""
+    for name in ["time"] + COLUMNS:
+        if name not in table or len(table[name]) != len(table["time"]) or len(table[name]) < 2:
+            raise MeasureError(f"sar_loop: column {name} is missing or short")
+    times = table["time"]
+    half = vdd / 2
+    start = rising(times, table["clk"], half)
+    if not start:
+        raise MeasureError("sar_loop: CLK never rises")
+    start = start[-1]
+    done = rising(times, table["done"], half, start)
+    if not done:
+        raise MeasureError("sar_loop: DONE never rises after CLK")
+    clocks = rising(times, table["cmpclk"], table["vddg"][0] / 2, start)
+    readies = rising(times, table["rdy"], table["vddg"][0] / 2, start)
+    clocks = [time for time in clocks if time < done[0]]
+    if len(clocks) != BITS or len(readies) < BITS:
+        raise MeasureError(f"sar_loop: {len(clocks)} comparator clocks and {len(readies)} ready edges before "
+                           f"DONE, not {BITS}")
+    vddg = [value_at(times, table["vddg"], time) for time in clocks[1:]]
+    error = max(vddg) - min(vddg)
+    return {"loop_ns": (done[0] - start) * 1e9, "vddg_error_mv": error * 1e3,
+            "decision_ns": (readies[BITS - 1] - start) * 1e9 / BITS}
+
+
+def value_at(times, values, time):
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            fraction = (time - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + fraction * (values[index] - values[index - 1])
+    raise MeasureError(f"sar_loop: no sample at {time:.4g} s")
+
+
+def read_table(path):
+    """A wrdata table of the bench's columns: time and value pairs, one pair a column."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    width = 2 * len(COLUMNS)
+    if not rows or any(len(row) != width for row in rows):
+        raise MeasureError(f"{path}: expected {width} numbers a line")
+    try:
+        numbers = [[float(word) for word in row] for row in rows]
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    table = {"time": [row[0] for row in numbers]}
+    for index, name in enumerate(COLUMNS):
+        table[name] = [row[2 * index + 1] for row in numbers]
+    return table

@@ -7,8 +7,9 @@ a GDS), so the two views cannot drift apart. Benches run in batch ngspice on the
 
 The first user of the library is a duty-cycled resistive-bridge temperature sensor with a 9-bit
 asynchronous SAR ADC at 1.8 V, built only from these primitives. Its first blocks, the StrongARM
-comparator, the resistive bridge with its rail drivers and the differential unit-capacitor DAC, are
-drawn and meet their rows in `signoff run`. The SAR logic, power gate and memory follow, so the
+comparator, the resistive bridge with its rail drivers, the differential unit-capacitor DAC, the SAR
+logic in a row of static CMOS gates and the sampling switches, are drawn and signed off in `signoff run`,
+the rows they do not meet yet listed. The power gate, the memory and the assemblies follow, so the
 sensor's configuration still ends `SIGNOFF OPEN`.
 
 | Path | Contents |
