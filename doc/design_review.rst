@@ -93,7 +93,13 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - VDDG droop after a DAC step is invisible to static DNL benches.
      - medium
      - VDDG error under 3 mV at the next decision; DAC delay set from the recovery at SS.
-     - Waits for the carry bench on the extracted ``adc``.
+     - The SAR's loop delay is built (``doc/sar.rst``). The ``sar_loop`` bench runs the extracted SAR,
+       comparator and DAC with VDDG through a 228 Ohm stand-in for the header and 0.5 pF. At the
+       comparator clocks that follow a DAC step VDDG spreads over 9.2 mV at ss, 120 C, 6.2 mV at 0 C
+       and 5.7 mV at -20 C (stretch row ``sar_vddg_spread``, at 2537f33), which also holds the steady
+       drop across the stand-in as the loop's current changes. The split halves make a VDDG error
+       common to both top plates to first order. The header is sized with the power gate, and the
+       carry bench on the extracted ``adc`` judges the differential error.
    * - R9
      - A short MSB cannot fail ``dnl_max``.
      - medium
@@ -138,9 +144,11 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - high
      - SAR DONE is blocked in VDD-domain logic while CLK is low, before the memory write, the port and
        the power-gating latch; the port's DONE is held on VDD through sleep until CLK falls.
-     - Holds for the plan, which gives CLK priority only in the power-gating latch. Waits for the SAR,
-       memory and power gate; the convert bench must also check that DONE stays low from CLK falling
-       to the ninth decision.
+     - Fixed in the SAR (``tsense/sar.py``): DONE is a NOR on VDD of the inverted raw done, CLK
+       inverted and ISO, so it cannot rise while CLK is low. The own row ``done_at_wakeup`` (bench
+       ``sar_wakeup``) counts DONE rising before the ninth decision, or not at all, from VDDG collapsed
+       or slid part way and several initial states of the flags and tokens. The memory write and the
+       power-gating latch take this DONE with the power gate and memory.
    * - S3
      - The energy bench can miss the VDDG recharge after a real sleep, since only leakage discharges
        VDDG between two conversions of one transient.
@@ -214,8 +222,12 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - high
      - An nfet clamp on VDDG after the memory enable closes, isolation gates held by the power-gating
        latch on every VDDG-to-VDD signal, and energy integrated until VDDG is under 0.1 V.
-     - Waits for the SAR (isolation gates) and the power gate (clamp); ``plan:cell:sar`` and
-       ``plan:cell:powergate`` in ``signoff/pending``.
+     - The SAR's part is built: its only VDDG-to-VDD signal, the raw done, enters the VDD domain
+       through the DONE gate, whose input ISO (from the power gate's sequencer) holds DONE low. The
+       code bits go to the memory, whose write enable held low isolates them (``plan:cell:memory``).
+       Asleep at tt, 27 C, with ISO high and VDDG at VSS the SAR draws 5.97 pA from VDD (own row
+       ``sar_sleep_leakage``, ``signoff sim signoff/tsense.toml sar_leak`` at 2537f33). The clamp
+       waits for the power gate (``plan:cell:powergate``).
    * - A2
      - The temperature and carry benches, as first planned, exceed the CI time on their own.
      - high

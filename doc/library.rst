@@ -41,6 +41,10 @@ checks are in ``asaprim/checks.py``.
      - ``CapArrayParams``
      - ``capacitor_array``
      - the groups other than the shield (B0H, B0L, ...), then T and the shield net
+   * - logic
+     - ``LogicParams``
+     - ``logic_block``
+     - the nets it names, each supply on its rail
 
 Adding a primitive takes a module with the two, one line in the registry and its points in
 ``asaprim/sweep.py``. ``signoff/primitives.toml`` lists the sweep's cells by name, and
@@ -126,6 +130,30 @@ may take the place of shield units in the middle rows of the outer shield column
 ``split_groups`` gives the groups of such a placement, upper halves first and the shield last. The
 two halves of a bit then have equal counts, and their centroids lie on the array's vertical centre
 line and mirror each other about its horizontal one.
+
+Gate row
+--------
+
+``LogicParams`` is a row of static CMOS gates in one or more supply domains, drawn left to right. A
+``Gate`` is an inverter (with parallel fingers), a NAND or NOR of two to four inputs, an AOI21
+(NOT(A.B + C)) or an nfet load on VSS, each with its own nfet and pfet widths and one length for both.
+A domain has its supply and its pfet device, so an always-on part can take high-Vt pfets.
+
+Each gate is drawn as a standard cell. Its nfets and pfets are column-aligned and share one poly strip
+an input, with the poly contact between the two diffusions. Every source and drain region is 0.6 um
+long, so its li strap keeps li.3 to the poly contacts beside it. Rail regions reach the tap strips on
+li, and the output's regions reach its pin on li, joined on metal1 where the nfet and pfet outputs lie
+in different columns. A p+ tap strip runs under the VSS rail and an n+ tap strip under each supply
+rail, contacted every 2 um. Each domain has its own nwell, 2.4 um of diffusion gap from the next.
+
+Input pins sit on the poly contacts and output pins 0.46 um above them. Every net with two or more pins,
+and every port, has a metal3 line over the row, reached from each pin by a metal2 drop and via2. Lines
+are packed by their spans, the longest lowest, and two nets share a height where their spans keep a
+line pitch apart. Ports are labelled on their lines, the supplies on their rails.
+
+Against the rows of the MOS-stack primitive, which give every net a metal1 bus across the row and a
+metal2 trunk over the block, this keeps a local net at a few fF (``doc/sar.rst``). The two sweep points
+are a set-reset latch with its select and a row of two supplies with every kind of gate.
 
 The library and its user
 ------------------------

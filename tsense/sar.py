@@ -28,7 +28,7 @@ class SarSizes:
     loop_l: float = 0.5                # the first inverter of the delayed RDY, which sets the low phase
     pulse_l: float = 8.0               # the slow inverter that sets the reset pulse
     pulse_cap_w: float = 1.0           # nfet load on its output
-    pulse_cap_l: float = 6.8
+    pulse_cap_l: float = 3.6
 
 
 def slice_gates(s, index):
