@@ -19,9 +19,9 @@ Sshort tp tn short 0 swshort
 Xsar clk iso rdy outp outn cmpclk sample sampleb short shortb done {{ codes | join(" ") }} {{ halves | join(" ") | lower }} vdd vddg vss sar
 Xcmp tp tn cmpclk outp outn rdy vddg vss comparator
 Xdac {{ halves | join(" ") | lower }} tp tn vss dac
-.save v(clk) v(done) v(cmpclk) v(rdy) v(vddg) v(outp) {{ saved }}
+.save v(clk) v(done) v(cmpclk) v(rdy) v(vddg) v(outp) {{ saved }} i(vdd)
 .control
 tran {{ step }} {{ stop }} 0 {{ step }}
-wrdata sar_loop.txt v(clk) v(done) v(cmpclk) v(rdy) v(vddg) v(outp) {{ saved }}
+wrdata sar_loop.txt v(clk) v(done) v(cmpclk) v(rdy) v(vddg) v(outp) {{ saved }} i(vdd)
 .endc
 .end

@@ -22,14 +22,20 @@ def table(clocks=BITS, done_at=60e-9, vddg=None):
         index = min(range(clocks + 1), key=lambda k: abs(time - (6e-9 + 5e-9 * k)))
         columns["vddg"].append(vddg[index])
         columns["outp"].append(0.0)
-        for name in COLUMNS[6:]:
+        for name in COLUMNS[6:-1]:
             columns[name].append(0.0)
+        columns["supply"].append(-1e-3 if 10e-9 <= time < 20e-9 else 0.0)
     return {"time": times, **columns}
 
 
 def test_crossings_interpolate_both_ways():
     found = crossings([0, 1, 2, 3], [0, 2, 2, 0], 1)
     assert found == [(0.5, True), (2.5, False)]
+
+
+def test_energy_is_the_supply_charge_from_clk_to_done():
+    assert loop_figures(table(), VDD)["energy_pj"] == pytest.approx(VDD * 1e-3 * 10e-9 * 1e12, rel=0.02)
+    assert loop_figures(table(done_at=15e-9 + 48e-9), VDD)["energy_pj"] == pytest.approx(18, rel=0.02)
 
 
 def test_loop_time_and_decision_time():

@@ -8,7 +8,7 @@ from asaprim.measure import MeasureError
 from .sar import BITS
 
 CODES = [f"d{bit}" for bit in range(BITS - 1, -1, -1)]
-COLUMNS = ["clk", "done", "cmpclk", "rdy", "vddg", "outp"] + CODES
+COLUMNS = ["clk", "done", "cmpclk", "rdy", "vddg", "outp"] + CODES + ["supply"]
 
 # The header stands in as 228 Ohm, a 22 um high-Vt pfet at ss, 1.62 V and -20 C (review R8), with 0.5 pF
 # on VDDG besides the domain's own. The switches are at the sampler's and the short's limits.
@@ -44,10 +44,10 @@ def rising(times, values, level, after=0.0):
 
 
 def loop_figures(table, vdd):
-    """CLK rising to DONE rising, the mean decision time, and the spread of VDDG over the comparator clocks
-    that follow a DAC step (the second to the ninth), from the bench's columns (name -> list; the time column
-    is 'time'). The spread leaves out VDDG's steady drop across the header while the loop runs, which is
-    common to both sides of the DAC."""
+    """CLK rising to DONE rising, the mean decision time, the spread of VDDG over the comparator clocks that
+    follow a DAC step (the second to the ninth), and the energy from VDD over the conversion, from the bench's
+    columns (name -> list; the time column is 'time'). The spread leaves out VDDG's steady drop across the
+    header while the loop runs, which is common to both sides of the DAC."""
     for name in ["time"] + COLUMNS:
         if name not in table or len(table[name]) != len(table["time"]) or len(table[name]) < 2:
             raise MeasureError(f"sar_loop: column {name} is missing or short")
@@ -69,7 +69,20 @@ def loop_figures(table, vdd):
     vddg = [value_at(times, table["vddg"], time) for time in clocks[1:]]
     error = max(vddg) - min(vddg)
     return {"loop_ns": (done[0] - start) * 1e9, "vddg_error_mv": error * 1e3,
-            "decision_ns": (readies[BITS - 1] - start) * 1e9 / BITS}
+            "decision_ns": (readies[BITS - 1] - start) * 1e9 / BITS,
+            "energy_pj": vdd * charge(times, table["supply"], start, done[0]) * 1e12}
+
+
+def charge(times, currents, start, stop):
+    """The charge drawn from the supply from start to stop, trapezoidal; ngspice gives a source's current
+    into its positive terminal, so a supply reads negative."""
+    total = 0.0
+    for index in range(1, len(times)):
+        low, high = max(times[index - 1], start), min(times[index], stop)
+        if high > low:
+            middle = (low + high) / 2
+            total -= (high - low) * value_at(times, currents, middle)
+    return total
 
 
 def value_at(times, values, time):
