@@ -104,3 +104,77 @@ across the whole row and a metal2 trunk over the block. Extracted with R and C, 
 carried about 40 fF, and a decision took 6 to 12 times longer than on the schematic. The gate row
 brings a local net to 3 to 15 fF. The lines across all nine slices (RDYB, OUTPX, OUTNX, SHORT) carry 77
 to 94 fF and have drivers of two to four fingers.
+
+Loop time
+---------
+
+The ``sar_loop`` bench converts one input (+100.3 LSB) with the extracted SAR, comparator and DAC. The
+bridge outputs are ideal sources behind switches of 3 kOhm (the sampling gates' limit) and the top-plate
+short behind 1 kOhm. VDDG is fed from VDD through 228 Ohm with 0.5 pF on it, which stands for the header
+of review R8 (22 um of high-Vt pfet at ss, 1.62 V, -20 C) until the power gate is drawn. The loop time is
+CLK rising to DONE rising.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop (ns)
+     - Decision (ns)
+     - VDDG spread (mV)
+   * - ss, 1.62 V, 120 C
+     - 57.0
+     - 5.88
+     - 9.2
+   * - ss, 1.62 V, 0 C
+     - 66.8
+     - 6.91
+     - 6.2
+   * - ss, 1.62 V, -20 C (crossing)
+     - 68.7
+     - 7.11
+     - 5.7
+   * - ff, 1.62 V, 120 C (crossing)
+     - 39.9
+     - 4.15
+     - 10.0
+
+The figures are from ``signoff sim signoff/tsense.toml sar_loop --corner ss --samples 0`` with ``--at
+temp=0`` and ``--at temp=-20``, and ``--corner ff --at temp=120 --at vdd=1.62``, at 2537f33. The decision
+time is CLK rising to the ninth RDY over nine.
+
+At ss, 120 C a decision takes 5.9 ns. The comparator's CLK to RDY is 1.7 to 3.1 ns of it, its RDY falls
+1.2 ns after its clock, CMPCLK falls 0.74 ns after RDY and rises 1.6 ns after RDY has fallen. The loop
+misses the plan's 45 ns at every ss point (``signoff/pending``), and stays inside the 70 ns that the
+conversion time leaves after 420 ns of CLK low and 10 ns of wake and sleep entry.
+
+The low phase must also last the comparator's reset, 1.18 ns at tt and 0.99 ns at ff on the duty-cycle
+study, which the delayed RDY (an inverter of 0.5 um length and one of minimum length) sets where the
+gates are fast. The same delay is longer than needed at ss, where the comparator's own RDY fall takes
+1.2 ns, so a delay that follows the comparator's reset rather than the gates would save about 0.5 ns a
+decision there.
+
+VDDG spread is the largest less the smallest VDDG at the comparator clocks that follow a DAC step. It
+holds the steady drop across the stand-in as the loop's current changes from decision to decision, and
+it is not the differential error of the DAC, since the split halves see VDDG on both sides alike.
+
+Sleep
+-----
+
+Asleep, CLK and ISO are high and the clamp holds VDDG at VSS. The VDD part then holds SAMPLE and SHORT
+low and SAMPLEB and SHORTB at VDD, and DONE low through ISO. The SAR draws 5.97 pA from VDD at tt, 27 C
+with gmin at 1e-15 (``signoff sim signoff/tsense.toml sar_leak --corner tt``, at 2537f33), against the
+own row's 20 pA.
+
+The cell is 5187 um2 (340 um by 15.3 um), from ``signoff run signoff/tsense.toml --only drc,lvs,pex`` at
+2537f33.
+
+Energy
+------
+
+From CLK rising to DONE the bench draws 18.5 pJ from VDD at tt (stretch row ``sar_conversion_energy``,
+``signoff sim signoff/tsense.toml sar_loop --corner tt`` at 2537f33). That holds the comparator's nine
+decisions with their clock (about 9.5 pJ on the duty-cycle study), the DAC switching, the SAR logic and
+the lines across the slices, and the header stand-in's share. The plan gave the comparator 5 pJ and
+the DAC, the logic and the drivers 3 pJ, so with the bridge's 15.6 pJ the conversion is past the 30 pJ
+energy row (``signoff/pending``). The lines across all nine slices (RDYB, OUTPX, OUTNX and SHORT, 77 to
+94 fF each) switch at every decision, and folding the row in two would about halve them.
