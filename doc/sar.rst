@@ -176,5 +176,6 @@ From CLK rising to DONE the bench draws 18.5 pJ from VDD at tt (stretch row ``sa
 decisions with their clock (about 9.5 pJ on the duty-cycle study), the DAC switching, the SAR logic and
 the lines across the slices, and the header stand-in's share. The plan gave the comparator 5 pJ and
 the DAC, the logic and the drivers 3 pJ, so with the bridge's 15.6 pJ the conversion is past the 30 pJ
-energy row (``signoff/pending``). The lines across all nine slices (RDYB, OUTPX, OUTNX and SHORT, 77 to
-94 fF each) switch at every decision, and folding the row in two would about halve them.
+energy row (``signoff/pending``). RDYB, 91 fF across all nine slices, falls and rises at every decision,
+and OUTPX and OUTNX, 77 fF each, at every change of decision. Folding the row in two would about halve
+these lines.
