@@ -172,10 +172,15 @@ Energy
 ------
 
 From CLK rising to DONE the bench draws 18.5 pJ from VDD at tt (stretch row ``sar_conversion_energy``,
-``signoff sim signoff/tsense.toml sar_loop --corner tt`` at 2537f33). That holds the comparator's nine
-decisions with their clock (about 9.5 pJ on the duty-cycle study), the DAC switching, the SAR logic and
-the lines across the slices, and the header stand-in's share. The plan gave the comparator 5 pJ and
-the DAC, the logic and the drivers 3 pJ, so with the bridge's 15.6 pJ the conversion is past the 30 pJ
-energy row (``signoff/pending``). RDYB, 91 fF across all nine slices, falls and rises at every decision,
-and OUTPX and OUTNX, 77 fF each, at every change of decision. Folding the row in two would about halve
-these lines.
+``signoff sim signoff/tsense.toml sar_loop --corner tt`` at 2537f33), the header stand-in's loss
+included. We split it once by a copy of that run's deck with a 0 V source in the comparator's supply:
+the comparator draws 7.47 pJ and the SAR with the DAC switching 11.05 pJ, of which the comparator's
+clock is about 1 pJ (114 fJ a decision on the duty-cycle study). The DAC halves take about 0.5 pJ by hand
+(each decision charges one half from VSS to VDDG, 42 fF for bit 7 and half that for each bit below, with
+their bottom-plate wiring), so the logic and its lines take nearly all the rest. The plan gave the
+comparator 5 pJ and the DAC, the logic and the drivers 3 pJ, so with the bridge's 15.6 pJ the conversion
+is past the 30 pJ energy row (``signoff/pending``). RDYB, 91 fF across all nine slices, falls and rises at every decision,
+and OUTPX and OUTNX, 77 fF each, at every change of decision. With the gates on them and their drivers
+that is about 0.45 pJ a decision for RDYB and 0.3 pJ for the outputs, some 7 pJ a conversion. Folding
+the row in two would about halve these lines, and a select that reaches only the active slice would
+take RDYB off the others.
