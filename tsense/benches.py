@@ -26,6 +26,7 @@ DECKS = {
     "delay.sp": ("delay.sp.j2", dict(t_first="0.5n", t_high="6n", period="8n", t_input="6.7n", t_step="6.75n",
                                     t_read="14.45n", t_decided="14.5n", t_stop="14.7n", steps=24,
                                     deltas=DELAY_INPUTS, c_load="5f", step="10p")),
+    "sampler.sp": ("sampler.sp.j2", dict(drop=0.01, span=0.2, span_step=0.005, load_frequency="1e6")),
 }
 
 
