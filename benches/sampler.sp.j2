@@ -1,4 +1,4 @@
-sampler: on-resistance of each sampling gate and of the top-plate short at mid-rail, {{ (drop * 1000) | round(1) }} mV across each, the sampling gates across the input range, and the load on each top plate in hold
+sampler: on-resistance of the sampling gates and the short at mid-rail, {{ (drop * 1000) | round(1) }} mV across each, and the top plates' load in hold
 .option klu
 Vdd vdd 0 {vdd}
 Vlow low 0 0
@@ -13,7 +13,7 @@ Xsample sp sn tp tn high low low high vdd 0 sampler
 Vhp hp 0 {vdd / 2 + {{ drop / 2 }}}
 Vhn hn 0 {vdd / 2 - {{ drop / 2 }}}
 Xshort hp hn hp hn low high high low vdd 0 sampler
-* sampling gates on again, both sides swept together from {{ span * 1000 }} mV below mid-rail to {{ span * 1000 }} mV above it
+* sampling gates on again, both sides swept from {{ span * 1000 }} mV below mid-rail to {{ span * 1000 }} mV above it
 Vmid mid 0 {vdd / 2}
 Vsweep swept mid 0
 Vwp wsp swept {{ drop / 2 }}
