@@ -50,18 +50,21 @@ def on_deck(vdd, temps):
 
 
 def sleep_deck(vdd):
-    lines = ["sampling gates off in sleep", ngspice.header("tt"), ".option gmin=1e-15", netlists(),
-             f"Vdd vdd 0 {vdd}"]
+    lines = ["sampling gates off in sleep", ngspice.header("tt"), ".option gmin=1e-15", netlists()]
     for tag in DEVICES:
         for where, bridge in SLEEPING_BRIDGE.items():
             name = f"{tag}_{where}"
-            lines += [f"Vs_{name} s_{name} 0 {bridge}", f"Vt_{name} t_{name} 0 0",
-                      f"X{name} s_{name} t_{name} t_{name} t_{name} 0 vdd 0 vdd vdd 0 sampler_{tag}"]
+            supply = f"vdd_{name}"
+            lines += [f"Vdd_{name} {supply} 0 {vdd}", f"Vs_{name} s_{name} 0 {bridge}", f"Vt_{name} t_{name} 0 0",
+                      f"X{name} s_{name} t_{name} t_{name} t_{name} 0 {supply} 0 {supply} {supply} 0 sampler_{tag}"]
     lines += [".control", "op"]
+    names = []
     for tag in DEVICES:
         for where in SLEEPING_BRIDGE:
             lines.append(f"let leak_{tag}_{where}_pa = 1e12 * abs(i(vt_{tag}_{where}))")
-    lines.append("print " + " ".join(f"leak_{tag}_{where}_pa" for tag in DEVICES for where in SLEEPING_BRIDGE))
+            lines.append(f"let supply_{tag}_{where}_pa = -1e12 * i(vdd_{tag}_{where})")
+            names += [f"leak_{tag}_{where}_pa", f"supply_{tag}_{where}_pa"]
+    lines.append("print " + " ".join(names))
     return "\n".join(lines + [".endc"])
 
 
@@ -87,4 +90,5 @@ def test_sleep_leakage_between_floating_nodes(tmp_path):
     leak = ngspice.values(ngspice.run(sleep_deck(1.8), tmp_path))
     print("tt 27 C, top plate at VSS: " + ", ".join(f"{name} {value:.1f} pA" for name, value in leak.items()))
     assert leak["leak_std_mid_pa"] < leak["leak_hvt_mid_pa"] + 10
+    assert leak["supply_std_mid_pa"] > 0.9 * leak["leak_std_mid_pa"]
     assert leak["leak_std_vdd_pa"] > 100 * leak["leak_hvt_vdd_pa"]
