@@ -111,8 +111,9 @@ Sleep state
 -----------
 
 In sleep both drivers are off and the bridge floats. In the sensor its outputs meet the off sampling
-switches, whose gate domain collapses in sleep, so the bridge can be pulled anywhere down to VSS. The
-bridge bench therefore sleeps each DIR three ways: with VP and VN open, with 10 GOhm from each to VSS,
+switches. Their gates are held off from VDD in sleep (``doc/sar.rst``), but the top plates behind them
+float and their junctions leak, so the bridge can be pulled anywhere down to VSS. The bridge bench
+therefore sleeps each DIR three ways: with VP and VN open, with 10 GOhm from each to VSS,
 and with both held at VSS. ``bridge_sleep_leakage`` is the worst of the six at 27 C, and
 ``bridge_sleep_conducting`` counts the switches with gate drive in all six.
 
