@@ -252,7 +252,13 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - medium
      - Sampling gates sized at SS from 0 C to 120 C and at the cold crossing, and CLK low of at least
        420 ns.
-     - Waits for the SAR and the sampling switches (``plan:cell:sar``).
+     - Fixed in the sampler (``tsense/sampler.py``): each sampling gate is 4 x 7 um of nfet_01v8 and of
+       pfet_01v8, and the own row ``sampler_ron`` holds it under 3 kOhm at ss from 0 C to 120 C: 1915 Ohm
+       at 0 C and 557 Ohm at 120 C, 2637 Ohm at the cold crossing (``signoff sim signoff/tsense.toml
+       sampler`` at 54ef9ed). The resistance peaks about 100 mV above mid-rail (8.7 kOhm at 0 C, stretch
+       row ``sampler_ron_span``), which the convert bench behind ``bridge_settling`` will see. CLK low
+       of at least 420 ns is for the convert bench; the reset pulse within it is 5 to 20 ns by the own
+       row ``reset_pulse_ns``.
    * - C1
      - The first comparator layout took 3.0 times the schematic's energy per decision (910 fJ against
        307 fJ at tt) and left no margin to the 30 pJ row.

@@ -11,8 +11,8 @@ CODES = [f"d{bit}" for bit in range(BITS - 1, -1, -1)]
 COLUMNS = ["clk", "done", "cmpclk", "rdy", "vddg", "outp"] + CODES + ["supply"]
 
 # The header stands in as 228 Ohm, a 22 um high-Vt pfet at ss, 1.62 V and -20 C (review R8), with 0.5 pF
-# on VDDG besides the domain's own. The switches are at the sampler's and the short's limits.
-LOOP = dict(vin_lsb=100.3, header_ohm=228, vddg_cap="0.5p", sample_ohm=3000, short_ohm=1000,
+# on VDDG besides the domain's own.
+LOOP = dict(vin_lsb=100.3, header_ohm=228, vddg_cap="0.5p",
             t_fall="2n", t_fall_end="2.05n", t_rise="42n", t_rise_end="42.05n", step="50p", stop="160n")
 T_RISE = 42.05e-9
 
