@@ -94,9 +94,9 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - medium
      - VDDG error under 3 mV at the next decision; DAC delay set from the recovery at SS.
      - The SAR's loop delay is built (``doc/sar.rst``). The ``sar_loop`` bench runs the extracted SAR,
-       comparator and DAC with VDDG through a 228 Ohm stand-in for the header and 0.5 pF. At the
-       comparator clocks that follow a DAC step VDDG spreads over 9.2 mV at ss, 120 C, 6.2 mV at 0 C
-       and 5.7 mV at -20 C (stretch row ``sar_vddg_spread``, at 2537f33), which also holds the steady
+       comparator, DAC and sampler with VDDG through a 228 Ohm stand-in for the header and 0.5 pF. At the
+       comparator clocks that follow a DAC step VDDG spreads over 6.5 mV at ss, 120 C, 6.4 mV at 0 C
+       and 5.6 mV at -20 C (stretch row ``sar_vddg_spread``, at 15edd64), which also holds the steady
        drop across the stand-in as the loop's current changes. The split halves make a VDDG error
        common to both top plates to first order. The header is sized with the power gate, and the
        carry bench on the extracted ``adc`` judges the differential error.

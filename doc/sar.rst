@@ -108,11 +108,11 @@ to 94 fF and have drivers of two to four fingers.
 Loop time
 ---------
 
-The ``sar_loop`` bench converts one input (+100.3 LSB) with the extracted SAR, comparator and DAC. The
-bridge outputs are ideal sources behind switches of 3 kOhm (the sampling gates' limit) and the top-plate
-short behind 1 kOhm. VDDG is fed from VDD through 228 Ohm with 0.5 pF on it, which stands for the header
-of review R8 (22 um of high-Vt pfet at ss, 1.62 V, -20 C) until the power gate is drawn. The loop time is
-CLK rising to DONE rising.
+The ``sar_loop`` bench converts one input (+100.3 LSB) with the extracted SAR, comparator, DAC and
+sampling switches, the bridge outputs being ideal sources. VDDG is fed from VDD through 228 Ohm with
+0.5 pF on it, which stands for the header of review R8 (22 um of high-Vt pfet at ss, 1.62 V, -20 C)
+until the power gate is drawn. The loop time is CLK rising to DONE rising, and the decision time CLK
+rising to the ninth RDY over nine.
 
 .. list-table::
    :header-rows: 1
@@ -122,30 +122,36 @@ CLK rising to DONE rising.
      - Decision (ns)
      - VDDG spread (mV)
    * - ss, 1.62 V, 120 C
-     - 57.0
-     - 5.88
-     - 9.2
+     - 55.5
+     - 5.73
+     - 6.5
    * - ss, 1.62 V, 0 C
-     - 66.8
-     - 6.91
-     - 6.2
+     - 67.9
+     - 7.04
+     - 6.4
    * - ss, 1.62 V, -20 C (crossing)
-     - 68.7
-     - 7.11
-     - 5.7
+     - 71.2
+     - 7.40
+     - 5.6
    * - ff, 1.62 V, 120 C (crossing)
-     - 39.9
-     - 4.15
-     - 10.0
+     - 40.5
+     - 4.21
+     - 10.1
+   * - tt, 1.8 V, 27 C
+     - 38.9
+     - 4.01
+     - 12.6
 
-The figures are from ``signoff sim signoff/tsense.toml sar_loop --corner ss --samples 0`` with ``--at
-temp=0`` and ``--at temp=-20``, and ``--corner ff --at temp=120 --at vdd=1.62``, at 2537f33. The decision
-time is CLK rising to the ninth RDY over nine.
+The figures are from ``signoff sim signoff/tsense.toml sar_loop --samples 0`` with ``--corner ss --at
+temp=120``, ``--at temp=0`` and ``--at temp=-20``, ``--corner ff --at temp=120 --at vdd=1.62`` and
+``--corner tt --at temp=27``, at 15edd64.
 
-At ss, 120 C a decision takes 5.9 ns. The comparator's CLK to RDY is 1.7 to 3.1 ns of it, its RDY falls
-1.2 ns after its clock, CMPCLK falls 0.74 ns after RDY and rises 1.6 ns after RDY has fallen. The loop
-misses the plan's 45 ns at every ss point (``signoff/pending``), and stays inside the 70 ns that the
-conversion time leaves after 420 ns of CLK low and 10 ns of wake and sleep entry.
+At ss, 120 C a decision takes about 5.8 ns. In the run with ideal switches at 2537f33 the comparator's
+CLK to RDY was 1.7 to 3.1 ns of it, its RDY fell 1.2 ns after its clock, and CMPCLK fell 0.74 ns after
+RDY and rose 1.6 ns after RDY had fallen. The loop misses the plan's 45 ns at every ss point
+(``signoff/pending``). From 0 C to 120 C it stays inside the 70 ns that the conversion time leaves
+after 420 ns of CLK low and 10 ns of wake and sleep entry, and at the cold crossing it is 1.2 ns past
+it, where the conversion time has no row.
 
 The low phase must also last the comparator's reset, 1.18 ns at tt and 0.99 ns at ff on the duty-cycle
 study, which the delayed RDY (an inverter of 0.5 um length and one of minimum length) sets where the
@@ -171,9 +177,9 @@ The cell is 5187 um2 (340 um by 15.3 um), from ``signoff run signoff/tsense.toml
 Energy
 ------
 
-From CLK rising to DONE the bench draws 18.5 pJ from VDD at tt (stretch row ``sar_conversion_energy``,
-``signoff sim signoff/tsense.toml sar_loop --corner tt`` at 2537f33), the header stand-in's loss
-included. We split it once by a copy of that run's deck with a 0 V source in the comparator's supply:
+From CLK rising to DONE the bench draws 18.2 pJ from VDD at tt with the sampler (stretch row
+``sar_conversion_energy``, at 15edd64) and drew 18.5 pJ with ideal switches at 2537f33, the header
+stand-in's loss included. We split the run at 2537f33 once by a copy of its deck with a 0 V source in the comparator's supply:
 the comparator draws 7.47 pJ and the SAR with the DAC switching 11.05 pJ, of which the comparator's
 clock is about 1 pJ (114 fJ a decision on the duty-cycle study). The DAC halves take about 0.5 pJ by hand
 (each decision charges one half from VSS to VDDG, 42 fF for bit 7 and half that for each bit below, with
