@@ -1,9 +1,11 @@
 """Bench decks rendered from the templates in benches/, with the settings that signoff runs them at."""
 
 from asaprim.benches import write_decks
+from asaprim.dnl import HALVES
 
 from .dnl_bench import dnl_deck
 from .render import render
+from .sar import PORTS as SAR_PORTS
 
 DELAY_INPUTS = [2, 1, 0.3, 0.1, 0.01, 0.001]    # LSB from the threshold
 
@@ -29,6 +31,77 @@ DECKS = {
 }
 
 
+# SAR FUNCTION BENCHES
+SAR_CODES = [0, 0x1FF, 0x155, 0x0AA, 256, 128, 64, 32, 16, 8, 4, 2, 1]
+OVERRANGE = 128                 # LSB past the full scale at which codes 0 and 511 are converted
+SAR_EDGE = 0.1                  # ns, CLK and input edges
+SAR_FIRST = 1                   # ns, CLK falling for the first conversion
+
+# CLK low covers the extracted reset pulse at ss (25.7 ns from CLK falling plus 1 ns of delay) with 8 ns to
+# spare, and the loop ends within SAR_LOOP of CLK rising (DONE at 43 ns at ss). Between two conversions CLK
+# stays high for longer, because the pulse generator's slow node recharges only while CLK is high: at ss the
+# next pulse is 11.1 ns after 50 ns high, 22.8 ns after 100 ns and the full 25.6 ns after 200 ns.
+SAR_LOW = 35                    # ns
+SAR_LOOP = 50                   # ns
+SAR_HIGH = 200                  # ns
+SAR_STEP = "2n"
+
+# The stand-in decides 0.6 ns after CMPCLK rises and raises RDY at 1 ns, which is under the comparator's
+# 1.32 ns at ff with 2 LSB of input and leaves RDY 0.4 ns behind the outputs, close to the least measured
+# (379 ps at ff), so the SAR's own delays set the pace of the loop.
+STAND_IN = dict(output_delay="0.6n", ready_delay="1n", reset_delay="0.3n")
+
+SAR_VECTORS = (["clk", "short", "rdy", "outp", "done"] + [f"d{bit}" for bit in range(8, -1, -1)]
+               + [half.lower() for half in HALVES])
+
+# WAKE-UP CASES
+# Sleep levels of VDDG in V and the level of a set latch node there. At 0 V a set node starts at 0.4 V: once
+# VDDG is clamped a high node drains through its own pfet only until that pfet, whose gate is low, turns off.
+WAKE_LEVELS = [("v0", 0.0, 0.4), ("v0p6", 0.6, 0.6), ("v1p0", 1.0, 1.0)]
+
+# Latch states as masks over slices 0 to 8 of the flags DP and DN and the token T; "last" sets both flags
+# of slice 8, which raises the raw DONE.
+WAKE_STATES = [("set", 0x1FF, 0x1FF, 0x1FF), ("clear", 0, 0, 0), ("alternating", 0x155, 0x0AA, 0x155),
+               ("last", 0x100, 0x100, 0)]
+WAKE_CASES = [dict(name=f"{level}_{state}", sleep=sleep, high=high, dp=dp, dn=dn, t=token)
+              for level, sleep, high in WAKE_LEVELS for state, dp, dn, token in WAKE_STATES]
+WAKE_CODE = 0x155
+WAKE_SLEEP = 2                  # ns of sleep before CLK falls
+WAKE_RAMP = 4                   # ns, VDDG from its sleep level to vdd after CLK falls
+WAKE_RELEASE = 1                # ns from CLK falling to ISO falling
+WAKE_VECTORS = ["clk", "rdy", "done"]
+
+
+def sar_input(code):
+    """Input in LSB from mid-scale: the centre of the code, or past the full scale for codes 0 and 511."""
+    if code == 0:
+        return -256 - OVERRANGE
+    if code == 0x1FF:
+        return 256 + OVERRANGE
+    return code - 255.5
+
+
+def sar_schedule():
+    """(CLK falling, CLK rising, input in LSB) of each conversion of the sar bench, in ns."""
+    period = SAR_LOW + SAR_HIGH
+    return [(SAR_FIRST + index * period, SAR_FIRST + index * period + SAR_LOW, sar_input(code))
+            for index, code in enumerate(SAR_CODES)]
+
+
+def sar_decks():
+    """The entries of the two SAR function decks for DECKS: (template, values)."""
+    ports = [port.lower() for port in SAR_PORTS]
+    schedule = sar_schedule()
+    conversions = dict(ports=ports, schedule=schedule, edge=SAR_EDGE, ramp=WAKE_RAMP, step=SAR_STEP, vectors=SAR_VECTORS,
+                       stop=schedule[-1][1] + SAR_LOOP, **STAND_IN)
+    fall = WAKE_SLEEP
+    rise = fall + SAR_LOW
+    wakeup = dict(ports=ports, cases=WAKE_CASES, fall=fall, rise=rise, ramp=WAKE_RAMP,
+                  release=fall + WAKE_RELEASE, edge=SAR_EDGE, input=sar_input(WAKE_CODE), step=SAR_STEP,
+                  stop=rise + SAR_LOOP, vectors=WAKE_VECTORS, **STAND_IN)
+    return {"sar.sp": ("sar.sp.j2", conversions), "sar_wakeup.sp": ("sar_wakeup.sp.j2", wakeup)}
+
+
 def bench_decks(cells):
     """The decks, with the nets that the bridge bench reads taken from the names that the bridge exports."""
     bridge = {cell.name: cell for cell in cells}["bridge"]
@@ -37,6 +110,7 @@ def bench_decks(cells):
     probes = {net: bridge.probe(net) for net in ("RA", "RB", "PGA", "PGB", "NGA", "NGB")}
     decks["bridge.sp"] = (template, dict(values, probes=probes))
     decks["dnl.sp"] = dnl_deck()
+    decks.update(sar_decks())
     return decks
 
 
