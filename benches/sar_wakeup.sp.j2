@@ -16,12 +16,9 @@ Xdut {{ ports | join(" ") }} sar
 * CMPCLK is held low at the operating point only: with VDDG part way and the slices clear, the loop through
 * the stand-in is a ring that has no DC solution.
 .ic v(cmpclk)=0
-.ic{% for index in range(9) %} v(xdut.dp{{ index }})={high*bit(dp, {{ index }})}{% endfor %}
-
-.ic{% for index in range(9) %} v(xdut.dn{{ index }})={high*bit(dn, {{ index }})}{% endfor %}
-
-.ic{% for index in range(9) %} v(xdut.t{{ index }})={high*bit(token, {{ index }})}{% endfor %}
-
+{% for net, mask, index in latches %}
+.ic v(xdut.{{ net }})={high*bit({{ mask }}, {{ index }})}
+{% endfor %}
 {{ sar.dac() }}
 {{ sar.stand_in(output_delay, ready_delay, reset_delay) }}
 .save{% for name in vectors %} v({{ name }}){% endfor %}

@@ -88,29 +88,34 @@ def sar_schedule():
             for index, code in enumerate(SAR_CODES)]
 
 
-def sar_decks():
-    """The entries of the two SAR function decks for DECKS: (template, values)."""
+def sar_decks(cell):
+    """The entries of the two SAR function decks: (template, values), with the latch nodes that the wake-up
+    cases set taken from the probes that the cell exports."""
     ports = [port.lower() for port in SAR_PORTS]
+    latches = [(cell.probe(f"{net}{index}").lower(), mask, index)
+               for net, mask in (("DP", "dp"), ("DN", "dn"), ("T", "token")) for index in range(9)]
     schedule = sar_schedule()
     conversions = dict(ports=ports, schedule=schedule, edge=SAR_EDGE, ramp=WAKE_RAMP, step=SAR_STEP, vectors=SAR_VECTORS,
                        stop=schedule[-1][1] + SAR_LOOP, **STAND_IN)
     fall = WAKE_SLEEP
     rise = fall + SAR_LOW
-    wakeup = dict(ports=ports, cases=WAKE_CASES, fall=fall, rise=rise, ramp=WAKE_RAMP,
+    wakeup = dict(ports=ports, latches=latches, cases=WAKE_CASES, fall=fall, rise=rise, ramp=WAKE_RAMP,
                   release=fall + WAKE_RELEASE, edge=SAR_EDGE, input=sar_input(WAKE_CODE), step=SAR_STEP,
                   stop=rise + SAR_LOOP, vectors=WAKE_VECTORS, **STAND_IN)
     return {"sar.sp": ("sar.sp.j2", conversions), "sar_wakeup.sp": ("sar_wakeup.sp.j2", wakeup)}
 
 
 def bench_decks(cells):
-    """The decks, with the nets that the bridge bench reads taken from the names that the bridge exports."""
-    bridge = {cell.name: cell for cell in cells}["bridge"]
+    """The decks, with the inner nets that the bridge and SAR benches reach taken from the names that those cells
+    export."""
+    named = {cell.name: cell for cell in cells}
+    bridge = named["bridge"]
     decks = dict(DECKS)
     template, values = decks["bridge.sp"]
     probes = {net: bridge.probe(net) for net in ("RA", "RB", "PGA", "PGB", "NGA", "NGB")}
     decks["bridge.sp"] = (template, dict(values, probes=probes))
     decks["dnl.sp"] = dnl_deck()
-    decks.update(sar_decks())
+    decks.update(sar_decks(named["sar"]))
     return decks
 
 
