@@ -7,6 +7,7 @@ from asaprim.benches import bench_decks as library_decks
 from asaprim.render import render as library_render
 from tsense.benches import bench_decks
 from tsense.bridge import bridge
+from tsense.sar import sar
 from tsense.render import render
 
 DECK = """sleeping bridge held at VSS, gmin {gmin}
@@ -43,9 +44,9 @@ def test_gmin_of_1e_15_reads_the_leakage(leakage):
 
 
 def test_leakage_benches_set_gmin():
-    template, values = bench_decks([bridge()])["bridge.sp"]
+    template, values = bench_decks([bridge(), sar()])["bridge.sp"]
     assert ".option gmin=1e-15" in render(template, **values)
-    template, values = bench_decks([bridge()])["sar_leak.sp"]
+    template, values = bench_decks([bridge(), sar()])["sar_leak.sp"]
     assert ".option gmin=1e-15" in render(template, **values)
     template, values = library_decks()["tristate.sp"]
     assert ".option gmin=1e-15" in library_render(template, **values)

@@ -7,6 +7,7 @@ from tsense.benches import bench_decks
 from tsense.bridge import bridge
 from tsense.render import render
 from tsense.sizing import PRIMITIVE_POINTS
+from tsense.sar import sar
 
 PROBES = {"RA": "RA", "RB": "RB", "PGA": "XDA_PG", "NGA": "XDA_NG", "PGB": "XDB_PG", "NGB": "XDB_NG"}
 
@@ -59,7 +60,7 @@ def test_bridge_probe_is_a_net_of_its_netlist(bridge_cell, probe, name):
 
 
 def test_bridge_bench_reads_the_exported_names(bridge_cell):
-    template, values = bench_decks([bridge_cell])["bridge.sp"]
+    template, values = bench_decks([bridge_cell, sar()])["bridge.sp"]
     deck = render(template, **values)
 
     assert set(re.findall(r"v\(x\w+\.(\w+)\)", deck)) == set(PROBES.values())
