@@ -76,13 +76,14 @@ def test_a_garbled_or_empty_table_fails(tmp_path):
     good = " ".join(["1e-9 0.5"] * len(COLUMNS))
     path = tmp_path / "sar_loop.txt"
     path.write_text(good + "\n" + good.replace("0.5", "nan?", 1) + "\n")
-    with pytest.raises(MeasureError, match="nan"):
+    with pytest.raises(MeasureError, match="not a number"):
         read_table(path)
     path.write_text(good + "\n" + " ".join(["1e-9 0.5"] * (len(COLUMNS) - 1)) + "\n")
-    with pytest.raises(MeasureError, match="numbers a line"):
+    with pytest.raises(MeasureError, match="columns, expected"):
         read_table(path)
     path.write_text("")
     with pytest.raises(MeasureError):
         read_table(path)
-    path.write_text(good + "\n")
-    assert read_table(path)["outp"] == [0.5]
+    later = " ".join(["2e-9 0.7"] * len(COLUMNS))
+    path.write_text(good + "\n" + later + "\n")
+    assert read_table(path)["outp"] == [0.5, 0.7]

@@ -1,9 +1,7 @@
 """The loop-time bench: its schedule, and the figures read from its table."""
 
-from pathlib import Path
-
 from asaprim.dnl import HALVES
-from asaprim.measure import MeasureError
+from asaprim.measure import MeasureError, read_wrdata
 
 from .sar import BITS
 
@@ -93,17 +91,8 @@ def value_at(times, values, time):
     raise MeasureError(f"sar_loop: no sample at {time:.4g} s")
 
 
+
 def read_table(path):
-    """A wrdata table of the bench's columns: time and value pairs, one pair a column."""
-    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    width = 2 * len(COLUMNS)
-    if not rows or any(len(row) != width for row in rows):
-        raise MeasureError(f"{path}: expected {width} numbers a line")
-    try:
-        numbers = [[float(word) for word in row] for row in rows]
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    table = {"time": [row[0] for row in numbers]}
-    for index, name in enumerate(COLUMNS):
-        table[name] = [row[2 * index + 1] for row in numbers]
-    return table
+    """The bench's wrdata table as columns: 'time', then one a name of COLUMNS."""
+    time, values = read_wrdata(path, len(COLUMNS))
+    return {"time": time, **dict(zip(COLUMNS, values))}
