@@ -25,7 +25,6 @@ class SarSizes:
     clock_fingers: int = 2             # CMPCLK into the comparator
     gate_n: float = 1.0                # sampling and short gates
     gate_p: float = 2.0
-    loop_l: float = 0.5                # the first inverter of the delayed RDY, which sets the low phase
     pulse_l: float = 8.0               # the slow inverter that sets the reset pulse
     pulse_cap_w: float = 1.0           # nfet load on its output
     pulse_cap_l: float = 3.6
@@ -62,11 +61,11 @@ def slice_gates(s, index):
 
 
 def loop_gates(s):
-    """The comparator clock on VDDG: high while converting, low from RDY until a delayed RDY has fallen, and
-    held low once the last slice has decided. OUTP, OUTN and RDY are buffered onto the lines across the slices,
-    RDY through one stage more, so that RDYB reaches a slice after the outputs. The clock falls three gates
-    after RDY and the comparator's RDY three more after that, which holds RDYB low at the slices long enough
-    for the selected one to set its flag."""
+    """The comparator clock on VDDG: high while converting, low from RDY until RDY has fallen again and three
+    gates more, and held low once the last slice has decided. OUTP, OUTN and RDY are buffered onto the lines
+    across the slices, RDY through one stage more, so that RDYB reaches a slice after the outputs. The clock
+    falls only once RDYB has fallen at the loop, so RDYB stays low at the slices for the whole round trip
+    whatever the comparator's own reset delay, long enough for the selected slice to set its flag."""
     logic = dict(wn=s.logic_n, wp=s.logic_p)
     line = dict(wn=s.driver_n, wp=s.driver_p, fingers=s.output_fingers)
     return (
@@ -77,9 +76,10 @@ def loop_gates(s):
         Gate("inv", "rda", ("RDY",), "RDA", **logic),
         Gate("inv", "rdm", ("RDA",), "RDM", **logic),
         Gate("inv", "rdyb", ("RDM",), "RDYB", wn=s.driver_n, wp=s.driver_p, fingers=s.ready_fingers),
-        Gate("inv", "rds", ("RDY",), "RDS", wn=s.logic_n, wp=s.logic_p, l=s.loop_l),
+        Gate("inv", "rdyf", ("RDYB",), "RDYF", **logic),
+        Gate("inv", "rds", ("RDYF",), "RDS", **logic),
         Gate("inv", "rdd", ("RDS",), "RDYD", **logic),
-        Gate("nor", "idle", ("RDY", "RDYD"), "IDLE", **logic),
+        Gate("nor", "idle", ("RDYF", "RDYD"), "IDLE", **logic),
         Gate("nand", "runb", ("CLK", "SAMPLEB"), "RUNB", **logic),
         Gate("nor", "go", ("RUNB", f"DEC{BITS - 1}"), "GO", **logic),
         Gate("nand", "clkb", ("IDLE", "GO"), "CMPCLKB", **logic),
