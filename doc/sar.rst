@@ -177,9 +177,10 @@ The cell is 5187 um2 (340 um by 15.3 um), from ``signoff run signoff/tsense.toml
 Energy
 ------
 
-From CLK rising to DONE the bench draws 18.2 pJ from VDD at tt with the sampler (stretch row
-``sar_conversion_energy``, at 15edd64) and drew 18.5 pJ with ideal switches at 2537f33, the header
-stand-in's loss included. We split the run at 2537f33 once by a copy of its deck with a 0 V source in the comparator's supply:
+From CLK rising to DONE the bench draws 18.2 pJ from VDD at tt with the sampler (``signoff sim
+signoff/tsense.toml sar_loop --corner tt --at temp=27``, printed as ``energy_pj``, at 15edd64) and drew
+18.5 pJ with ideal switches at 2537f33, the header stand-in's loss included. CI runs the bench at ss
+only, for its time. We split the run at 2537f33 once by a copy of its deck with a 0 V source in the comparator's supply:
 the comparator draws 7.47 pJ and the SAR with the DAC switching 11.05 pJ, of which the comparator's
 clock is about 1 pJ (114 fJ a decision on the duty-cycle study). The DAC halves take about 0.5 pJ by hand
 (each decision charges one half from VSS to VDDG, 42 fF for bit 7 and half that for each bit below, with

@@ -2,7 +2,7 @@
 
 import re
 
-from tsense.benches import (SAR_CODES, SAR_HIGH, SAR_LOW, SAR_VECTORS, WAKE_CASES, WAKE_VECTORS, sar_decks,
+from tsense.benches import (SAR_CODES, SAR_HIGH, SAR_LOW, SAR_VECTORS, WAKE_CASES, WAKE_PAIRS, WAKE_VECTORS, sar_decks,
                             sar_input, sar_schedule)
 from tsense.render import render
 from tsense.sar import PORTS, sar
@@ -47,7 +47,7 @@ def test_every_latch_node_of_the_wake_up_is_a_probe_of_the_cell():
 
 def test_the_wake_up_cases_are_fixed_and_each_runs_once():
     names = [case["name"] for case in WAKE_CASES]
-    assert len(names) == 12 and len(set(names)) == len(names)
+    assert names == [f"{level}_{state}" for level, state in WAKE_PAIRS] and len(set(names)) == len(names)
     for case in WAKE_CASES:
         assert all(0 <= case[mask] < 2 ** 9 for mask in ("dp", "dn", "t"))
         assert case["high"] >= case["sleep"]
