@@ -69,12 +69,12 @@ def loop_gates(s):
     logic = dict(wn=s.logic_n, wp=s.logic_p)
     line = dict(wn=s.driver_n, wp=s.driver_p, fingers=s.output_fingers)
     return (
-        Gate("inv", "opa", ("OUTP",), "OPA", **logic),
+        Gate("inv", "opa", ("OUTP",), "OPA", wn=2 * s.logic_n, wp=2 * s.logic_p),
         Gate("inv", "opx", ("OPA",), "OUTPX", **line),
-        Gate("inv", "ona", ("OUTN",), "ONA", **logic),
+        Gate("inv", "ona", ("OUTN",), "ONA", wn=2 * s.logic_n, wp=2 * s.logic_p),
         Gate("inv", "onx", ("ONA",), "OUTNX", **line),
         Gate("inv", "rda", ("RDY",), "RDA", **logic),
-        Gate("inv", "rdm", ("RDA",), "RDM", **logic),
+        Gate("inv", "rdm", ("RDA",), "RDM", wn=s.driver_n, wp=s.driver_p),
         Gate("inv", "rdyb", ("RDM",), "RDYB", wn=s.driver_n, wp=s.driver_p, fingers=s.ready_fingers),
         Gate("inv", "rdyf", ("RDYB",), "RDYF", **logic),
         Gate("inv", "rds", ("RDYF",), "RDS", **logic),
@@ -82,7 +82,7 @@ def loop_gates(s):
         Gate("nor", "idle", ("RDYF", "RDYD"), "IDLE", **logic),
         Gate("nand", "runb", ("CLK", "SAMPLEB"), "RUNB", **logic),
         Gate("nor", "go", ("RUNB", f"DEC{BITS - 1}"), "GO", **logic),
-        Gate("nand", "clkb", ("IDLE", "GO"), "CMPCLKB", **logic),
+        Gate("nand", "clkb", ("IDLE", "GO"), "CMPCLKB", wn=2 * s.logic_n, wp=2 * s.logic_p),
         Gate("inv", "clk", ("CMPCLKB",), "CMPCLK", wn=s.driver_n, wp=s.driver_p, fingers=s.clock_fingers),
         Gate("inv", "doneb", (f"DEC{BITS - 1}",), "DONERB", **logic),
     )
