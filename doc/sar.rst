@@ -82,8 +82,11 @@ ninth decision sets no DAC bit.
 
 The comparator is reset by CMPCLK falling once the buffered RDYB has fallen, so RDY stays high while the
 selected slice sets its flag. OUTP and OUTN reach the slices through two inverters and RDY through
-three, so RDYB arrives after the decision it selects. CMPCLK rises again two gates after RDYB has
-risen. After the ninth decision the last slice's DEC holds CMPCLK low and raises the raw done.
+three, so RDYB arrives after the decision it selects. CMPCLK rises again once RDYB has risen at the loop
+and two inverters more. Because both edges of CMPCLK wait for RDYB at the loop, RDYB stays low at the
+slices for a whole round trip of the loop whatever the comparator's own reset delay. An earlier loop took
+the clock's fall from RDY directly and was 10% faster at ss, but with a comparator stand-in whose RDY
+falls 0.3 ns after its clock the RDYB pulse was too short to set a flag at all. After the ninth decision the last slice's DEC holds CMPCLK low and raises the raw done.
 
 DONE is a NOR of the inverted raw done, CLK inverted and ISO, on VDD. While CLK is low it cannot rise,
 whatever the VDDG logic does while VDDG comes up (review S2). ISO is for the sequencer of the power gate,
@@ -154,10 +157,9 @@ after 420 ns of CLK low and 10 ns of wake and sleep entry, and at the cold cross
 it, where the conversion time has no row.
 
 The low phase must also last the comparator's reset, 1.18 ns at tt and 0.99 ns at ff on the duty-cycle
-study, which the delayed RDY (an inverter of 0.5 um length and one of minimum length) sets where the
-gates are fast. The same delay is longer than needed at ss, where the comparator's own RDY fall takes
-1.2 ns, so a delay that follows the comparator's reset rather than the gates would save about 0.5 ns a
-decision there.
+study, which the two inverters after RDYF set where the gates are fast. At ss the comparator's own RDY
+fall of 1.2 ns and the round trip through the RDYB line take longer than its reset needs, so a delay
+that followed the comparator's reset rather than the gates would save time there.
 
 VDDG spread is the largest less the smallest VDDG at the comparator clocks that follow a DAC step. It
 holds the steady drop across the stand-in as the loop's current changes from decision to decision, and
