@@ -61,8 +61,8 @@ def slice_gates(s, index):
 
 
 def loop_gates(s):
-    """The comparator clock on VDDG: high while converting, low from RDY until RDY has fallen again and three
-    gates more, and held low once the last slice has decided. OUTP, OUTN and RDY are buffered onto the lines
+    """The comparator clock on VDDG: high while converting, low from RDY until RDY has fallen again and
+    RDYB has followed it to the loop, and held low once the last slice has decided. OUTP, OUTN and RDY are buffered onto the lines
     across the slices, RDY through one stage more, so that RDYB reaches a slice after the outputs. The clock
     falls only once RDYB has fallen at the loop, so RDYB stays low at the slices for the whole round trip
     whatever the comparator's own reset delay, long enough for the selected slice to set its flag."""
@@ -77,9 +77,7 @@ def loop_gates(s):
         Gate("inv", "rdm", ("RDA",), "RDM", wn=s.driver_n, wp=s.driver_p),
         Gate("inv", "rdyb", ("RDM",), "RDYB", wn=s.driver_n, wp=s.driver_p, fingers=s.ready_fingers),
         Gate("inv", "rdyf", ("RDYB",), "RDYF", **logic),
-        Gate("inv", "rds", ("RDYF",), "RDS", **logic),
-        Gate("inv", "rdd", ("RDS",), "RDYD", **logic),
-        Gate("nor", "idle", ("RDYF", "RDYD"), "IDLE", **logic),
+        Gate("inv", "idle", ("RDYF",), "IDLE", **logic),
         Gate("nand", "runb", ("CLK", "SAMPLEB"), "RUNB", **logic),
         Gate("nor", "go", ("RUNB", f"DEC{BITS - 1}"), "GO", **logic),
         Gate("nand", "clkb", ("IDLE", "GO"), "CMPCLKB", wn=2 * s.logic_n, wp=2 * s.logic_p),
