@@ -4,7 +4,7 @@ import pytest
 
 from asaprim import tech
 from asaprim.checks import LayoutError
-from asaprim.magic import nm
+from asaprim.magic import Box, nm
 from asaprim.primitives.logic import LINE_PITCH, LINE_WIDTH, Domain, Gate, Lines, LogicParams, logic_block
 from asaprim.sweep import LOGIC_POINTS
 
@@ -140,3 +140,39 @@ def test_two_supplies_have_nwells_far_enough_apart(domains_cell):
 def test_high_vt_pfets_stay_in_their_own_domain(domains_cell):
     models = {(device.name[1], device.model) for device in domains_cell.devices if device.model.startswith("pfet")}
     assert models == {("a", "pfet_01v8_hvt"), ("b", "pfet_01v8_hvt"), ("d", "pfet_01v8"), ("e", "pfet_01v8")}
+
+
+def test_every_rail_has_a_metal4_strap_tied_down_by_via_stacks(domains_cell):
+    layout = domains_cell.layout
+    rails = {label.text: label.box for label in layout.labels if label.port and label.layer == "metal1"}
+    straps = layout.layer_boxes("metal4")
+    cuts = layout.layer_boxes("via3")
+    assert len(straps) == len(rails) == 3
+    for net, rail in rails.items():
+        strap = [box for box in straps if box.x0 == rail.x0 and box.x1 == rail.x1 and box.overlaps(rail)]
+        assert len(strap) == 1, net
+        assert sum(1 for cut in cuts if strap[0].contains(cut) and rail.y0 <= cut.y0 and cut.y1 <= rail.y1) >= 1, net
+
+
+def test_no_via_stack_lands_where_a_drop_crosses_the_rail(domains_cell):
+    layout = domains_cell.layout
+    cuts = layout.layer_boxes("via3")
+    drops = [box for box in layout.layer_boxes("metal2") if box.width == 140]
+    for cut in cuts:
+        x, y = (cut.x0 + cut.x1) // 2, (cut.y0 + cut.y1) // 2
+        pad = Box(x - 140, y - 185, x + 140, y + 185)
+        keep = pad.grown(nm(tech.rule("m2_space")))
+        assert not any(keep.overlaps(drop) for drop in drops)
+
+
+def test_a_rail_with_no_room_for_a_stack_is_refused():
+    gates = tuple(Gate("inv", f"i{index}", ("A",), f"Y{index}") for index in range(2))
+    params = LogicParams("crowded", (Domain("VDD", gates),), ("A", "Y0", "Y1", "VDD", "VSS"))
+    from asaprim.primitives import logic
+    original = logic.STACK_PAD
+    logic.STACK_PAD = 20000
+    try:
+        with pytest.raises(LayoutError, match="no room for a via stack"):
+            logic_block(params)
+    finally:
+        logic.STACK_PAD = original

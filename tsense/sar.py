@@ -23,6 +23,8 @@ class SarSizes:
     output_fingers: int = 3            # OUTP and OUTN across the slices
     ready_fingers: int = 4             # RDYB across the slices
     clock_fingers: int = 2             # CMPCLK into the comparator
+    flag_n: float = 0.84               # set path of a flag: AOI pull-down and NOR pull-up
+    flag_p: float = 1.68
     gate_n: float = 1.0                # sampling and short gates
     gate_p: float = 2.0
     pulse_l: float = 8.0               # the slow inverter that sets the reset pulse
@@ -35,6 +37,8 @@ def slice_gates(s, index):
     high; the flags DP and DN take OUTP and OUTN on G; the token T follows once RDY has fallen."""
     logic = dict(wn=s.logic_n, wp=s.logic_p)
     driver = dict(wn=s.driver_n, wp=s.driver_p)
+    flag_set = dict(wn=s.flag_n, wp=s.logic_p)
+    flag_out = dict(wn=s.logic_n, wp=s.flag_p)
     net = lambda name: f"{name}{index}"
     gate = lambda kind, name, inputs, output, sizes: Gate(kind, f"s{index}{name}", inputs, output, **sizes)
     select = ("T", "RDYB") if index == 0 else (f"TB{index - 1}", "T", "RDYB")
@@ -45,10 +49,10 @@ def slice_gates(s, index):
                                 "SHORT" if name == "RST" else name for name in names)
     return (
         gate("nor", "g", local(select), net("G"), logic),
-        gate("aoi21", "fp", local(("G", "OUTP", "DP")), net("DPB"), logic),
-        gate("nor", "lp", local(("RST", "DPB")), net("DP"), logic),
-        gate("aoi21", "fn", local(("G", "OUTN", "DN")), net("DNB"), logic),
-        gate("nor", "ln", local(("RST", "DNB")), net("DN"), logic),
+        gate("aoi21", "fp", local(("G", "OUTP", "DP")), net("DPB"), flag_set),
+        gate("nor", "lp", local(("RST", "DPB")), net("DP"), flag_out),
+        gate("aoi21", "fn", local(("G", "OUTN", "DN")), net("DNB"), flag_set),
+        gate("nor", "ln", local(("RST", "DNB")), net("DN"), flag_out),
         gate("nand", "dec", local(("DPB", "DNB")), net("DEC"), logic),
         gate("aoi21", "tk", local(("DEC", "RDYB", "T")), net("TB"), logic),
         gate("nor", "lt", local(("RST", "TB")), net("T"), logic),

@@ -27,6 +27,10 @@ LINE_END = 300             # a line past its last via
 LINE_GAP = 800             # the supply rail's centre to the first line
 DROP_WIDTH = 140
 TAP_PITCH = 2000           # contacts along a tap strip: each adds nodes to the R+C extraction of the rail
+STRAP_WIDTH = 1600         # metal4 over each rail, reaching in over the row
+STRAP_PITCH = 3000         # least distance between two via stacks from a rail to its strap
+STACK_PAD = 500            # metal3 under a via3, square, for met3 area
+VIA3 = 320                 # via3 as Magic draws it, with its enclosure
 
 
 @dataclass(frozen=True)
@@ -368,7 +372,38 @@ class _Row:
                 layout.paint("metal2", Box(pin_x - DROP_WIDTH // 2, pin_y - 160, pin_x + DROP_WIDTH // 2,
                                            lines.heights[net] + 185))
         self.lines = lines.paint(layout)
+
+        # STRAPS: METAL4 OVER EVERY RAIL, TIED DOWN WHERE NO DROP CROSSES THE RAIL
+        for net, rail in self.rails.items():
+            self.strap(net, rail, up=net == "VSS")
         return self
+
+    def strap(self, net, rail, up):
+        """A metal4 strap over a rail, joined to it by via stacks at least STRAP_PITCH apart, each placed where
+        its metal2 and metal3 pads keep their spacing to the drops and lines."""
+        layout = self.layout
+        y = (rail.y0 + rail.y1) // 2
+        m2_half, m3_half = (140, 185), STACK_PAD // 2
+        m2_keep = Box(-m2_half[0], y - m2_half[1], m2_half[0], y + m2_half[1]).grown(nm(tech.rule("m2_space")))
+        m3_keep = Box(-m3_half, y - m3_half, m3_half, y + m3_half).grown(nm(tech.rule("m3_space")))
+        blocks = [(box, keep) for keep, layer in ((m2_keep, "metal2"), (m3_keep, "metal3"))
+                  for box in layout.layer_boxes(layer) if box.y1 > keep.y0 and box.y0 < keep.y1]
+        stacks = []
+        x = rail.x0 + STACK_PAD
+        while x <= rail.x1 - STACK_PAD:
+            if all(not keep.moved(x, 0).overlaps(box) for box, keep in blocks):
+                stacks.append(x)
+                x += STRAP_PITCH
+            else:
+                x += 10
+        if not stacks:
+            raise LayoutError(f"{self.params.name}: no room for a via stack on the {net} rail")
+        for x in stacks:
+            layout.via("metal1", "metal3", x, y)
+            layout.paint("metal3", Box(x - m3_half, y - m3_half, x + m3_half, y + m3_half))
+            layout.paint("via3", Box(x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2))
+        y0, y1 = (rail.y0, rail.y0 + STRAP_WIDTH) if up else (rail.y1 - STRAP_WIDTH, rail.y1)
+        layout.paint("metal4", Box(rail.x0, y0, rail.x1, y1))
 
 
 def logic_block(params):
