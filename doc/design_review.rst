@@ -93,13 +93,17 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - VDDG droop after a DAC step is invisible to static DNL benches.
      - medium
      - VDDG error under 3 mV at the next decision; DAC delay set from the recovery at SS.
-     - The SAR's loop delay is built (``doc/sar.rst``). The ``sar_loop`` bench runs the extracted SAR,
-       comparator, DAC and sampler with VDDG through a 228 Ohm stand-in for the header and 0.5 pF. At the
-       comparator clocks that follow a DAC step VDDG spreads over 6.5 mV at ss, 120 C, 6.4 mV at 0 C
-       and 5.6 mV at -20 C (stretch row ``sar_vddg_spread``, at 15edd64), which also holds the steady
-       drop across the stand-in as the loop's current changes. The split halves make a VDDG error
-       common to both top plates to first order. The header is sized with the power gate, and the
-       carry bench on the extracted ``adc`` judges the differential error.
+     - The SAR's loop delay is built (``doc/sar.rst``); the 3 mV is not met yet. The ``sar_loop`` bench
+       runs the extracted SAR, comparator, DAC and sampler with VDDG through a 228 Ohm stand-in for the
+       header and 0.5 pF. At the comparator clocks that follow a DAC step VDDG spreads over 5.0 mV at
+       ss, 120 C, 5.8 mV at 0 C and 5.7 mV at -20 C (stretch row ``sar_vddg_spread``, at f9c1dc1), past the
+       3 mV (``plan:miss:vddg_spread``). A difference of VDDG between two decisions weighs the bits
+       already decided differently, about 0.46 LSB on code 383 for 5.8 mV, so the carry rows will see it.
+       The slower loop at 92e9d6a held 2.25 mV at 0 C but took 72.7 ns, past the 70 ns that
+       conversion_time leaves. With the stand-in at 114 Ohm the loop at f9c1dc1 holds 2.32 mV at 0 C,
+       2.24 mV at -20 C and 2.73 mV at 120 C, so the header is sized with the power gate from this bench
+       (``plan:cell:powergate``), and the carry bench on the extracted ``adc`` judges the differential
+       error.
    * - R9
      - A short MSB cannot fail ``dnl_max``.
      - medium
@@ -147,8 +151,10 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - Fixed in the SAR (``tsense/sar.py``): DONE is a NOR on VDD of the inverted raw done, CLK
        inverted and ISO, so it cannot rise while CLK is low. The own row ``done_at_wakeup`` (bench
        ``sar_wakeup``) counts DONE rising before the ninth decision, or not at all, from VDDG collapsed
-       or slid part way and several initial states of the flags and tokens. The memory write and the
-       power-gating latch take this DONE with the power gate and memory.
+       or slid part way and several initial states of the flags and tokens: six pairings of three sleep
+       levels and four states, every state but one from a collapsed VDDG. It reads 0 at every corner
+       (``signoff sim signoff/tsense.toml sar_wakeup`` at f9c1dc1, ``doc/sar.rst``). The memory write and
+       the power-gating latch take this DONE with the power gate and memory.
    * - S3
      - The energy bench can miss the VDDG recharge after a real sleep, since only leakage discharges
        VDDG between two conversions of one transient.
@@ -226,7 +232,7 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
        through the DONE gate, whose input ISO (from the power gate's sequencer) holds DONE low. The
        code bits go to the memory, whose write enable held low isolates them (``plan:cell:memory``).
        Asleep at tt, 27 C, with ISO high and VDDG at VSS the SAR draws 5.97 pA from VDD (own row
-       ``sar_sleep_leakage``, ``signoff sim signoff/tsense.toml sar_leak`` at 2537f33). The clamp
+       ``sar_sleep_leakage``, ``signoff sim signoff/tsense.toml sar_leak`` at 2537f33 and 2d75bf9). The clamp
        waits for the power gate (``plan:cell:powergate``).
    * - A2
      - The temperature and carry benches, as first planned, exceed the CI time on their own.

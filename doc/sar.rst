@@ -82,8 +82,8 @@ ninth decision sets no DAC bit.
 
 The comparator is reset by CMPCLK falling once the buffered RDYB has fallen, so RDY stays high while the
 selected slice sets its flag. OUTP and OUTN reach the slices through two inverters and RDY through
-three, so RDYB arrives after the decision it selects. CMPCLK rises again once RDYB has risen at the loop
-and two inverters more. Because both edges of CMPCLK wait for RDYB at the loop, RDYB stays low at the
+three, so RDYB arrives after the decision it selects. CMPCLK rises again once RDYB has risen at the loop.
+Because both edges of CMPCLK wait for RDYB at the loop, RDYB stays low at the
 slices for a whole round trip of the loop whatever the comparator's own reset delay. An earlier loop took
 the clock's fall from RDY directly and was 10% faster at ss, but with a comparator stand-in whose RDY
 falls 0.3 ns after its clock the RDYB pulse was too short to set a flag at all. After the ninth decision the last slice's DEC holds CMPCLK low and raises the raw done.
@@ -108,6 +108,18 @@ carried about 40 fF, and a decision took 6 to 12 times longer than on the schema
 brings a local net to 3 to 15 fF. The lines across all nine slices (RDYB, OUTPX, OUTNX, SHORT) carry 77
 to 94 fF and have drivers of two to four fingers.
 
+Each rail has a metal4 strap over it, tied down by via stacks between the drops. Without the straps
+(92e9d6a) the DAC drivers of the slices next to the loop shared the metal1 rails with the loop's line
+drivers. When CMPCLK rose, the halves of bit 7 sat about 3 mV off their rails (VDDG and VSS both) for
+about 1 ns, up to 0.62 LSB of DAC error at a decision. The ``sar`` bench at tt then read 36 code errors,
+all at single-bit codes, where a decision has 0.5 LSB of residue, and it read 36 again with the loop and
+flags of f9c1dc1 but no straps. A copy of that last run with every VDDG and VSS resistor of the extracted
+SAR set to 1 mOhm read none, and so did the schematic. With the
+straps (f9c1dc1) the error at a decision is at most 0.12 LSB at tt and 0.09 LSB at ss, and the bench
+reads no errors (see Function benches). The error at a decision sums, over the bits already decided, each
+half's departure from its final level at the stand-in's clock, weighted as in the stand-in DAC, over the
+thirteen conversions of the bench's table.
+
 Loop time
 ---------
 
@@ -125,64 +137,300 @@ rising to the ninth RDY over nine.
      - Decision (ns)
      - VDDG spread (mV)
    * - ss, 1.62 V, 120 C
-     - 55.5
-     - 5.73
-     - 6.5
+     - 54.8
+     - 5.72
+     - 5.0
    * - ss, 1.62 V, 0 C
-     - 67.9
-     - 7.04
-     - 6.4
+     - 65.4
+     - 6.84
+     - 5.8
    * - ss, 1.62 V, -20 C (crossing)
-     - 71.2
-     - 7.40
-     - 5.6
+     - 67.7
+     - 7.09
+     - 5.7
    * - ff, 1.62 V, 120 C (crossing)
-     - 40.5
-     - 4.21
-     - 10.1
+     - 40.2
+     - 4.22
+     - 10.7
    * - tt, 1.8 V, 27 C
-     - 38.9
-     - 4.01
-     - 12.6
+     - 38.2
+     - 3.98
+     - 11.1
+   * - ff, 1.98 V, -20 C
+     - 29.4
+     - 3.07
+     - 15.0
 
 The figures are from ``signoff sim signoff/tsense.toml sar_loop --samples 0`` with ``--corner ss --at
-temp=120``, ``--at temp=0`` and ``--at temp=-20``, ``--corner ff --at temp=120 --at vdd=1.62`` and
-``--corner tt --at temp=27``, at 15edd64.
+temp=120``, ``--at temp=0`` and ``--at temp=-20``, ``--corner ff --at temp=120 --at vdd=1.62``,
+``--corner tt --at temp=27`` and ``--corner ff --at temp=-20 --at vdd=1.98``, at f9c1dc1. CI runs the
+bench at ss only, for its time.
 
-At ss, 120 C a decision takes about 5.8 ns. In the run with ideal switches at 2537f33 the comparator's
-CLK to RDY was 1.7 to 3.1 ns of it, its RDY fell 1.2 ns after its clock, and CMPCLK fell 0.74 ns after
-RDY and rose 1.6 ns after RDY had fallen. The loop misses the plan's 45 ns at every ss point
-(``signoff/pending``). From 0 C to 120 C it stays inside the 70 ns that the conversion time leaves
-after 420 ns of CLK low and 10 ns of wake and sleep entry, and at the cold crossing it is 1.2 ns past
-it, where the conversion time has no row.
+At ss, 0 C a decision takes 6.8 ns. We read its parts from the bench's table (CMPCLK and RDY at half of
+VDDG, over the nine decisions): the comparator's CLK to RDY is 2.4 to 3.9 ns, CMPCLK falls 1.26 to
+1.28 ns after RDY, the comparator's RDY falls 1.25 to 1.29 ns after CMPCLK, and CMPCLK rises 1.31 to
+1.33 ns after RDY has fallen. From CLK rising to the first CMPCLK takes 1.85 ns. At tt these are 1.3 to
+2.0, 0.85, 0.83 to 0.86 and 0.9 ns. The loop misses the plan's 45 ns at every ss point
+(``signoff/pending``). From 0 C to 120 C it stays inside the 70 ns that the conversion time leaves after
+420 ns of CLK low and 10 ns of wake and sleep entry, with 4.6 ns to spare at 0 C, and at the cold crossing
+it is 2.3 ns inside it.
 
-The low phase must also last the comparator's reset, 1.18 ns at tt and 0.99 ns at ff on the duty-cycle
-study, which the two inverters after RDYF set where the gates are fast. At ss the comparator's own RDY
-fall of 1.2 ns and the round trip through the RDYB line take longer than its reset needs, so a delay
-that followed the comparator's reset rather than the gates would save time there.
+The low phase of CMPCLK, from its fall to its next rise, must last the comparator's reset, 1.18 ns at tt
+and 0.99 ns at ff on the duty-cycle study. It is 2.57 to 2.62 ns at ss, 0 C, 1.73 to 1.76 ns at tt and
+1.32 to 1.36 ns at ff, 1.98 V, -20 C, the fastest point, in the same runs. The code that the bench
+converts moves over the corners (101110110 at ss, 0 C, 110010111 at ff, 1.98 V, -20 C), because the top
+plates carry the comparator and the sampling switches, which the attenuation slots do not take up yet
+(``plan:cell:tsense``), and because VDDG sits lower when the loop runs faster.
 
-VDDG spread is the largest less the smallest VDDG at the comparator clocks that follow a DAC step. It
-holds the steady drop across the stand-in as the loop's current changes from decision to decision, and
-it is not the differential error of the DAC, since the split halves see VDDG on both sides alike.
+The loop has been through five designs, each measured with this bench:
+
+#. Rows of the MOS-stack primitive: 6 to 12 times slower than the schematic once extracted (see
+   Layout).
+#. The gate row with CMPCLK's fall taken from RDY directly: 55.5 ns at ss, 120 C, but the RDYB pulse
+   failed to set a flag with a stand-in comparator whose RDY falls 0.3 ns after its clock.
+#. Both clock edges from RDYB at the loop, with two inverters more before the rise (92e9d6a): 72.7 ns
+   at ss, 0 C and a spread of 2.25 mV (rerun at 92e9d6a this session), past the 70 ns.
+#. As 3, without the two inverters (2d75bf9): 64.8 ns at ss, 0 C and 55.2 ns at 120 C, but with the
+   stand-in comparator at ss the shorter RDYB pulse left flags unset, so five of the six wake-up cases
+   missed DONE and the ``sar`` bench read 214 code errors.
+#. As 4, with the flags' set path twice as wide and metal4 straps over the rails (f9c1dc1): the table
+   above.
+
+VDDG spread is the largest less the smallest VDDG at the comparator clocks that follow a DAC step. The DAC
+is referenced to VDDG, so a change of VDDG between two decisions is a code-dependent error, because the
+bits already decided weigh VDDG as it is at the decision. The upper edge of code 383 is decided at the
+second decision with 128 LSB of DAC and its lower edge at the ninth with 127 LSB, so a difference of
+5.8 mV in VDDG between the two changes the code's width by about 128 x 5.8 / 1606 = 0.46 LSB, against the
+-0.5 LSB of ``carry_dnl_min``. Review R8 asks for under 3 mV (``plan:miss:vddg_spread``). In the run at
+ss, 0 C at 2d75bf9 the deepest dip of VDDG in each decision, about 28 mV under its level, came as RDYB
+rose after RDY had fallen, before the clock. VDDG recovered from it with a time constant of about 0.5 ns
+(228 Ohm with the stand-in's 0.5 pF and the domain's own capacitance), and the clock rose about 0.7 ns
+after the deepest point.
+
+The spread is set by the header as much as by the loop. With the stand-in at 114 Ohm (44 um of the same
+high-Vt pfet) and everything else the same, the loop reads 63.2 ns and a spread of 2.32 mV at ss, 0 C,
+67.6 ns and 2.24 mV at -20 C, and 53.6 ns and 2.73 mV at 120 C (a copy of f9c1dc1 with ``header_ohm=114``
+in ``tsense/sar_loop.py``, run as above). The slower loop of design 3 held 2.25 mV at 0 C with 228 Ohm,
+but halving the header saves only about 2 ns of loop time, short of the 2.7 ns that design 3 lacks. So we
+keep the faster loop, and the power gate sizes its header from this bench (``plan:cell:powergate``).
+
+Function benches
+----------------
+
+Two benches check the logic of the extracted ``sar`` cell with the comparator and the DAC replaced by
+ideal models. ``sar`` converts thirteen codes back to back, and ``sar_wakeup`` wakes the converter from
+sleep with VDDG down and its latches in set states. Their decks come from ``benches/sar.sp.j2`` and
+``benches/sar_wakeup.sp.j2`` with the settings in ``tsense/benches.py``, and share the models in
+``benches/sar.j2``. Their post scripts read the wrdata tables through ``tsense/sar_measure.py``.
+
+Stand-ins
+~~~~~~~~~
+
+The DAC is a B source that gives the differential at the comparator from the 32 half outputs::
+
+    vin + LSB x sum over k of 2^(k-1) x ((PkH - VDDG) + PkL - (NkH - VDDG) - NkL) / VDDG
+
+with LSB = 0.84 V x VDD / 1.8 V / 512. After the reset it equals vin, and a decision with OUTP high
+lowers it by the bit's weight.
+
+The comparator is built from XSPICE models. A d_dff takes the sign of the differential when CMPCLK rises
+through half of VDDG and sets OUTP and OUTN 0.6 ns later. RDY rises 1 ns after CMPCLK rises and falls
+0.3 ns after it falls, and the outputs swing to VDD. Note that d_dff adds its own rise and fall delays
+(1 ns unless set) to the clock delay, so that with the defaults RDY would come before the new decision.
+They are set to 1 ps.
+
+The 1 ns RDY delay lies under the comparator's CLK to RDY at every corner (1320 ps at ff with 2 LSB of
+input, ``doc/comparator.rst``), with the outputs 0.4 ns ahead of RDY, close to the least output-to-RDY
+time measured (379 ps at ff). The loop then runs at the pace of its own gates, where its races lie, and
+each run is short. The benches do not cover the loop's timing against a slow or metastable comparator,
+which ``sar_loop`` runs with the extracted one.
+
+Conversions
+~~~~~~~~~~~
+
+The ``sar`` bench starts from an operating point with CLK high and VDDG at 0 V. With VDDG up and CLK
+high the loop through the stand-in has a DC point that the transient cannot leave, so VDDG is switched on
+by a 4 ns ramp after the first CLK falling edge, as after a sleep. ISO is held low.
+
+.. list-table:: Schedule of the sar bench
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - first CLK falling edge
+     - 1 ns
+   * - CLK low
+     - 35 ns
+   * - CLK high between conversions
+     - 200 ns
+   * - CLK high after the last conversion
+     - 50 ns
+   * - codes, in order
+     - 0, 511, 0x155, 0x0AA, 256, 128, 64, 32, 16, 8, 4, 2, 1
+   * - input
+     - the code's centre, (code - 255.5) LSB, and 128 LSB past the full scale for codes 0 and 511
+   * - transient step argument
+     - 2 ns
+
+CLK low covers the extracted reset pulse at ss (18.0 to 18.2 ns) with margin, and 50 ns of CLK high covers the
+loop on the stand-in at ss. CLK stays high for 200 ns between conversions because the pulse generator's
+slow node recharges only while CLK is high (see Reset pulse below). The input changes at each CLK falling
+edge.
+
+A conversion runs from one CLK falling edge to the next, and edges are taken at half the supply between
+30% and 70% of it. Each of the following counts as one error in ``code_errors``:
+
+* a register bit D8 to D0, read 1 ns after DONE rises, that differs from its decision;
+* a decision (OUTP where RDY rises) that differs from the code of the input;
+* a half output that differs, where the register is read, from the state that the decisions leave;
+* a conversion with other than nine RDY rising edges while CLK is high;
+* a conversion without exactly one DONE rising edge after its ninth decision.
+
+RDY while CLK is low is not counted, because the reset holds the slices then and CMPCLK can rise while
+VDDG ramps up. The post script prints ``reset_pulse_ns``, the width of SHORT from each CLK falling edge,
+once for each conversion, so that every pulse is judged.
+
+Wake-up
+~~~~~~~
+
+The ``sar_wakeup`` bench holds review S2: a glitch at wake-up must not store a code or tell the user that
+a result is ready. Each case starts asleep with CLK high, ISO high and VDDG at its sleep level, the flags
+DP and DN and the tokens T of the nine slices set by ``.ic`` on the exported probes. CLK falls at 2 ns.
+The VDDG source stands for the header and ramps linearly from the sleep level to VDD in the 4 ns after
+CLK falls, a few time constants of the header into the domain (about 230 Ohm at ss and 1 pF) plus the
+turn-on of the power-gating latch. This stays under the shortest extracted reset pulse (7.0 ns at
+ff), so the reset covers the whole ramp. ISO falls 1 ns after CLK, once the latch that CLK sets would
+release it. CLK rises 35 ns after it fell, and one conversion of code 0x155 follows on the stand-in.
+
+.. list-table:: Sleep levels and latch states
+   :header-rows: 1
+
+   * - Sleep level of VDDG
+     - Level of a set latch node
+   * - 0 V (collapsed)
+     - 0.4 V
+   * - 0.6 V
+     - 0.6 V
+   * - 1.0 V
+     - 1.0 V
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - DP set in slices
+     - DN set in slices
+     - T set in slices
+   * - set
+     - 0 to 8
+     - 0 to 8
+     - 0 to 8
+   * - clear
+     - none
+     - none
+     - none
+   * - alternating
+     - 0, 2, 4, 6, 8
+     - 1, 3, 5, 7
+     - 0, 2, 4, 6, 8
+   * - last
+     - 8
+     - 8
+     - none
+
+At 0 V a set node starts at 0.4 V, because once VDDG is clamped a high node drains through its own pfet
+only until that pfet, whose gate is low, turns off. The state "last" raises the raw done of slice 8.
+The bench runs six of the twelve pairings to stay inside the CI time: every state but "clear" from a
+collapsed VDDG (set, alternating, last), "last" from 0.6 V, and "set" and "last" from 1.0 V, which are the
+states that set nodes high. CMPCLK is held low at the operating point, because with VDDG part way and the
+slices clear the loop through the stand-in is a ring without a DC solution. In the transient the loop is
+free, and it runs in sleep at 0.6 V and 1.0 V as the real one would.
+
+``done_glitches`` counts the cases in which DONE reaches VDD/2 before the ninth RDY edge after CLK rises,
+plus the cases in which DONE does not rise after that edge, because a missed DONE would leave VDDG on
+through sleep. A case that shows both counts twice.
+
+Note that the reset pulse must outlast the VDDG ramp. The latches settle in a random state while VDDG
+rises, and only SHORT, which runs on VDD from CLK falling, clears them. The power gate must therefore
+bring VDDG up within the shortest pulse, less the delay of SHORT's own start.
+
+Figures
+~~~~~~~
+
+From ``signoff sim signoff/tsense.toml sar --samples 0 --corner C`` and ``sar_wakeup --samples 0`` at
+f9c1dc1, on the extracted cell. CLK rising to DONE and the DAC error at a decision are read from the
+bench's table (see Layout), and are not judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``code_errors``
+     - ``reset_pulse_ns``
+     - CLK rising to DONE (ns)
+     - DAC error at a decision (LSB)
+     - ``done_glitches``
+   * - tt
+     - 0
+     - 10.91 to 11.01
+     - 26.3 to 26.5
+     - 0.11
+     - 0
+   * - ss
+     - 0
+     - 18.02 to 18.18
+     - 32.3 to 32.6
+     - 0.09
+     - 0
+   * - ff
+     - 0
+     - 7.03 to 7.12
+     - 22.6 to 22.8
+     - 0.27
+     - 0
+   * - sf
+     - 0
+     - 10.58 to 10.72
+     - 26.4 to 26.6
+     - 0.12
+     - 0
+   * - fs
+     - 0
+     - 11.30 to 11.38
+     - 26.4 to 26.7
+     - 0.13
+     - 0
+
+The rows ``sar_codes`` (at most 0), ``reset_pulse_ns`` (5 to 20 ns) and ``done_at_wakeup`` (at most 0)
+hold at every corner. Each corner of ``sar`` took about 9 minutes of one core and each corner of
+``sar_wakeup`` about 3 minutes, with eight runs sharing the machine.
+
+Reset pulse
+~~~~~~~~~~~
+
+The pulse is shorter after a short CLK high, because the generator's slow node recharges only while CLK
+is high. When the pulse was 25.6 ns at ss, the next pulse was 11.1 ns after 50 ns of CLK high and 22.8 ns
+after 100 ns, the runs that set the bench's 200 ns; they were not repeated for the present pulse of about
+18 ns. The sensor's CLK is high through all of its sleep, far longer, so this bears on the bench only. A
+sensor clocked with under 200 ns between conversions would need the pulse generator looked at again.
 
 Sleep
 -----
 
 Asleep, CLK and ISO are high and the clamp holds VDDG at VSS. The VDD part then holds SAMPLE and SHORT
 low and SAMPLEB and SHORTB at VDD, and DONE low through ISO. The SAR draws 5.97 pA from VDD at tt, 27 C
-with gmin at 1e-15 (``signoff sim signoff/tsense.toml sar_leak --corner tt``, at 2537f33), against the
+with gmin at 1e-15 (``signoff sim signoff/tsense.toml sar_leak --corner tt``, at 2537f33 and again at 2d75bf9), against the
 own row's 20 pA.
 
-The cell is 5187 um2 (340 um by 15.3 um), from ``signoff run signoff/tsense.toml --only drc,lvs,pex`` at
-2537f33.
+The cell is 5097 um2 (335.7 um by 15.2 um), from ``signoff run signoff/tsense.toml --only drc,lvs,pex`` at
+2d75bf9, where it is clean in DRC, LVS and extraction.
 
 Energy
 ------
 
-From CLK rising to DONE the bench draws 18.2 pJ from VDD at tt with the sampler (``signoff sim
-signoff/tsense.toml sar_loop --corner tt --at temp=27``, printed as ``energy_pj``, at 15edd64) and drew
-18.5 pJ with ideal switches at 2537f33, the header stand-in's loss included. CI runs the bench at ss
-only, for its time. We split the run at 2537f33 once by a copy of its deck with a 0 V source in the comparator's supply:
+From CLK rising to DONE the bench draws 17.7 pJ from VDD at tt with the sampler (``signoff sim
+signoff/tsense.toml sar_loop --corner tt --at temp=27``, printed as ``energy_pj``, at 2d75bf9), 18.2 pJ
+at 15edd64 and 18.5 pJ with ideal switches at 2537f33, the header stand-in's loss included. We split the run at 2537f33 once by a copy of its deck with a 0 V source in the comparator's supply:
 the comparator draws 7.47 pJ and the SAR with the DAC switching 11.05 pJ, of which the comparator's
 clock is about 1 pJ (114 fJ a decision on the duty-cycle study). The DAC halves take about 0.5 pJ by hand
 (each decision charges one half from VSS to VDDG, 42 fF for bit 7 and half that for each bit below, with

@@ -39,10 +39,9 @@ OVERRANGE = 128                 # LSB past the full scale at which codes 0 and 5
 SAR_EDGE = 0.1                  # ns, CLK and input edges
 SAR_FIRST = 1                   # ns, CLK falling for the first conversion
 
-# CLK low covers the extracted reset pulse at ss (25.7 ns from CLK falling plus 1 ns of delay) with 8 ns to
-# spare, and the loop ends within SAR_LOOP of CLK rising (DONE at 43 ns at ss). Between two conversions CLK
-# stays high for longer, because the pulse generator's slow node recharges only while CLK is high: at ss the
-# next pulse is 11.1 ns after 50 ns high, 22.8 ns after 100 ns and the full 25.6 ns after 200 ns.
+# CLK low covers the extracted reset pulse at ss (about 18 ns from CLK falling) with margin, and the loop on the
+# stand-in ends well within SAR_LOOP of CLK rising. Between two conversions CLK stays high for longer, because
+# the pulse generator's slow node recharges only while CLK is high (doc/sar.rst).
 SAR_LOW = 35                    # ns
 SAR_LOOP = 50                   # ns
 SAR_HIGH = 200                  # ns
