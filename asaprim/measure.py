@@ -13,6 +13,21 @@ class MeasureError(ValueError):
 NUMBER = re.compile(r"[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf(?:inity)?)", re.IGNORECASE)
 
 
+def row_numbers(path, number, line, count):
+    """The finite numbers of one table line of count columns; number is the line's, for the message."""
+    words = line.split()
+    if len(words) != count:
+        raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {count}")
+
+    # Python's float() also takes '1_0' as ten, so every word must look like a number first.
+    if not all(NUMBER.fullmatch(word) for word in words):
+        raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+    numbers = [float(word) for word in words]
+    if not all(math.isfinite(value) for value in numbers):
+        raise MeasureError(f"{path}:{number}: a value is not finite")
+    return numbers
+
+
 def read_wrdata(path, vectors):
     """Columns of a wrdata file as lists: time, then each vector (wrdata repeats time before every vector)."""
     path = Path(path)
@@ -26,18 +41,9 @@ def read_wrdata(path, vectors):
         raise MeasureError(f"{path}: not a text file") from None
     time, values = [], [[] for _ in range(vectors)]
     for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
+        if not line.split():
             continue
-        if len(words) != 2 * vectors:
-            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {2 * vectors}")
-
-        # Python's float() also takes '1_0' as ten, so every word must look like a number first.
-        if not all(NUMBER.fullmatch(word) for word in words):
-            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
-        numbers = [float(word) for word in words]
-        if not all(math.isfinite(value) for value in numbers):
-            raise MeasureError(f"{path}:{number}: a value is not finite")
+        numbers = row_numbers(path, number, line, 2 * vectors)
         if any(numbers[2 * index] != numbers[0] for index in range(1, vectors)):
             raise MeasureError(f"{path}:{number}: the time columns differ, so the vectors are not on one scale")
         if time and numbers[0] < time[-1]:

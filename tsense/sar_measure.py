@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from asaprim.dnl import BITS as DAC_BITS
-from asaprim.measure import NUMBER, MeasureError
+from asaprim.measure import MeasureError, row_numbers
 
 DECISIONS = 9
 LOW, HIGH = 0.3, 0.7           # hysteresis thresholds, fractions of the supply
@@ -38,14 +38,7 @@ def read_table(path, names):
 
     columns = [[] for _ in expected]
     for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(expected):
-            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {len(expected)}")
-        if not all(NUMBER.fullmatch(word) for word in words):
-            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
-        values = [float(word) for word in words]
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: a value is not finite")
+        values = row_numbers(path, number, line, len(expected))
         if columns[0] and values[0] < columns[0][-1]:
             raise MeasureError(f"{path}:{number}: time runs backwards from {columns[0][-1]:g} s to {values[0]:g} s")
         for column, value in zip(columns, values):
