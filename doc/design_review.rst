@@ -83,7 +83,14 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
        of ``tsense`` 1851 s, its five faults 136 s, ``primitives`` spec 28 s. Alone on the same two
        cores the ``dnl`` bench (5 corners and 40 samples) took 40.5 s, 1.35 core-minutes, and the
        ``bridge`` bench 18.9 s, inside their 8-minute line; the comparator benches still take most of
-       the spec check (review C2). The temperature bench is not built yet.
+       the spec check (review C2). The temperature bench is not built yet. With the SAR's benches,
+       ``.ci/run`` on a clean clone of f9c1dc1 on the same two cores with an empty HOME took 4093 s, past
+       the hour: spec check of ``tsense`` 3706 s, its faults 141 s, the tests 195 s. Read from the
+       run folders' file times, ``sar`` took 41.9 core-minutes at five corners, ``sar_wakeup`` 15.3,
+       ``sar_loop`` 5.2 (two runs), ``sar_leak`` and ``sampler`` 0.2 each. The plan's budget has no line
+       for the SAR's benches, so they are cut to fit: ``sar`` and ``sar_wakeup`` run at ss and ff
+       (reasons in the rows, the other corners outside CI in ``doc/sar.rst``).
+       CI_RESULT
    * - R7
      - Bridge settling at SS is only about 4 tau in 320 ns.
      - medium
@@ -153,7 +160,8 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
        ``sar_wakeup``) counts DONE rising before the ninth decision, or not at all, from VDDG collapsed
        or slid part way and several initial states of the flags and tokens: six pairings of three sleep
        levels and four states, every state but one from a collapsed VDDG. It reads 0 at every corner
-       (``signoff sim signoff/tsense.toml sar_wakeup`` at f9c1dc1, ``doc/sar.rst``). The memory write and
+       (``signoff sim signoff/tsense.toml sar_wakeup`` at f9c1dc1, ``doc/sar.rst``), and CI judges it at
+       ss and ff for its time (R6). The memory write and
        the power-gating latch take this DONE with the power gate and memory.
    * - S3
      - The energy bench can miss the VDDG recharge after a real sleep, since only leakage discharges
@@ -241,7 +249,8 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
        each major carry, a budget line for each bench.
      - The comparator's part is built: its offset comes from a bisection over the full scale and the
        fault ``narrow_input_device`` is aimed at ``comparator_offset_margin``, which costs five runs.
-       The rest waits for the temperature and carry benches.
+       The SAR's function and loop benches have no line in the plan's budget, and their cost and cut
+       are in R6. The rest waits for the temperature and carry benches.
    * - A3
      - The sub-array attenuation moves with the sub-array node's parasitic, about 0.16 LSB a fF.
      - medium

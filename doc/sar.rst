@@ -108,17 +108,17 @@ carried about 40 fF, and a decision took 6 to 12 times longer than on the schema
 brings a local net to 3 to 15 fF. The lines across all nine slices (RDYB, OUTPX, OUTNX, SHORT) carry 77
 to 94 fF and have drivers of two to four fingers.
 
-Each rail has a metal4 strap over it, tied down by via stacks between the drops. Without the straps
-(92e9d6a) the DAC drivers of the slices next to the loop shared the metal1 rails with the loop's line
-drivers. When CMPCLK rose, the halves of bit 7 sat about 3 mV off their rails (VDDG and VSS both) for
-about 1 ns, up to 0.62 LSB of DAC error at a decision. The ``sar`` bench at tt then read 36 code errors,
-all at single-bit codes, where a decision has 0.5 LSB of residue, and it read 36 again with the loop and
-flags of f9c1dc1 but no straps. A copy of that last run with every VDDG and VSS resistor of the extracted
-SAR set to 1 mOhm read none, and so did the schematic. With the
-straps (f9c1dc1) the error at a decision is at most 0.12 LSB at tt and 0.09 LSB at ss, and the bench
-reads no errors (see Function benches). The error at a decision sums, over the bits already decided, each
-half's departure from its final level at the stand-in's clock, weighted as in the stand-in DAC, over the
-thirteen conversions of the bench's table.
+Each rail has a metal4 strap over it, tied down by via stacks between the drops. Without the straps the
+DAC drivers of the slices next to the loop shared the metal1 rails with the loop's line drivers. When
+CMPCLK rose, the halves of bit 7 sat about 3 mV off their rails (VDDG and VSS both) for about 1 ns, up to
+0.62 LSB of DAC error at a decision at 92e9d6a. The ``sar`` bench at tt then read 36 code errors, all at
+single-bit codes, where a decision has 0.5 LSB of residue, and it read 36 again with the loop and flags of
+f9c1dc1 but no straps. A copy of that last run with every VDDG and VSS resistor of the extracted SAR set
+to 1 mOhm read none, and so did the schematic. With the straps (f9c1dc1) the error at a decision is at
+most 0.11 LSB at tt, 0.09 LSB at ss and 0.27 LSB at ff, and the bench reads no errors (see Function
+benches). The error at a decision sums, over the bits already decided, each half's departure from its
+final level at the stand-in's clock, weighted as in the stand-in DAC, over the thirteen conversions of the
+bench's table.
 
 Loop time
 ---------
@@ -402,8 +402,12 @@ bench's table (see Layout), and are not judged.
      - 0
 
 The rows ``sar_codes`` (at most 0), ``reset_pulse_ns`` (5 to 20 ns) and ``done_at_wakeup`` (at most 0)
-hold at every corner. Each corner of ``sar`` took about 9 minutes of one core and each corner of
-``sar_wakeup`` about 3 minutes, with eight runs sharing the machine.
+hold at every corner in these runs. Each corner of ``sar`` took about 9 minutes of one core and each
+corner of ``sar_wakeup`` about 3 minutes, with eight runs sharing the machine, and in the two-core CI a
+corner of ``sar`` took 8.3 minutes. Five corners of both do not fit in CI beside the comparator's benches,
+so CI judges ``sar_codes`` and ``reset_pulse_ns`` at ss and ff, the slowest and the fastest logic against
+the stand-in's fixed delays and the longest and the shortest pulse, and ``done_at_wakeup`` at ss and ff
+too. The other corners of the table are runs outside CI.
 
 Reset pulse
 ~~~~~~~~~~~
