@@ -29,7 +29,7 @@ check-layout: all
 	$(PYTHON) -m asaprim.layout_check --shield build/gds/dac.gds dac
 
 test: venv
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS)
 
 clean:
 	rm -rf build
