@@ -90,7 +90,10 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
        ``sar_loop`` 5.2 (two runs), ``sar_leak`` and ``sampler`` 0.2 each. The plan's budget has no line
        for the SAR's benches, so they are cut to fit: ``sar`` and ``sar_wakeup`` run at ss and ff
        (reasons in the rows, the other corners outside CI in ``doc/sar.rst``).
-       CI_RESULT
+       ``.ci/run`` on clean clones on the same two cores took 3348 s at 8242575 (``sar_wakeup`` still at
+       tt, ss and ff; spec check 2958 s, tests 188 s) and 3407 s at 8b00c16 (spec check 2969 s), each
+       with another CI run on other cores of the machine for part of its time. The tests then run on
+       both cores (66cf3ac, 99 s against 188 s alone on this machine).
    * - R7
      - Bridge settling at SS is only about 4 tau in 320 ns.
      - medium
