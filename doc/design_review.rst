@@ -93,7 +93,9 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
        ``.ci/run`` on clean clones on the same two cores took 3348 s at 8242575 (``sar_wakeup`` still at
        tt, ss and ff; spec check 2958 s, tests 188 s) and 3407 s at 8b00c16 (spec check 2969 s), each
        with another CI run on other cores of the machine for part of its time. The tests then run on
-       both cores (66cf3ac, 99 s against 188 s alone on this machine).
+       both cores (66cf3ac, 99 s against 188 s alone on this machine). At 42222c3, alone on the
+       machine, ``.ci/run`` took 3400 s: spec check of ``tsense`` 3077 s, tests 96 s. That leaves 3.3
+       minutes of the hour, so the next bench must come with a cut of its own.
    * - R7
      - Bridge settling at SS is only about 4 tau in 320 ns.
      - medium
