@@ -135,6 +135,9 @@ class Layout:
         elif kind == "via2":
             self.paint("metal2", Box(cut.x0, cut.y0 - nm(0.045), cut.x1, cut.y1 + nm(0.045)))
             self.paint("metal3", cut.grown(nm(0.025)))
+        elif kind == "via3":
+            self.paint("metal3", cut)
+            self.paint("metal4", cut.grown(nm(tech.rule("m4_enc_via3"))))
         else:
             raise ValueError(f"no via from {lower} to {upper}")
         self.paint(kind, cut)

@@ -91,6 +91,8 @@ RULES = {
     "via2": (0.280, "via2.1a + 2 * via2.4"),
     "m2_enc_via2_dir": (0.045, "via2.4a - via2.4"),
     "m3_enc_via2": (0.025, "met3.4"),
+    "via3": (0.320, "via3.1 + 2 * via3.4"),
+    "m4_enc_via3": (0.005, "met4.3 - via3.4"),
     "m3_width": (0.300, "met3.1"),
     "m3_space": (0.300, "met3.2"),
     "xres_width": (0.350, "P+ poly.1a"),

@@ -5,7 +5,7 @@ import pytest
 from asaprim import tech
 from asaprim.checks import LayoutError
 from asaprim.magic import Box, nm
-from asaprim.primitives.logic import LINE_PITCH, LINE_WIDTH, Domain, Gate, Lines, LogicParams, logic_block
+from asaprim.primitives.logic import LINE_PITCH, LINE_WIDTH, STRAP_WIDTH, Domain, Gate, Lines, LogicParams, logic_block
 from asaprim.sweep import LOGIC_POINTS
 
 
@@ -145,7 +145,7 @@ def test_high_vt_pfets_stay_in_their_own_domain(domains_cell):
 def test_every_rail_has_a_metal4_strap_tied_down_by_via_stacks(domains_cell):
     layout = domains_cell.layout
     rails = {label.text: label.box for label in layout.labels if label.port and label.layer == "metal1"}
-    straps = layout.layer_boxes("metal4")
+    straps = [box for box in layout.layer_boxes("metal4") if box.height == STRAP_WIDTH]
     cuts = layout.layer_boxes("via3")
     assert len(straps) == len(rails) == 3
     for net, rail in rails.items():

@@ -30,7 +30,6 @@ TAP_PITCH = 2000           # contacts along a tap strip: each adds nodes to the 
 STRAP_WIDTH = 1600         # metal4 over each rail, reaching in over the row
 STRAP_PITCH = 3000         # least distance between two via stacks from a rail to its strap
 STACK_PAD = 500            # metal3 under a via3, square, for met3 area
-VIA3 = 320                 # via3 as Magic draws it, with its enclosure
 
 
 @dataclass(frozen=True)
@@ -383,7 +382,8 @@ class _Row:
         its metal2 and metal3 pads keep their spacing to the drops and lines."""
         layout = self.layout
         y = (rail.y0 + rail.y1) // 2
-        m2_half, m3_half = (140, 185), STACK_PAD // 2
+        via2 = nm(tech.rule("via2"))
+        m2_half, m3_half = (via2 // 2, via2 // 2 + nm(tech.rule("m2_enc_via2_dir"))), STACK_PAD // 2
         m2_keep = Box(-m2_half[0], y - m2_half[1], m2_half[0], y + m2_half[1]).grown(nm(tech.rule("m2_space")))
         m3_keep = Box(-m3_half, y - m3_half, m3_half, y + m3_half).grown(nm(tech.rule("m3_space")))
         blocks = [(box, keep) for keep, layer in ((m2_keep, "metal2"), (m3_keep, "metal3"))
@@ -399,9 +399,8 @@ class _Row:
         if not stacks:
             raise LayoutError(f"{self.params.name}: no room for a via stack on the {net} rail")
         for x in stacks:
-            layout.via("metal1", "metal3", x, y)
+            layout.via("metal1", "metal4", x, y)
             layout.paint("metal3", Box(x - m3_half, y - m3_half, x + m3_half, y + m3_half))
-            layout.paint("via3", Box(x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2))
         y0, y1 = (rail.y0, rail.y0 + STRAP_WIDTH) if up else (rail.y1 - STRAP_WIDTH, rail.y1)
         layout.paint("metal4", Box(rail.x0, y0, rail.x1, y1))
 
