@@ -153,8 +153,8 @@ line pitch apart. Ports are labelled on their lines, the supplies on their rails
 
 Every rail carries a metal4 strap 1.6 um wide along its whole length, reaching in over the row, and a
 via stack from the rail to the strap at least every 3 um where no drop crosses the rail. The metal1 rail
-alone is about 90 Ohm end to end over the SAR's 336 um, and a large driver at one end of the row then
-moves the supply of the gates beside it by millivolts. The strap (about 10 Ohm) cuts the run along the row
+alone is about 90 Ohm end to end by hand at 0.125 Ohm a square over the SAR's 336 um, and a large driver at one end of the row then
+moves the supply of the gates beside it by millivolts. The strap (about 10 Ohm, by hand from the sheet resistances) cuts the run along the row
 about nine times. A row with no room for a stack on a rail is refused.
 
 Against the rows of the MOS-stack primitive, which give every net a metal1 bus across the row and a
