@@ -16,7 +16,7 @@ Cload_r rdy 0 {{ c_load }}
 * The prior input leads the trial by 2 LSB, so it sits 2 LSB past the threshold whatever the offset.
 foreach prior 2 -2
   alterparam lead = $prior
-{{ threshold.search("trial", steps, t_decided, t_read, step, "delay_search_{$prior}.txt") | indent(2, first=true) }}
+{{ threshold.search("trial", steps, t_decided, t_read, step, "delay_search_{$prior}.txt", max_step) | indent(2, first=true) }}
   echo threshold after a prior of $prior LSB: $threshold LSB
   foreach delta {{ deltas | join(' ') }}
     let value = $threshold - $prior / 2 * $delta
@@ -26,7 +26,7 @@ foreach prior 2 -2
     alterparam trial = $value
     alterparam lead = $lead
     reset
-    tran {{ step }} {{ t_stop }} 0 {{ step }}
+    tran {{ step }} {{ t_stop }} 0 {{ max_step }}
     wrdata delay_{$prior}_{$delta}.txt v(clk) v(rdy) v(outp) v(outn)
     destroy all
   end

@@ -13,13 +13,13 @@ Cload_n outn 0 {{ c_load }}
 Cload_r rdy 0 {{ c_load }}
 .save v(clk) v(inp) v(inn) v(outp) v(outn)
 .control
-{{ threshold.search("centre", steps, t_decided, t_read, step, "hysteresis_search.txt") -}}
+{{ threshold.search("centre", steps, t_decided, t_read, step, "hysteresis_search.txt", max_step) -}}
 
 * ramps up and down about the threshold
 alterparam centre = $threshold
 alterparam span = {{ span }}
 reset
-tran {{ step }} {{ t_stop }} 0 {{ step }}
+tran {{ step }} {{ t_stop }} 0 {{ max_step }}
 wrdata hysteresis.txt v(clk) v(inp)-v(inn) v(outp)
 .endc
 .end

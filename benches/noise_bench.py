@@ -53,8 +53,8 @@ def run(deck, folder, name):
 
 def waveform(points, vcm):
     """PWL text for inp and inn from (time, differential input) corners."""
-    plus = " ".join(f"{t:.6g} {{{vcm}+({v:.6g})/2}}" for t, v in points)
-    minus = " ".join(f"{t:.6g} {{{vcm}-({v:.6g})/2}}" for t, v in points)
+    plus = " ".join(f"{t:.12g} {{{vcm}+({v:.6g})/2}}" for t, v in points)
+    minus = " ".join(f"{t:.12g} {{{vcm}-({v:.6g})/2}}" for t, v in points)
     return plus, minus
 
 

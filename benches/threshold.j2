@@ -1,4 +1,4 @@
-{% macro search(parameter, steps, stop, at, step, record) %}
+{% macro search(parameter, steps, stop, at, step, record, max_step=none) %}
 * threshold by bisection over the full scale, +-256 LSB
 set low = -256
 set high = 256
@@ -8,7 +8,7 @@ while count < {{ steps }}
   set middle = "$&middle"
   alterparam {{ parameter }} = $middle
   reset
-  tran {{ step }} {{ stop }} 0 {{ step }}
+  tran {{ step }} {{ stop }} 0 {{ max_step or step }}
   meas tran high_p find v(outp) at={{ at }}
   meas tran high_n find v(outn) at={{ at }}
   if high_p > high_n

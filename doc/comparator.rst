@@ -87,8 +87,9 @@ state the latch holds, so the threshold followed the previous decision. A ramp u
 flips at +3.5 mV and -3.5 mV on the schematic at tt, and at +0.65 mV and -1.75 mV on the extracted
 layout. With one inverter on each latch node, whose load during reset is the same whatever the output
 holds, the schematic flips moved to within 0.03 mV of each other. That run also showed that a 100 ps
-time step makes decisions near the threshold scatter, so every comparator bench now limits the step
-to 20 ps or less, and the noise bench to its 40 ps noise samples. These flips come from one-off ngspice runs of a ramp deck (+-3 mV, 0.1 mV a
+time step makes decisions near the threshold scatter, so every comparator bench limited the step
+to 20 ps or less, and the noise bench to its 40 ps noise samples (the memory and delay benches have
+since gone to 50 ps and 25 ps, see Bench time below). These flips come from one-off ngspice runs of a ramp deck (+-3 mV, 0.1 mV a
 decision, 4 ns period) outside the repository, on ``build/spice/comparator.spice`` and, for the
 extracted pair, on a netlist from ``signoff sim signoff/tsense.toml offset`` of that layout in the
 previous session. None of them is a bench of the repository.
@@ -340,3 +341,61 @@ fixed fall of one threshold on DP and DN, while the transient has every device's
 hand-over to the latch. We have not split the difference between those two causes. The bench prints
 the ratio as ``noise_over_hand`` and fails outside 0.67 to 1.5, which a factor of two in the source
 sizing or the fit would leave at every corner (tests/test_noise_bench.py).
+
+Bench time
+----------
+
+Review C2 gives the five comparator benches 20 core-minutes of CI. Read from the file times in the run
+folders of ``.ci/run`` at 42222c3 (2 cores, alone on the machine), they took 64 core-minutes: ``noise``
+1959 s over five corners, ``offset`` 817 s over 45 runs, ``delay`` 498 s, ``hysteresis`` 460 s and
+``regen`` 124 s.
+
+The largest time step was the cheapest lever. The decks of those run folders were rerun in ngspice
+with only the largest step changed, and read with the benches' own post scripts (a one-off script
+outside the repository). Its reruns at the old step repeat the CI figures except the delay bench at ss
+and ff, by up to 16 ps in ``output_ps`` at ff, for a reason not found, so each change below compares
+runs of one kind: reruns with reruns, and for the delay bench ``signoff sim signoff/tsense.toml delay``
+on a copy at 25 ps with the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Step
+     - Change at the five corners
+     - Kept
+   * - ``hysteresis``
+     - 20 ps to 50 ps
+     - ``hysteresis_lsb`` unchanged at ss, ff, sf and fs, 0.055 to 0.105 LSB at tt, one ramp step;
+       rising and falling flips moved by up to 0.12 mV, both the same way
+     - 50 ps
+   * - ``delay``
+     - 10 ps to 25 ps
+     - ``output_ps`` at most 2 ps shorter, ``ready_after_output_ps`` at most 0.2 ps longer,
+       ``metastable_tau_ps`` at most 0.7 ps apart (123.4 against 122.7 ps at ss)
+     - 25 ps
+   * - ``offset``
+     - 20 ps to 50 ps
+     - ``offset_mv`` 0.03 to 0.23 mV less negative in all 15 runs (five corners, ten samples), one
+       way, against 0.17 mV a ramp decision
+     - 20 ps
+
+The memory figure is quantised to the ramp's 0.05 LSB a decision, so one step is the bench's own
+resolution; the same 100 ps deck gave 0.054 LSB at ff in that rerun and 0.105 LSB in ``signoff sim
+signoff/tsense.toml hysteresis`` on the same netlist, so a step either way is what the bench can
+tell. The offset moved one way in every run, which is a bias and not a scatter, so that bench keeps
+its 20 ps.
+
+The noise bench takes half of the comparator time, and most of it is the run with noise: its
+``trrandom`` sources set a breakpoint every 40 ps, and after each one ngspice cuts its step, so the
+run takes about 4.6 time points in each 40 ps (14813 in the first 130 ns at ss, against 3512 with the
+sources left out). A design with fewer decisions was tried: no level at the 50% point, six levels at
++-1, +-1.5 and +-1.75 hand estimates with 45 decisions each, whose Fisher information gives sigma the
+same standard error as the nine levels when the 50% point of the noisy decisions sits on the
+noiseless threshold. In ``signoff sim signoff/tsense.toml noise`` on a copy of 0be9bb1 it took 295 s a
+corner against 392 s, and read 0.1336 to 0.1899 LSB against 0.1235 to 0.1763 LSB. The noisy 50% point
+sits 0 to 0.47 sigma above the noiseless one, though (``mu_lsb`` against the search threshold in the
+CI run at 42222c3), and with it up to 0.5 hand estimates off, no symmetric design of levels on a
+quarter-hand grid beats the nine levels by more than 5% of the decisions at no larger error. The
+bench keeps its nine levels.
+

@@ -89,7 +89,8 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
        run folders' file times, ``sar`` took 41.9 core-minutes at five corners, ``sar_wakeup`` 15.3,
        ``sar_loop`` 5.2 (two runs), ``sar_leak`` and ``sampler`` 0.2 each. The plan's budget has no line
        for the SAR's benches, so they are cut to fit: ``sar`` and ``sar_wakeup`` run at ss and ff
-       (reasons in the rows, the other corners outside CI in ``doc/sar.rst``).
+       (reasons in the rows, the other corners outside CI in ``doc/sar.rst``), and since the cut of
+       review C2 ``sar_wakeup`` at fs too; the gap is the pending row ``plan:miss:sar_corners``.
        ``.ci/run`` on clean clones on the same two cores took 3348 s at 8242575 (``sar_wakeup`` still at
        tt, ss and ff; spec check 2958 s, tests 188 s) and 3407 s at 8b00c16 (spec check 2969 s), each
        with another CI run on other cores of the machine for part of its time. The tests then run on
@@ -289,8 +290,14 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - The comparator benches took 55 to 69 core-minutes against their 20-minute CI line.
      - high
      - Each comparator bench made cheaper at the same accuracy until the five fit their line.
-     - Waits for the comparator redraw. The DAC's dnl bench runs 45 runs in 1.4 core-minutes
-       (``signoff sim`` at bb241e2, 84 s of CPU), inside its share of the 8-minute line.
+     - Still open. At 42222c3 the five took 64 core-minutes (``doc/comparator.rst``, Bench time).
+       The hysteresis and delay benches now take their largest step at 50 ps and 25 ps, which moved
+       their figures by at most one ramp step and 2 ps; the offset bench keeps 20 ps, where 50 ps
+       moved every offset one way by up to 0.23 mV. A noise design with fewer decisions was tried and
+       not kept, since the noisy 50% point sits up to 0.47 sigma off the noiseless one. The noise
+       bench, half of the time, waits for the comparator redraw. The DAC's dnl bench runs 45 runs in
+       1.4 core-minutes (``signoff sim`` at bb241e2, 84 s of CPU), inside its share of the 8-minute
+       line.
    * - C3
      - ngspice's default gmin of 1e-12 inflates every leakage figure by about a nanoampere over the
        sensor's nodes.

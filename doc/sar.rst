@@ -406,8 +406,18 @@ hold at every corner in these runs. Each corner of ``sar`` took about 9 minutes 
 corner of ``sar_wakeup`` about 3 minutes, with eight runs sharing the machine, and in the two-core CI a
 corner of ``sar`` took 8.3 minutes. Five corners of both do not fit in CI beside the comparator's benches,
 so CI judges ``sar_codes`` and ``reset_pulse_ns`` at ss and ff, the slowest and the fastest logic against
-the stand-in's fixed delays and the longest and the shortest pulse, and ``done_at_wakeup`` at ss and ff
-too. The other corners of the table are runs outside CI.
+the stand-in's fixed delays and the longest and the shortest pulse, and ``done_at_wakeup`` at ss, ff and
+fs, the last paid for by the cut in the comparator's memory and delay benches (``doc/comparator.rst``).
+The other corners of the table are runs outside CI, and the pending row ``plan:miss:sar_corners`` keeps
+the gap printed.
+
+One cheaper ``sar`` bench was tried and not kept. The stand-in's XSPICE parts make ngspice lower its
+truncation tolerance ``trtol`` from 7 to 1. With ``.option xtrtol`` raised again the ss deck of the CI run
+at 42222c3 ran in half the time, but the pulse widths moved: the first two pulses, read from CLK falling
+to SHORT falling on the first 300 ns, were 19.813 and 19.802 ns with ``trtol`` 1, 19.832 and 19.837 ns
+with ``reltol`` 1e-4 as well, 19.682 and 19.775 ns at 2, 19.752 and 19.737 ns at 3, and the whole run at
+7 read ``reset_pulse_ns`` 0.3 to 0.7 ns shorter than the CI run. One-off ngspice runs of that deck outside
+the repository. The bench keeps the kit's own tolerance.
 
 Reset pulse
 ~~~~~~~~~~~

@@ -22,13 +22,16 @@ DECKS = {
     # threshold found by the search reads as that threshold.
     "offset.sp": ("offset.sp.j2", dict(steps=16, t_first="0.5n", t_high="2.5n", period="4.5n", t_read="7.45n",
                                       t_decided="7.5n", span=3, t_ramp="131.5n", c_load="5f", step="20p")),
+    # The largest steps of the hysteresis and delay runs were 20 ps and 10 ps until 0be9bb1. At 50 ps and 25 ps the
+    # memory figure moved by at most one ramp step (0.05 LSB) and the delays by at most 2 ps, and tau by 0.7 ps, at
+    # every corner, in about half the time (doc/comparator.rst, review C2).
     "hysteresis.sp": ("hysteresis.sp.j2", dict(steps=12, t_first="2n", t_high="8n", period="10n", t_read="19.9n",
                                               t_decided="20n", span=3, t_ramp="602n", t_stop="1202n", c_load="5f",
-                                              step="20p")),
+                                              step="20p", max_step="50p")),
     "bridge.sp": ("bridge.sp.j2", dict(temps=[-20, 27, 50, 120], sleepers=BRIDGE_SLEEPERS)),
     "delay.sp": ("delay.sp.j2", dict(t_first="0.5n", t_high="6n", period="8n", t_input="6.7n", t_step="6.75n",
                                     t_read="14.45n", t_decided="14.5n", t_stop="14.7n", steps=24,
-                                    deltas=DELAY_INPUTS, c_load="5f", step="10p")),
+                                    deltas=DELAY_INPUTS, c_load="5f", step="10p", max_step="25p")),
     "sampler.sp": ("sampler.sp.j2", dict(drop=0.01, span=0.2, span_step=0.005, load_frequency="1e6")),
 }
 
