@@ -380,6 +380,11 @@ on a copy at 25 ps with the CI run.
        way, against 0.17 mV a ramp decision
      - 20 ps
 
+In ``.ci/run`` at 790b7fe the hysteresis bench took 212 s and the delay bench 267 s over their five
+corners, against 460 s and 498 s, and the five comparator benches 57 core-minutes. The memory figure
+read 0.105 LSB at tt and sf and 0.055 LSB at ss, ff and fs, the same worst of 0.105 LSB at sf as with
+20 ps.
+
 The memory figure is quantised to the ramp's 0.05 LSB a decision, so one step is the bench's own
 resolution; the same 100 ps deck gave 0.054 LSB at ff in that rerun and 0.105 LSB in ``signoff sim
 signoff/tsense.toml hysteresis`` on the same netlist, so a step either way is what the bench can

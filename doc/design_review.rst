@@ -96,7 +96,12 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
        with another CI run on other cores of the machine for part of its time. The tests then run on
        both cores (66cf3ac, 99 s against 188 s alone on this machine). At 42222c3, alone on the
        machine, ``.ci/run`` took 3400 s: spec check of ``tsense`` 3077 s, tests 96 s. That leaves 3.3
-       minutes of the hour, so the next bench must come with a cut of its own.
+       minutes of the hour, so the next bench must come with a cut of its own. With the cut of review
+       C2 and ``sar_wakeup`` also at fs, ``.ci/run`` on a clean clone of 790b7fe on the same two cores
+       with an empty HOME took 3255 s: spec check of ``tsense`` 2896 s, its faults 172 s, the tests
+       119 s. From the run folders the comparator benches took 57 core-minutes, ``sar`` 18.5 at two
+       corners and ``sar_wakeup`` 10.1 at three. Other runs used the machine's other cores for part
+       of that time.
    * - R7
      - Bridge settling at SS is only about 4 tau in 320 ns.
      - medium

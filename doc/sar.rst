@@ -164,7 +164,15 @@ rising to the ninth RDY over nine.
 The figures are from ``signoff sim signoff/tsense.toml sar_loop --samples 0`` with ``--corner ss --at
 temp=120``, ``--at temp=0`` and ``--at temp=-20``, ``--corner ff --at temp=120 --at vdd=1.62``,
 ``--corner tt --at temp=27`` and ``--corner ff --at temp=-20 --at vdd=1.98``, at f9c1dc1. CI runs the
-bench at ss only, for its time.
+bench at ss only, for its time. At 790b7fe, with the straps' vias from the shared stack, the CI run reads
+65.8 ns, 6.87 ns and 6.3 mV at 0 C and 54.8 ns, 5.72 ns and 5.0 mV at 120 C.
+
+The crossings of passives against transistors are not reachable with ``signoff sim``, which refuses
+``--at res`` and ``--at cap`` for this deck, since its passives come with the corner. They were run once
+on the ss deck of that CI run with the corner's model files swapped, in ngspice outside the repository,
+and read with the bench's post script. Slow transistors with low passives at 1.62 V, -20 C give 65.7 ns,
+6.86 ns and 5.4 mV, faster than the slow corner's own high passives at that point. Fast transistors with
+high passives at 1.62 V, 120 C give 38.8 ns, 4.06 ns and 12.2 mV, which is close to the fast corner.
 
 At ss, 0 C a decision takes 6.8 ns. We read its parts from the bench's table (CMPCLK and RDY at half of
 VDDG, over the nine decisions): the comparator's CLK to RDY is 2.4 to 3.9 ns, CMPCLK falls 1.26 to
@@ -409,7 +417,9 @@ so CI judges ``sar_codes`` and ``reset_pulse_ns`` at ss and ff, the slowest and 
 the stand-in's fixed delays and the longest and the shortest pulse, and ``done_at_wakeup`` at ss, ff and
 fs, the last paid for by the cut in the comparator's memory and delay benches (``doc/comparator.rst``).
 The other corners of the table are runs outside CI, and the pending row ``plan:miss:sar_corners`` keeps
-the gap printed.
+the gap printed. At 790b7fe, after the metal4 straps took their vias from the shared stack, ``signoff sim``
+of ``sar`` at tt, sf and fs and of ``sar_wakeup`` at tt and sf repeated the table: 0 code errors, pulses of
+10.91 to 11.01, 10.58 to 10.72 and 11.30 to 11.38 ns, and 0 glitches.
 
 One cheaper ``sar`` bench was tried and not kept. The stand-in's XSPICE parts make ngspice lower its
 truncation tolerance ``trtol`` from 7 to 1. With ``.option xtrtol`` raised again the ss deck of the CI run
