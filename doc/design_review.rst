@@ -101,7 +101,10 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
        with an empty HOME took 3255 s: spec check of ``tsense`` 2896 s, its faults 172 s, the tests
        119 s. From the run folders the comparator benches took 57 core-minutes, ``sar`` 18.5 at two
        corners and ``sar_wakeup`` 10.1 at three. Other runs used the machine's other cores for part
-       of that time.
+       of that time. The same check at 58d3f14, alone on the machine, took 3473 s (spec check 3145 s
+       against 2896 s, tests 103 s) on the same decks, with the SAR benches 11 to 17% and the noise
+       bench 8% slower than at 790b7fe. Runs of the same decks thus spread by about 4 minutes, and the
+       slower one leaves 2 minutes of the hour.
    * - R7
      - Bridge settling at SS is only about 4 tau in 320 ns.
      - medium
