@@ -367,7 +367,7 @@ on a copy at 25 ps with the CI run.
    * - ``hysteresis``
      - 20 ps to 50 ps
      - ``hysteresis_lsb`` unchanged at ss, ff, sf and fs, 0.055 to 0.105 LSB at tt, one ramp step;
-       rising and falling flips moved by up to 0.12 mV, both the same way
+       rising and falling flips moved up by as much as 0.14 mV
      - 50 ps
    * - ``delay``
      - 10 ps to 25 ps
