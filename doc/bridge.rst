@@ -47,31 +47,35 @@ Sizing
      - Value
    * - R1, R3
      - one interdigitated nd array, 0.5 um wide, 10 segments of 41.5 um each, one dummy at each end
-     - 99.5 kOhm at 50 C in the kit
+     - 99.5 kOhm at 50 C in the kit, on the schematic netlist
    * - R2, R4
      - one interdigitated xhigh_po array, 0.69 um wide, 4 segments of 8.395 um each, one dummy at each end
-     - 105.9 kOhm in the kit, 99.5 kOhm at 50 C with the documented coefficients
+     - 105.9 kOhm in the kit, 99.5 kOhm at 50 C with the documented coefficients, on the schematic
+       netlist
    * - rail drivers
      - high-Vt pfet 2 x 7.5 um, nfet 2 x 1.0 um, L 0.15 um; logic at 0.42 um
      - under 1 kOhm each at every corner
 
 The xhigh_po resistors are sized to balance the bridge at 50 C with the body coefficients of the kit's
 model card (TC1 -2.47e-3/K and TC2 2.7e-6/K^2 from 25 C). ngspice drops these coefficients, so in the
-kit simulations the po resistors stay at their 25 C value and the bridge is off balance by -55 mV at
-50 C. We chose 0.69 um for the xhigh_po width rather than the narrowest 0.35 um. For the same
-resistance this has four times the area, so the mismatch sigma halves. In 30 mismatch samples at tt the
-two xhigh_po resistors spread by about 1% sigma each, and their ratio error reached 3.2%
-(``signoff sim signoff/primitives.toml rratio_po --corner tt --samples 30``). That is about 6 mV sigma
-of bridge offset. The same command on the earlier 0.35 um point gave 6.8%.
+kit simulations the po resistors stay at their 25 C value and the schematic netlist is off balance by
+-55 mV at 50 C. The values in the table are those of the schematic netlist. Extracted, the links between
+the nd segments add resistance of their own, so the nd arms read above 99.5 kOhm. That moves Vp - Vn up
+with DIR 0 and down with DIR 1 at every temperature, and the extracted bridge is less far off balance at
+50 C. We chose 0.69 um for the xhigh_po width rather than the narrowest 0.35 um. For the same resistance
+this has four times the area, so the mismatch sigma halves. In 30 mismatch samples at tt the two
+xhigh_po resistors spread by about 1% sigma each, and their ratio error reached 3.2% (``signoff sim
+signoff/primitives.toml rratio_po --corner tt --samples 30``). That is about 6 mV sigma of bridge
+offset. The same command on the earlier 0.35 um point gave 6.8%.
 
 Hand analysis
 -------------
 
 ``asaprim.analysis`` holds the bridge transfer (alpha_nd - alpha_po) VDD dT / ((alpha_nd + alpha_po)
 dT + 2 R0), the energy of a powered phase and the node time constant. Each was compared once with
-ngspice on the bridge's netlist (``pytest -s tests/test_bridge_hand.py`` at commit f53fa24, tt). The kit
-point checks the sign of ``bridge_differential``, which returned Vn - Vp until this comparison was
-added.
+ngspice on the bridge's schematic netlist (``pytest -s tests/test_bridge_hand.py`` at commit f53fa24,
+tt). The kit point checks the sign of ``bridge_differential``, which returned Vn - Vp until this
+comparison was added.
 
 .. list-table::
    :header-rows: 1
@@ -231,11 +235,11 @@ bump of the 4.5 um fingers.
 xhigh_po study
 --------------
 
-``python -m tsense.xhigh_po_study --out DIR`` runs the bridge netlist at tt and 1.8 V from -20 C to
-120 C in 10 K steps, both DIR, in four cases. The documented coefficients are applied by setting each
-xhigh_po instance's length so that its body follows them (the body is proportional to l - 0.0592 um
-in the kit's model, and the heads are left as they are). The skews move the nd lengths and the
-xhigh_po bodies by three sigma of their sheet spreads, 2.5% and 4%, in opposite directions. The
+``python -m tsense.xhigh_po_study --out DIR`` runs the schematic netlist of the bridge at tt and 1.8 V
+from -20 C to 120 C in 10 K steps, both DIR, in four cases. The documented coefficients are applied by
+setting each xhigh_po instance's length so that its body follows them (the body is proportional to
+l - 0.0592 um in the kit's model, and the heads are left as they are). The skews move the nd lengths
+and the xhigh_po bodies by three sigma of their sheet spreads, 2.5% and 4%, in opposite directions. The
 figures below are from the run on 2026-12-23 at commit be574fb.
 
 .. list-table::
@@ -262,14 +266,16 @@ figures below are from the run on 2026-12-23 at commit be574fb.
      - -169.4
      - +70.9
 
-DIR = 1 gives the same figures with the sign turned, to within 0.2 mV. The largest differential is
-409.7 mV, 10.3 mV inside the +-420 mV full scale. That margin is less than the 3-sigma xhigh_po
-mismatch offset (about 19 mV) plus the 3-sigma comparator offset added in full (9.2 mV with C
-alone; with R and C the nominal offset is -10.9 mV at tt and the 40-sample band reaches -20.9 mV,
-``doc/comparator.rst``). Added as
-root sum of squares with the skew, which is itself a 3-sigma case, the three stay inside. The
-range_clip row of the temperature study, with 40 mismatch samples at every corner, will judge this. It
-is not built yet.
+DIR = 1 gives the same figures with the sign turned, to within 0.2 mV. On the schematic netlist the
+largest differential is 409.7 mV, against the +-420 mV full scale of the DAC alone. Neither figure gives
+the sensor's range margin. The extracted nd arms read higher, which moves every differential of the
+table up (and down with DIR 1), so the largest case moves towards the end of the full scale. The
+sampling switches and the comparator in reset load the top plates in the sensor, so the DAC's steps give
+a smaller full scale there than the DAC alone (``doc/dac.rst``). The margin must therefore be judged on
+the extracted bridge against the full scale with the DAC's real plate load, together with the 3-sigma
+xhigh_po mismatch offset (about 19 mV) and the comparator offset (with R and C the nominal offset is
+-10.9 mV at tt and the 40-sample band reaches -20.9 mV, ``doc/comparator.rst``). This is the range_clip
+row of the temperature study, with 40 mismatch samples at every corner. It is not built yet.
 
 After a two-point trim at 0 C and 100 C, the residual with the documented coefficients is +0.19 K at
 -20 C, +0.09 K at 50 C and -0.38 K at 120 C. The kit gives -0.38 K, +0.42 K and -0.43 K. A correction

@@ -5,7 +5,7 @@ The findings R0 to R12 come from *Design review of the sensor plan*, and S1 to
 S4 from a second reading of the plan and specification. B1 to B6 come from the review of the built
 comparator and bridge, A1 to A4 from the review of the plan's ADC part, C1 to C4 from the review of the
 repaired comparator and bridge, and D1 to D3 from the review of the power gate and memory part, all in
-the same record.
+the same record. I32 comes from issue 32 of the project, on the documents.
 Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that checks it so far, or the part it waits for.
 Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
@@ -50,9 +50,11 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - The two resistor types spread independently; at a 3-sigma skew a ±340 mV range clips.
      - high
      - Full scale ±420 mV.
-     - The xhigh_po study with both 3-sigma skews reaches 409.7 mV, 10.3 mV inside the full scale,
-       before the xhigh_po mismatch (about 6 mV sigma of offset) and the comparator offset are added
-       (``doc/bridge.rst``). Row ``range_clip`` waits for the temperature study.
+     - The xhigh_po study with both 3-sigma skews reaches 409.7 mV on the schematic netlist, before
+       the xhigh_po mismatch (about 6 mV sigma of offset) and the comparator offset are added
+       (``doc/bridge.rst``). The extracted nd arms read higher and the sensor's plate load lowers the
+       full scale, so row ``range_clip`` judges the margin on the extracted bridge. It waits for the
+       temperature study.
    * - R4
      - A quarter-width input device reaches no row.
      - high
@@ -118,11 +120,14 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
        runs the extracted SAR, comparator, DAC and sampler with VDDG through a 228 Ohm stand-in for the
        header and 0.5 pF. At the comparator clocks that follow a DAC step VDDG spreads over 5.0 mV at
        ss, 120 C, 5.8 mV at 0 C and 5.7 mV at -20 C (stretch row ``sar_vddg_spread``, at f9c1dc1), past the
-       3 mV (``plan:miss:vddg_spread``). A difference of VDDG between two decisions weighs the bits
-       already decided differently, about 0.46 LSB on code 383 for 5.8 mV, so the carry rows will see it.
+       3 mV (``plan:miss:vddg_spread``). Through the same stand-in it is larger where the loop is
+       faster, 11.1 mV at tt and 15.0 mV at ff, 1.98 V, -20 C (``doc/sar.rst``). A difference of
+       VDDG between two decisions weighs the bits already decided differently, about 0.46 LSB on code
+       383 for 5.8 mV, so the carry rows will see it.
        The slower loop at 92e9d6a held 2.25 mV at 0 C but took 72.7 ns, past the 70 ns that
-       conversion_time leaves. With the stand-in at 114 Ohm the loop at f9c1dc1 holds 2.32 mV at 0 C,
-       2.24 mV at -20 C and 2.73 mV at 120 C, so the header is sized with the power gate from this bench
+       conversion_time leaves. With the stand-in at 114 Ohm the loop at f9c1dc1 holds 2.32 mV at ss, 0 C,
+       2.24 mV at -20 C and 2.73 mV at 120 C, and no header size has been run at tt or ff. The header
+       is sized with the power gate from this bench to hold the spread at every corner
        (``plan:cell:powergate``), and the carry bench on the extracted ``adc`` judges the differential
        error.
    * - R9
@@ -170,12 +175,15 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - SAR DONE is blocked in VDD-domain logic while CLK is low, before the memory write, the port and
        the power-gating latch; the port's DONE is held on VDD through sleep until CLK falls.
      - Fixed in the SAR (``tsense/sar.py``): DONE is a NOR on VDD of the inverted raw done, CLK
-       inverted and ISO, so it cannot rise while CLK is low. The own row ``done_at_wakeup`` (bench
+       inverted and ISO, so it cannot rise while CLK is low once CLKB has risen. Over CLKB's delay only
+       ISO holds it, so the sequencer must keep ISO high after CLK falls until CLKB has risen
+       (``plan:cell:powergate``). The bench releases ISO 1 ns after CLK and does not test that
+       condition. The own row ``done_at_wakeup`` (bench
        ``sar_wakeup``) counts DONE rising before the ninth decision, or not at all, from VDDG collapsed
        or slid part way and several initial states of the flags and tokens: six pairings of three sleep
        levels and four states, every state but one from a collapsed VDDG. It reads 0 at every corner
        (``signoff sim signoff/tsense.toml sar_wakeup`` at f9c1dc1, ``doc/sar.rst``), and CI judges it at
-       ss and ff for its time (R6). The memory write and
+       ss, ff and fs for its time (R6). The memory write and
        the power-gating latch take this DONE with the power gate and memory.
    * - S3
      - The energy bench can miss the VDDG recharge after a real sleep, since only leakage discharges
@@ -338,3 +346,9 @@ Bench wall times are from ``.ci/run`` on a clean clone with 2 cores.
      - medium
      - Budget corrected to 475 ns, with the extracted bridge-node tau at ss, 0 C held under 85 ns.
      - Waits for the convert bench.
+   * - I32
+     - Four document statements did not hold for the drawn blocks: SAMPLE overlaps SHORT, DONE can rise
+       with CLK low, bridge figures are the schematic's, VDDG spread listed at ss only.
+     - medium
+     - Narrowed in ``doc/sar.rst``, ``doc/bridge.rst`` and ``signoff/pending``.
+     - Text only.

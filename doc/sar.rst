@@ -4,8 +4,8 @@ SAR logic and sampling switches
 The ``sar`` cell holds the asynchronous successive-approximation logic of the sensor's ADC, the drivers of
 the 32 DAC bottom-plate halves, the comparator clock loop, the on-chip reset pulse, the drivers of the
 sampling and top-plate short gates, and the DONE gate. Nine identical bit slices and the loop run on
-VDDG, the gated supply. The reset pulse, the gate drivers and the DONE gate run on VDD, so they hold
-their outputs in sleep and while VDDG comes up.
+VDDG, the gated supply. The reset pulse, the gate drivers and the DONE gate run on VDD, so they keep
+driving their outputs in sleep and while VDDG comes up.
 
 Ports
 -----
@@ -25,7 +25,8 @@ Ports
    * - ISO
      - in
      - VDD
-     - high holds DONE low (isolation from the power-gating sequencer)
+     - high holds DONE low (isolation from the power-gating sequencer), and must stay high after CLK
+       falls until CLKB has risen
    * - RDY, OUTP, OUTN
      - in
      - VDDG
@@ -37,7 +38,8 @@ Ports
    * - SAMPLE, SAMPLEB
      - out
      - VDD
-     - sampling gates, on from the end of the reset pulse until CLK rises
+     - sampling gates, on from the end of the reset pulse until CLK rises, with a brief pulse as CLK
+       falls
    * - SHORT, SHORTB
      - out
      - VDD
@@ -45,7 +47,7 @@ Ports
    * - DONE
      - out
      - VDD
-     - high once the ninth decision is in, only while CLK is high and ISO low
+     - high once the ninth decision is in, while CLKB and ISO are low
    * - D8 to D0
      - out
      - VDDG
@@ -68,6 +70,13 @@ During the pulse SHORT shorts the two top plates and clears every flag and token
 presets each DAC half (every H half at VDDG, every L half at VSS). After the pulse SAMPLE closes the
 sampling gates until CLK rises.
 
+SAMPLE is a NOR of CLK and SHORT. CLK falling reaches it through that one gate, while SHORT rises three
+gates later (CLKB, SHORTB, SHORT), so SAMPLE pulses high as CLK falls and overlaps the start of the
+short. For that moment the bridge outputs are joined through both sampling gates and the short. The rest
+of the short and the sampling window that follows set the top plates again. The sampling gates and the
+short are therefore break-before-make only at the end of the pulse. The benches judge the pulse width
+and the codes, not this overlap.
+
 CLK rising, once SAMPLEB has opened the sampling gates, raises CMPCLK. Each slice takes one decision:
 
 * its select G is high while the previous slice's token is set, its own token is clear and RDY is high;
@@ -88,10 +97,15 @@ slices for a whole round trip of the loop whatever the comparator's own reset de
 the clock's fall from RDY directly and was 10% faster at ss, but with a comparator stand-in whose RDY
 falls 0.3 ns after its clock the RDYB pulse was too short to set a flag at all. After the ninth decision the last slice's DEC holds CMPCLK low and raises the raw done.
 
-DONE is a NOR of the inverted raw done, CLK inverted and ISO, on VDD. While CLK is low it cannot rise,
-whatever the VDDG logic does while VDDG comes up (review S2). ISO is for the sequencer of the power gate,
-which isolates the VDDG domain before the header opens (review A1). The code bits go to the memory
-without a gate of their own, since the memory's write enable held low isolates them there.
+DONE is a NOR of the inverted raw done (DONERB), CLKB and ISO, on VDD. Once CLKB has risen after CLK
+falls, DONE cannot rise until CLK rises again, whatever the VDDG logic does while VDDG comes up (review
+S2). CLKB does not rise at once, because its inverter also drives the long-channel pulse inverter. At a
+wake-up VDDG is still collapsed, so DONERB is low, and over that delay only ISO holds DONE low. ISO must
+therefore stay high after CLK falls until CLKB has risen. This is a condition on the sequencer of the
+power gate, which drives ISO and isolates the VDDG domain before the header opens (review A1). CLKB is
+not a port, so the sequencer must hold ISO for a delay that outlasts CLKB's rise at every corner. The
+code bits go to the memory without a gate of their own, since the memory's write enable held low isolates
+them there.
 
 Layout
 ------
@@ -204,23 +218,27 @@ The loop has been through five designs, each measured with this bench:
 #. As 4, with the flags' set path twice as wide and metal4 straps over the rails (f9c1dc1): the table
    above.
 
-VDDG spread is the largest less the smallest VDDG at the comparator clocks that follow a DAC step. The DAC
-is referenced to VDDG, so a change of VDDG between two decisions is a code-dependent error, because the
-bits already decided weigh VDDG as it is at the decision. The upper edge of code 383 is decided at the
-second decision with 128 LSB of DAC and its lower edge at the ninth with 127 LSB, so a difference of
+VDDG spread is the largest less the smallest VDDG at the comparator clocks that follow a DAC step. The
+DAC is referenced to VDDG, so a change of VDDG between two decisions is a code-dependent error, because
+the bits already decided weigh VDDG as it is at the decision. The upper edge of code 383 is decided at
+the second decision with 128 LSB of DAC and its lower edge at the ninth with 127 LSB, so a difference of
 5.8 mV in VDDG between the two changes the code's width by about 128 x 5.8 / 1606 = 0.46 LSB, against the
--0.5 LSB of ``carry_dnl_min``. Review R8 asks for under 3 mV (``plan:miss:vddg_spread``). In the run at
-ss, 0 C at 2d75bf9 the deepest dip of VDDG in each decision, about 28 mV under its level, came as RDYB
-rose after RDY had fallen, before the clock. VDDG recovered from it with a time constant of about 0.5 ns
-(228 Ohm with the stand-in's 0.5 pF and the domain's own capacitance), and the clock rose about 0.7 ns
-after the deepest point.
+-0.5 LSB of ``carry_dnl_min``. Review R8 asks for under 3 mV (``plan:miss:vddg_spread``). The spread is
+not worst at ss. Through the same stand-in the table gives 11.1 mV at tt and 15.0 mV at ff, 1.98 V,
+-20 C, because the loop and the comparator draw their charge from VDDG in less time where they run
+faster. In the run at ss, 0 C at 2d75bf9 the deepest dip of VDDG in each decision, about 28 mV under its
+level, came as RDYB rose after RDY had fallen, before the clock. VDDG recovered from it with a time
+constant of about 0.5 ns (228 Ohm with the stand-in's 0.5 pF and the domain's own capacitance), and the
+clock rose about 0.7 ns after the deepest point.
 
 The spread is set by the header as much as by the loop. With the stand-in at 114 Ohm (44 um of the same
 high-Vt pfet) and everything else the same, the loop reads 63.2 ns and a spread of 2.32 mV at ss, 0 C,
 67.6 ns and 2.24 mV at -20 C, and 53.6 ns and 2.73 mV at 120 C (a copy of f9c1dc1 with ``header_ohm=114``
 in ``tsense/sar_loop.py``, run as above). The slower loop of design 3 held 2.25 mV at 0 C with 228 Ohm,
 but halving the header saves only about 2 ns of loop time, short of the 2.7 ns that design 3 lacks. So we
-keep the faster loop, and the power gate sizes its header from this bench (``plan:cell:powergate``).
+keep the faster loop, and the power gate sizes its header from this bench (``plan:cell:powergate``). The
+114 Ohm runs are at ss only. The header must hold the spread under 3 mV at every corner, and at tt and
+ff, where the spread through 228 Ohm is largest, no header size has been run yet.
 
 Function benches
 ----------------
@@ -307,8 +325,9 @@ DP and DN and the tokens T of the nine slices set by ``.ic`` on the exported pro
 The VDDG source stands for the header and ramps linearly from the sleep level to VDD in the 4 ns after
 CLK falls, a few time constants of the header into the domain (about 230 Ohm at ss and 1 pF) plus the
 turn-on of the power-gating latch. This stays under the shortest extracted reset pulse (7.0 ns at
-ff), so the reset covers the whole ramp. ISO falls 1 ns after CLK, once the latch that CLK sets would
-release it. CLK rises 35 ns after it fell, and one conversion of code 0x155 follows on the stand-in.
+ff), so the reset covers the whole ramp. ISO falls 1 ns after CLK. This delay is the bench's own
+setting and not a margin for the condition on ISO (see Operation), which the bench does not test. CLK
+rises 35 ns after it fell, and one conversion of code 0x155 follows on the stand-in.
 
 .. list-table:: Sleep levels and latch states
    :header-rows: 1
@@ -474,8 +493,9 @@ DAC top plates. Two sampling gates connect SP to TP and SN to TN while SAMPLE is
 short connects TP to TN while SHORT is high. Each is a transmission gate of an ``nfet_01v8`` with its body
 on VSS and a ``pfet_01v8`` with its body in an nwell on VDD, the pfet gated by the complement. The gate
 drives come from the control gates of the SAR on VDD (``tsense/sar.py``). The reset pulse after CLK falls
-drives SHORT, and the sampling gates follow CLK low once the pulse is over, so the short is never on
-together with the sampling gates.
+drives SHORT, and the sampling gates follow CLK low once the pulse is over. SAMPLE also pulses briefly
+as CLK falls, while SHORT is turning on, so the sampling gates overlap the start of the short and are
+break-before-make with it only at the end of the pulse (see Operation).
 
 .. list-table::
    :header-rows: 1

@@ -92,8 +92,9 @@ def loop_gates(s):
 
 def control_gates(s):
     """The always-on part on VDD: CLK falling starts the reset pulse, which shorts the top plates and resets
-    the slices; the sampling gates follow CLK low once the pulse is over; DONE passes only with CLK high and
-    ISO low."""
+    the slices, and the sampling gates follow CLK low once the pulse is over. SAMPLE also pulses as CLK falls,
+    before SHORT is up. DONE passes only with CLKB and ISO low, so ISO must stay high after CLK falls until
+    CLKB has risen."""
     logic = dict(wn=s.logic_n, wp=s.logic_p)
     gate = dict(wn=s.gate_n, wp=s.gate_p)
     return (

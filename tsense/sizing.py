@@ -6,10 +6,10 @@ from asaprim.primitives.resistor import ResistorArrayParams
 from asaprim.primitives.switch import TristateParams
 
 # BRIDGE ARMS
-# R1 and R3 are 10 x 41.5 um of nd, 99.5 kOhm at 50 C. R2 and R4 are 4 x 8.395 um of xhigh_po at 0.69 um,
-# 105.9 kOhm in the kit, which the documented body coefficients (-2.47e-3/K, 2.7e-6/K^2 from 25 C) take to
-# 99.5 kOhm at 50 C. The 0.69 um width has four times the area of 0.35 um for the same resistance, which halves
-# the mismatch sigma.
+# R1 and R3 are 10 x 41.5 um of nd, 99.5 kOhm at 50 C on the schematic netlist, to which the extracted links
+# between segments add. R2 and R4 are 4 x 8.395 um of xhigh_po at 0.69 um, 105.9 kOhm in the kit, which the
+# documented body coefficients (-2.47e-3/K, 2.7e-6/K^2 from 25 C) take to 99.5 kOhm at 50 C. The 0.69 um width
+# has four times the area of 0.35 um for the same resistance, which halves the mismatch sigma.
 BRIDGE_ND = ResistorArrayParams("res_generic_nd", 0.5, 41.5, segments=10, resistors=2, dummies=1)
 BRIDGE_XHIGH_PO = ResistorArrayParams("res_xhigh_po", 0.69, 8.395, segments=4, resistors=2, dummies=1)
 
