@@ -59,14 +59,13 @@ Sizing
 The xhigh_po resistors are sized to balance the bridge at 50 C with the body coefficients of the kit's
 model card (TC1 -2.47e-3/K and TC2 2.7e-6/K^2 from 25 C). ngspice drops these coefficients, so in the
 kit simulations the po resistors stay at their 25 C value and the schematic netlist is off balance by
--55 mV at 50 C. The values in the table are those of the schematic netlist. Extracted, the links between
-the nd segments add resistance of their own, so the nd arms read above 99.5 kOhm. That moves Vp - Vn up
-with DIR 0 and down with DIR 1 at every temperature, and the extracted bridge is less far off balance at
-50 C. We chose 0.69 um for the xhigh_po width rather than the narrowest 0.35 um. For the same resistance
-this has four times the area, so the mismatch sigma halves. In 30 mismatch samples at tt the two
-xhigh_po resistors spread by about 1% sigma each, and their ratio error reached 3.2% (``signoff sim
-signoff/primitives.toml rratio_po --corner tt --samples 30``). That is about 6 mV sigma of bridge
-offset. The same command on the earlier 0.35 um point gave 6.8%.
+-55 mV at 50 C. Extracted, the links between the nd segments add resistance of their own, so the nd arms
+read above 99.5 kOhm. That moves Vp - Vn up with DIR 0 and down with DIR 1 at every temperature, and the
+extracted bridge is less far off balance at 50 C. We chose 0.69 um for the xhigh_po width rather than
+the narrowest 0.35 um. For the same resistance this has four times the area, so the mismatch sigma
+halves. In 30 mismatch samples at tt the two xhigh_po resistors spread by about 1% sigma each, and their
+ratio error reached 3.2% (``signoff sim signoff/primitives.toml rratio_po --corner tt --samples 30``).
+That is about 6 mV sigma of bridge offset. The same command on the earlier 0.35 um point gave 6.8%.
 
 Hand analysis
 -------------
@@ -268,14 +267,14 @@ figures below are from the run on 2026-12-23 at commit be574fb.
 
 DIR = 1 gives the same figures with the sign turned, to within 0.2 mV. On the schematic netlist the
 largest differential is 409.7 mV, against the +-420 mV full scale of the DAC alone. Neither figure gives
-the sensor's range margin. The extracted nd arms read higher, which moves every differential of the
-table up (and down with DIR 1), so the largest case moves towards the end of the full scale. The
-sampling switches and the comparator in reset load the top plates in the sensor, so the DAC's steps give
-a smaller full scale there than the DAC alone (``doc/dac.rst``). The margin must therefore be judged on
-the extracted bridge against the full scale with the DAC's real plate load, together with the 3-sigma
-xhigh_po mismatch offset (about 19 mV) and the comparator offset (with R and C the nominal offset is
--10.9 mV at tt and the 40-sample band reaches -20.9 mV, ``doc/comparator.rst``). This is the range_clip
-row of the temperature study, with 40 mismatch samples at every corner. It is not built yet.
+the sensor's range margin. The extracted nd arms (see Sizing) move the largest case towards the end of
+the full scale. The sampling switches and the comparator in reset load the top plates in the sensor, so
+the DAC's steps give a smaller full scale there than the DAC alone (``doc/dac.rst``). The margin must
+therefore be judged on the extracted bridge against the full scale with the DAC's real plate load,
+together with the 3-sigma xhigh_po mismatch offset (about 19 mV) and the comparator offset (with R and C
+the nominal offset is -10.9 mV at tt and the 40-sample band reaches -20.9 mV, ``doc/comparator.rst``).
+This is the range_clip row of the temperature study, with 40 mismatch samples at every corner. It is not
+built yet.
 
 After a two-point trim at 0 C and 100 C, the residual with the documented coefficients is +0.19 K at
 -20 C, +0.09 K at 50 C and -0.38 K at 120 C. The kit gives -0.38 K, +0.42 K and -0.43 K. A correction
